@@ -1,0 +1,41 @@
+# COBLIN build and sign-off
+
+PYTHON ?= python3
+KIT := $(PDK_ROOT)/ihp-sg13g2
+CELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CTRL := build/ctrl
+export TMPDIR ?= /tmp
+
+.PHONY: all ctrl sim test check clean
+
+all: ctrl
+
+# controller: Icarus image for d_cosim and kit-cell netlist for the supply bench
+ctrl: $(CTRL)/coblin_ctrl.vvp $(CTRL)/coblin_ctrl.spice
+
+$(CTRL)/coblin_ctrl.vvp: rtl/coblin_ctrl.sv
+	@mkdir -p $(CTRL)
+	iverilog -g2012 -o $@ $<
+
+$(CTRL)/coblin_ctrl.json: rtl/coblin_ctrl.sv rtl/synth.ys
+	@mkdir -p $(CTRL)
+	ln -sf $(CELL_LIB) $(CTRL)/typ.lib
+	yosys -q -l $(CTRL)/synth.log -s rtl/synth.ys
+
+$(CTRL)/coblin_ctrl.spice: $(CTRL)/coblin_ctrl.json rtl/spice_netlist.py
+	$(PYTHON) rtl/spice_netlist.py $< $(CELL_SPICE) $@
+
+# main job: the 2 mV whole-circuit bench at the typical corner
+sim: ctrl
+	signoff sim signoff/coblin.toml small --corner tt
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+# everything that CI runs
+check: test ctrl
+	signoff run signoff/coblin.toml
+
+clean:
+	rm -rf build spec

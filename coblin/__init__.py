@@ -1,0 +1,1 @@
+"""COBLIN measurement code shared by the benches' post scripts."""

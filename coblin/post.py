@@ -1,0 +1,156 @@
+"""Figures of the transient and loop-gain benches, printed as `name = value`.
+
+Run from a bench's post step: python3 -m coblin.post BENCH, in the project root, with the
+bench's run folder in SIGNOFF_DIR.
+"""
+
+import glob
+import os
+import sys
+
+import numpy as np
+
+from coblin import fit, margin, settle
+from coblin.waves import read_wrdata
+
+SETTLE_S = 5e-6
+LNA_GAIN_40 = 100.0
+
+# nominal attenuation times LNA gain of each whole-circuit case
+NOMINAL_GAIN = {
+    "small": 10 ** ((40 - 0) / 20),
+    "large": 10 ** ((20 - 24) / 20),
+}
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise SystemExit("SIGNOFF_DIR is not set to a run folder")
+    return folder
+
+
+def supply_volts():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise SystemExit("SIGNOFF_VDD is not set") from None
+
+
+def rising_edges(times, clock, threshold):
+    """Times at which the clock crosses the threshold upwards, interpolated."""
+    above = clock >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+    return times[index] + share * (times[index + 1] - times[index])
+
+
+def sample(times, values, at):
+    return np.interp(at, times, values)
+
+
+def whole_circuit(bench, folder):
+    """Correlation figures of the small and large cases."""
+    wave = read_wrdata(os.path.join(folder, "wave.txt"))
+    times, port, bits, clock = wave["time"], wave["port"], wave["bs"], wave["clk"]
+    vdd = supply_volts()
+
+    # sample the bitstream half a clock after each rising edge, where it is steady
+    edges = rising_edges(times, clock, vdd / 2)
+    if edges.size < 2:
+        raise SystemExit("clock record has no edges")
+    period = float(np.median(np.diff(edges)))
+    start = fit.rising_zero_crossing(times, port, after=SETTLE_S)
+    window = fit.clock_window(edges, start)
+    bit_values = (sample(times, bits, window + period / 2) > vdd / 2).astype(float)
+    port_values = sample(times, port, window)
+
+    figures = fit.correlation(bit_values, port_values, window, NOMINAL_GAIN[bench])
+    say("window_start_us", 1e6 * window[0])
+    for name, value in figures.items():
+        say(name, value)
+
+    # integrator swing over the fit window
+    if bench == "large":
+        first = times >= window[0]
+        for stage in ("int1", "int2"):
+            outputs = {side: wave[f"{stage}{side}"][first] for side in ("p", "n")}
+            say(f"{stage}_headroom_v", settle.headroom(outputs, vdd))
+
+
+def startup(folder):
+    """Settling after power-up and reset release, and the LNA offset just after release."""
+    wave = read_wrdata(os.path.join(folder, "wave.txt"))
+    times = wave["time"]
+    vdd = supply_volts()
+    release = rising_edges(times, wave["rstn"], vdd / 2)
+    if release.size == 0:
+        raise SystemExit("RST_N never rises in the record")
+    release = float(release[-1])
+
+    lna_difference = wave["lnap"] - wave["lnan"]
+    error = lna_difference - LNA_GAIN_40 * wave["port"]
+    signals = {
+        "lnap": wave["lnap"],
+        "lnan": wave["lnan"],
+        "lna_cm": (wave["lnap"] + wave["lnan"]) / 2,
+        "lna_error": error,
+    }
+    windows = {
+        "lnap": (0.20, 0.70),
+        "lnan": (0.20, 0.70),
+        "lna_cm": (0.40, 0.50),
+        "lna_error": (-0.06, 0.06),
+    }
+    for stage in ("int1", "int2"):
+        for side in ("p", "n"):
+            signals[f"{stage}{side}"] = wave[f"{stage}{side}"]
+            windows[f"{stage}{side}"] = (0.15, vdd - 0.15)
+    say("settle_us", 1e6 * settle.settle_time(times, signals, windows, release))
+    say("out_offset_mv", 1e3 * float(sample(times, error, release + 1e-6)))
+
+
+def stability(folder):
+    """Worst phase margin of each block's loops."""
+    files = sorted(glob.glob(os.path.join(folder, "loop_*.txt")))
+    if not files:
+        raise SystemExit("no loop_*.txt files in the run folder")
+    worst = {}
+    for path in files:
+        case = os.path.basename(path)[len("loop_"):-len(".txt")]
+        block = case.split("_")[0]
+        columns = read_wrdata(path)
+        complex_names = [name for name, values in columns.items() if np.iscomplexobj(values)]
+        if len(complex_names) != 1:
+            raise SystemExit(f"{path}: expected one complex loop-gain vector")
+        pm = margin.phase_margin(columns["frequency"], columns[complex_names[0]])
+        say(f"pm_{case}_deg", pm)
+        worst[block] = min(pm, worst.get(block, np.inf))
+    for block, pm in worst.items():
+        say(f"{block}_pm_deg", pm)
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise SystemExit("usage: python3 -m coblin.post small|large|startup|stability")
+    bench = arguments[0]
+    folder = run_folder()
+    try:
+        if bench in NOMINAL_GAIN:
+            whole_circuit(bench, folder)
+        elif bench == "startup":
+            startup(folder)
+        elif bench == "stability":
+            stability(folder)
+        else:
+            raise SystemExit(f"unknown bench {bench}")
+    except (ValueError, KeyError, OSError) as error:
+        raise SystemExit(f"{bench}: {error}") from None
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
