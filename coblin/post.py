@@ -41,6 +41,16 @@ def supply_volts():
         raise SystemExit("SIGNOFF_VDD is not set") from None
 
 
+def cpu_seconds(folder):
+    """ngspice's own analysis time, from the deck's `rusage time` line in run.log."""
+    path = os.path.join(folder, "run.log")
+    with open(path) as handle:
+        times = [line.split("=")[1] for line in handle if line.startswith("Total analysis time")]
+    if not times:
+        raise ValueError(f"{path}: no analysis time; the deck must end with `rusage time`")
+    return float(times[-1])
+
+
 def rising_edges(times, clock, threshold):
     """Times at which the clock crosses the threshold upwards, interpolated."""
     above = clock >= threshold
@@ -70,6 +80,7 @@ def whole_circuit(bench, folder):
     port_values = sample(times, port, window)
 
     figures = fit.correlation(bit_values, port_values, window, NOMINAL_GAIN[bench])
+    say("cpu_s", cpu_seconds(folder))
     say("window_start_us", 1e6 * window[0])
     for name, value in figures.items():
         say(name, value)
@@ -82,14 +93,13 @@ def whole_circuit(bench, folder):
             say(f"{stage}_headroom_v", settle.headroom(outputs, vdd))
 
 
-def startup(folder):
-    """Settling after power-up and reset release, and the LNA offset just after release."""
-    wave = read_wrdata(os.path.join(folder, "wave.txt"))
+def startup_case(path, vdd):
+    """Settling time, LNA offset and reset ripple of one start-up record."""
+    wave = read_wrdata(path)
     times = wave["time"]
-    vdd = supply_volts()
     release = rising_edges(times, wave["rstn"], vdd / 2)
     if release.size == 0:
-        raise SystemExit("RST_N never rises in the record")
+        raise ValueError(f"{path}: RST_N never rises in the record")
     release = float(release[-1])
 
     lna_difference = wave["lnap"] - wave["lnan"]
@@ -110,8 +120,34 @@ def startup(folder):
         for side in ("p", "n"):
             signals[f"{stage}{side}"] = wave[f"{stage}{side}"]
             windows[f"{stage}{side}"] = (0.15, vdd - 0.15)
-    say("settle_us", 1e6 * settle.settle_time(times, signals, windows, release))
-    say("out_offset_mv", 1e3 * float(sample(times, error, release + 1e-6)))
+
+    # ripple of the LNA in reset over the last microsecond before release
+    held = (times >= release - 1e-6) & (times < release)
+    if not np.any(held):
+        raise ValueError(f"{path}: no samples in reset before release")
+    ripple = float(np.ptp(lna_difference[held]))
+    settled = settle.settle_time(times, signals, windows, release)
+    return settled, float(sample(times, error, release + 1e-6)), ripple
+
+
+def startup(folder):
+    """Worst settling after power-up or railed outputs, and the LNA offset just after release."""
+    files = sorted(glob.glob(os.path.join(folder, "wave_*.txt")))
+    if not files:
+        raise ValueError("no wave_*.txt records in the run folder")
+    vdd = supply_volts()
+    worst_settle, worst_offset, worst_ripple = 0.0, 0.0, 0.0
+    for path in files:
+        case = os.path.basename(path)[len("wave_"):-len(".txt")]
+        settled, offset, ripple = startup_case(path, vdd)
+        say(f"settle_{case}_us", 1e6 * settled)
+        worst_settle = max(worst_settle, settled)
+        worst_offset = max(worst_offset, abs(offset))
+        worst_ripple = max(worst_ripple, ripple)
+    say("settle_us", 1e6 * worst_settle)
+    say("out_offset_mv", 1e3 * worst_offset)
+    say("reset_pp_mv", 1e3 * worst_ripple)
+    say("cpu_s", cpu_seconds(folder))
 
 
 def stability(folder):

@@ -1,0 +1,26 @@
+* COBLIN whole circuit, 0.15 V at the port, code 8, 20 dB
+
+.param port_amp=0.15 cport=20p gain_hi=0 att_ovr=1 att_code=8 t_start=0.28u
+.include benches/pins.inc
+.include cells/lna.sp
+.include cells/mod.sp
+.include cells/coblin.sp
+.include rtl/coblin_ctrl.sp
+
+.option method=gear reltol=1e-4
+.save v(ant0p) v(ant0n) v(bs) v(clk)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* run two carrier cycles after 8 us of settling
+tran 1n 42u
+let port = v(ant0p) - v(ant0n)
+let bs = v(bs)
+let clk = v(clk)
+wrdata wave.txt port bs clk
+rusage time
+.endc
+.end

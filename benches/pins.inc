@@ -1,0 +1,62 @@
+* COBLIN pin drive and rod
+
+* rod and tank
+.param supply_start=1 t_ramp=1n
+.param fc=60k lrod=1.5m qrod=120
+.param rrod={2*pi*fc*lrod/qrod}
+.param ctank={1/((2*pi*fc)**2*lrod)}
+.param ctune={ctank-cport}
+.param irod={port_amp*2*pi*fc*ctank}
+
+* supply, references and bias, ramped from supply_start of their value
+vdd vdd 0 pwl(0 {supply_start*vdd} {t_ramp} {vdd})
+vrefp refp_source 0 pwl(0 {supply_start*0.70} {t_ramp} 0.70)
+rrefp refp_source refp 50
+vrefn refn_source 0 pwl(0 {supply_start*0.20} {t_ramp} 0.20)
+rrefn refn_source refn 50
+iibias vdd ibias pwl(0 {supply_start*5u} {t_ramp} 5u)
+ribias vdd ibias 10meg
+cibias vdd ibias 2p
+
+* 16 MHz clock, 1 ns edges, once the supply is up
+vclk clk_source 0 pulse(0 {vdd} {t_ramp} 1n 1n 30.25n 62.5n)
+rclk clk_source clk 50
+
+* static control pins
+vant_sel ant_sel_source 0 0
+rant_sel ant_sel_source ant_sel 1k
+vgain_hi gain_hi_source 0 {gain_hi*vdd}
+rgain_hi gain_hi_source gain_hi 1k
+vatt_ovr att_ovr_source 0 {att_ovr*vdd}
+ratt_ovr att_ovr_source att_ovr 1k
+vatt0 att0_source 0 {vdd*(att_code%2)}
+ratt0 att0_source att0 1k
+vatt1 att1_source 0 {vdd*(floor(att_code/2)%2)}
+ratt1 att1_source att1 1k
+vatt2 att2_source 0 {vdd*(floor(att_code/4)%2)}
+ratt2 att2_source att2 1k
+vatt3 att3_source 0 {vdd*(floor(att_code/8)%2)}
+ratt3 att3_source att3 1k
+
+* reset released at the port's zero crossing
+vrst_n rst_n_source 0 pwl(0 0 {t_start} 0 {t_start+1n} {vdd})
+rrst_n rst_n_source rst_n 1k
+
+* Hold the rod's steady-state current in a source across the inductor until t_start, because the
+* tuning capacitor blocks DC and no operating point can set it. The port then leaves zero falling.
+lrod0 ant0p rod0 {lrod}
+rrod0 rod0 emf0 {rrod}
+vemf0 emf0 ant0n sin(0 {rrod*irod} {fc} {t_start} 0 90)
+ihold0 ant0p rod0 pwl(0 {irod} {t_start} {irod} {t_start+1n} 0)
+ctune0 ant0p ant0n {ctune}
+
+* quiet rod on the other input
+lrod1 ant1p rod1 {lrod}
+rrod1 rod1 ant1n {rrod}
+ctune1 ant1p ant1n {ctune}
+
+* output loads
+cbs bs 0 50f
+covld ovld 0 50f
+
+xdut ant0p ant0n ant1p ant1n clk refp refn ibias rst_n ant_sel gain_hi att_ovr att0 att1 att2 att3 bs ovld vdd 0 coblin

@@ -1,0 +1,119 @@
+"""Bench post scripts on synthetic run folders"""
+
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from coblin import fit
+
+ROOT = __file__.rsplit("/tests/", 1)[0]
+VDD = 1.2
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def run_post(bench, folder):
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
+    result = subprocess.run([sys.executable, "-m", "coblin.post", bench], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def small_case(folder, gain=100.0, lag_clocks=2):
+    """Clock, port and the bitstream of a first-order loop fed by gain times the port."""
+    step = 1 / (8 * fit.CLOCK_HZ)
+    times = np.arange(0, 42e-6, step)
+    port = -2e-3 * np.sin(2 * np.pi * fit.CARRIER_HZ * times)
+    clock = np.where((times * fit.CLOCK_HZ) % 1 < 0.5, VDD, 0.0)
+    clock_times = np.arange(0, 42e-6, 1 / fit.CLOCK_HZ)
+    signal = np.interp(clock_times - lag_clocks / fit.CLOCK_HZ, times, port) * gain / fit.FULL_SCALE_V
+    state, bits = 0.0, []
+    for value in signal:
+        bit = 1.0 if state >= 0 else -1.0
+        bits.append(bit)
+        state += value - bit
+    levels = np.array(bits) > 0
+    bitstream = VDD * levels[np.minimum((times * fit.CLOCK_HZ).astype(int), levels.size - 1)]
+    write_wave(folder / "wave.txt", {"time": times, "port": port, "bs": bitstream, "clk": clock})
+    (folder / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+
+
+def test_small_known_answer(tmp_path):
+    small_case(tmp_path)
+    code, figures, error = run_post("small", tmp_path)
+    assert code == 0, error
+    assert figures["port_amp_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert abs(figures["amp_err_db"]) < 0.5
+    # two clocks of delay at 60 kHz lag by 2.7 degrees
+    assert figures["phase_err_deg"] == pytest.approx(-2.7 - 0.5 * 1.35, abs=2.0)
+    assert figures["cpu_s"] == 12.5
+
+
+def test_small_catches_half_the_gain(tmp_path):
+    small_case(tmp_path, gain=50.0)
+    code, figures, error = run_post("small", tmp_path)
+    assert code == 0, error
+    assert figures["amp_err_db"] == pytest.approx(-6.0, abs=0.6)
+
+
+def test_small_catches_an_inverted_bitstream(tmp_path):
+    small_case(tmp_path, gain=-100.0)
+    code, figures, error = run_post("small", tmp_path)
+    assert code == 0, error
+    assert abs(figures["phase_err_deg"]) > 170
+
+
+def test_small_fails_on_a_missing_column(tmp_path):
+    small_case(tmp_path)
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    (tmp_path / "wave.txt").write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
+    code, figures, error = run_post("small", tmp_path)
+    assert code != 0 and "clk" in error
+    assert "amp_err_db" not in figures
+
+
+def test_small_fails_on_a_short_record(tmp_path):
+    small_case(tmp_path)
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    (tmp_path / "wave.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    code, _, error = run_post("small", tmp_path)
+    assert code != 0 and "533" in error
+
+
+def test_small_fails_without_cpu_time(tmp_path):
+    small_case(tmp_path)
+    (tmp_path / "run.log").write_text("no timing here\n")
+    code, _, error = run_post("small", tmp_path)
+    assert code != 0 and "rusage" in error
+
+
+def test_stability_takes_the_worst_file(tmp_path):
+    frequency = np.logspace(0, 9, 400)
+    for name, second_pole in (("lna_a", 1e6), ("lna_b", 1e7), ("int1_a", 1e7)):
+        loop = 1e4 / ((1 + 1j * frequency / 1e2) * (1 + 1j * frequency / second_pole))
+        with open(tmp_path / f"loop_{name}.txt", "w") as handle:
+            handle.write("frequency T T\n")
+            for f, value in zip(frequency, loop):
+                handle.write(f"{f:.8e} {value.real:.8e} {value.imag:.8e}\n")
+    code, figures, error = run_post("stability", tmp_path)
+    assert code == 0, error
+    assert figures["lna_pm_deg"] == pytest.approx(figures["pm_lna_a_deg"])
+    assert figures["lna_pm_deg"] < figures["pm_lna_b_deg"]
+    assert figures["int1_pm_deg"] == pytest.approx(figures["pm_int1_a_deg"])
+
+
+def test_stability_fails_without_files(tmp_path):
+    code, _, error = run_post("stability", tmp_path)
+    assert code != 0 and "loop_" in error
