@@ -1,6 +1,6 @@
 * COBLIN whole circuit, 0.15 V at the port, code 8, 20 dB
 
-.param port_amp=0.15 cport=20p gain_hi=0 att_ovr=1 att_code=8 t_start=0.28u
+.param port_amp=0.15 cport=20.5p gain_hi=0 att_ovr=1 att_code=8 t_start=0.28u
 .include benches/pins.inc
 .include cells/lna.sp
 .include cells/mod.sp
@@ -9,6 +9,7 @@
 
 .option method=gear reltol=1e-4
 .save v(ant0p) v(ant0n) v(bs) v(clk)
++ v(xdut.xmod.out1p) v(xdut.xmod.out1n) v(xdut.xmod.out2p) v(xdut.xmod.out2n)
 
 .control
 set num_threads=1
@@ -16,11 +17,15 @@ set wr_singlescale
 set wr_vecnames
 
 * run two carrier cycles after 8 us of settling
-tran 1n 42u
+tran 1n 42.1u
 let port = v(ant0p) - v(ant0n)
 let bs = v(bs)
 let clk = v(clk)
-wrdata wave.txt port bs clk
+let int1p = v(xdut.xmod.out1p)
+let int1n = v(xdut.xmod.out1n)
+let int2p = v(xdut.xmod.out2p)
+let int2n = v(xdut.xmod.out2n)
+wrdata wave.txt port bs clk int1p int1n int2p int2n
 rusage time
 .endc
 .end

@@ -3,10 +3,11 @@
 * rod and tank
 .param supply_start=1 t_ramp=1n
 .param fc=60k lrod=1.5m qrod=120
-.param rrod={2*pi*fc*lrod/qrod}
-.param ctank={1/((2*pi*fc)**2*lrod)}
+.param omega={6.283185307179586*fc}
+.param rrod={omega*lrod/qrod}
+.param ctank={1/(omega*omega*lrod)}
 .param ctune={ctank-cport}
-.param irod={port_amp*2*pi*fc*ctank}
+.param irod={port_amp*omega*ctank}
 
 * supply, references and bias, ramped from supply_start of their value
 vdd vdd 0 pwl(0 {supply_start*vdd} {t_ramp} {vdd})
@@ -46,8 +47,8 @@ rrst_n rst_n_source rst_n 1k
 * tuning capacitor blocks DC and no operating point can set it. The port then leaves zero falling.
 lrod0 ant0p rod0 {lrod}
 rrod0 rod0 emf0 {rrod}
-vemf0 emf0 ant0n sin(0 {rrod*irod} {fc} {t_start} 0 90)
-ihold0 ant0p rod0 pwl(0 {irod} {t_start} {irod} {t_start+1n} 0)
+vemf0 emf0 ant0n sin(0 {rrod*irod} {fc} {t_start} 0 -90)
+ihold0 rod0 ant0p pwl(0 {irod} {t_start} {irod} {t_start+1n} 0)
 ctune0 ant0p ant0n {ctune}
 
 * quiet rod on the other input

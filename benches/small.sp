@@ -1,6 +1,6 @@
 * COBLIN whole circuit, 2 mV at the port, code 0, 40 dB
 
-.param port_amp=2m cport=20p gain_hi=1 att_ovr=1 att_code=0 t_start=0.28u
+.param port_amp=2m cport=20.5p gain_hi=1 att_ovr=1 att_code=0 t_start=0.28u
 .include benches/pins.inc
 .include cells/lna.sp
 .include cells/mod.sp
@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 
 * run two carrier cycles after 8 us of settling
-tran 1n 42u
+tran 1n 42.1u
 let port = v(ant0p) - v(ant0n)
 let bs = v(bs)
 let clk = v(clk)

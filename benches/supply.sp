@@ -1,6 +1,6 @@
 * COBLIN supply current with the controller on kit cells
 
-.param port_amp=2m cport=20p gain_hi=1 att_ovr=0 att_code=0 t_start=0.53u
+.param port_amp=2m cport=20.5p gain_hi=1 att_ovr=0 att_code=0 t_start=0.53u
 .include benches/pins.inc
 .include cells/lna.sp
 .include cells/mod.sp
