@@ -1,0 +1,78 @@
+# COBLIN
+
+COBLIN is a 60 kHz receive front end for radio-controlled clocks on IHP SG13G2. It takes the
+voltage of one of two resonant ferrite rods, attenuates it in 3 dB steps when the signal is strong,
+amplifies it by 40 dB or 20 dB with a low-noise amplifier and turns it into a 16 MHz one-bit
+bitstream with a second-order delta-sigma modulator. A SystemVerilog controller raises the
+attenuation when the bitstream overloads and lowers it again after a quiet spell. The circuits are
+hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim capacitors and rppd resistors.
+
+```
+ ANT0P/N --+                 +-------- atten ---------+      lna (Cf 0.4 / 4 pF)       mod (2nd order, 16 MHz)
+           |-- sel --INP/INN-| 192 units a side,      |--SP/SN--[ lna_ota ]--OUT--+--[int1]--[int2]--[comp]-- BS
+ ANT1P/N --+   (TG)          | steered to SP/SN or VCM|                    C_hold  |     ^ DAC (REFP/REFN)   |
+                             +-----------^------------+                           +-----+--------------------+
+                                         | T[8:1]                                                           |
+ ATT_OVR, ATT[3:0] --------------> ctrl (SystemVerilog) <------------------------------------------- BS ---+
+                                         +--> OVLD
+ CLK --> clkgen --> P1, P1D, P2, P2D            IBIAS --> bias (cascoded mirror) --> every block
+ REFP, REFN --> bias (divider) --> VCM = (REFP + REFN) / 2
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| ANT0P, ANT0N, ANT1P, ANT1N | analog | two rods, each floating between its P and N pin |
+| CLK | input | 16 MHz sampling clock |
+| REFP, REFN | analog input | modulator reference, 0.70 V and 0.20 V |
+| IBIAS | analog input | 5 uA bias current sunk by the IP |
+| RST_N | input | low holds the logic in reset and the LNA and integrators at their operating point |
+| ANT_SEL | input | 0 selects rod 0, 1 selects rod 1 |
+| GAIN_HI | input | 1 gives 40 dB, 0 gives 20 dB |
+| ATT_OVR | input | 1 takes the attenuation from ATT instead of the controller |
+| ATT[3:0] | input | attenuation code 0 to 8 (0 to 24 dB), 9 to 15 act as 8 |
+| BS | output | bitstream, 1 means the input is above the DAC level |
+| OVLD | output | high while an overload was seen in the last 2^20 clocks |
+
+## Getting started
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the
+Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Python 3 with NumPy, SciPy
+and pytest, and `signoff`, the sign-off command that the project is judged by. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, so the design is not finished.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make sim      # the 2 mV whole-circuit bench at the typical corner, printing its figures
+make check    # the tests and the whole sign-off, as CI runs them
+```
+
+`make sim` builds the controller for d_cosim and runs `signoff sim signoff/coblin.toml small
+--corner tt`. `make check` runs `pytest` and then `signoff run signoff/coblin.toml`, which
+simulates every bench at every corner of the specification and compares each figure with its
+limit. `.ci/run` installs the Python packages and calls `make check`.
+
+## Files
+
+| folder | content |
+|---|---|
+| `cells/` | one SPICE subcircuit per block; `lna.sp`, `mod.sp` and `coblin.sp` are parents that the benches include |
+| `benches/` | ngspice decks, one per sign-off bench, and `pins.inc`, the pin drive and rod model of the whole-circuit benches |
+| `rtl/` | the controller in SystemVerilog, its d_cosim wrapper and its synthesis script |
+| `coblin/` | measurement code called by the benches' post steps (bitstream fit, phase margin, settling, headroom) |
+| `tests/` | pytest tests of the measurement code |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review |
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet, with its best figure and the reason, and
+every part of the specification that is not built yet.
