@@ -1,6 +1,6 @@
 * COBLIN whole circuit, 0.15 V at the port, code 8, 20 dB
 
-.param port_amp=0.15 cport=20.5p gain_hi=0 att_ovr=1 att_code=8 t_start=0.28u
+.param port_amp=0.15 cport=20.5p gain_hi=0 att_ovr=1 att_code=8 t_start=3.03u
 .include benches/pins.inc
 .include cells/lna.sp
 .include cells/mod.sp
@@ -16,8 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* run two carrier cycles after 8 us of settling
-tran 1n 42.1u
+* power up, release reset, and run two carrier cycles after the first rising zero crossing
+tran 1n 44.8u
 let port = v(ant0p) - v(ant0n)
 let bs = v(bs)
 let clk = v(clk)

@@ -1,7 +1,7 @@
 * COBLIN pin drive and rod
 
 * rod and tank
-.param supply_start=1 t_ramp=1n
+.param supply_start=0 t_ramp=1u
 .param fc=60k lrod=1.5m qrod=120
 .param omega={6.283185307179586*fc}
 .param rrod={omega*lrod/qrod}
@@ -9,7 +9,8 @@
 .param ctune={ctank-cport}
 .param irod={port_amp*omega*ctank}
 
-* supply, references and bias, ramped from supply_start of their value
+* Ramp the supply, references and bias from zero, so that the operating point is the unpowered
+* circuit. The circuit then powers up and settles in reset before RST_N rises at t_start.
 vdd vdd 0 pwl(0 {supply_start*vdd} {t_ramp} {vdd})
 vrefp refp_source 0 pwl(0 {supply_start*0.70} {t_ramp} 0.70)
 rrefp refp_source refp 50

@@ -1,6 +1,6 @@
 * COBLIN whole circuit, 2 mV at the port, code 0, 40 dB
 
-.param port_amp=2m cport=20.5p gain_hi=1 att_ovr=1 att_code=0 t_start=0.28u
+.param port_amp=2m cport=20.5p gain_hi=1 att_ovr=1 att_code=0 t_start=3.03u
 .include benches/pins.inc
 .include cells/lna.sp
 .include cells/mod.sp
@@ -15,8 +15,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* run two carrier cycles after 8 us of settling
-tran 1n 42.1u
+* power up, release reset, and run two carrier cycles after the first rising zero crossing
+tran 1n 44.8u
 let port = v(ant0p) - v(ant0n)
 let bs = v(bs)
 let clk = v(clk)

@@ -1,15 +1,19 @@
-* COBLIN start-up from a supply ramp and from railed LNA outputs
+* COBLIN start-up from a supply ramp, also with the LNA outputs carried to the rail
 
-.param port_amp=2m cport=20.5p gain_hi=1 att_ovr=1 att_code=0 t_start=5.03u t_ramp=2u
-.param supply_start=0 lna_start=0
+.param port_amp=2m cport=20.5p gain_hi=1 att_ovr=1 att_code=0 t_start=4.03u t_ramp=2u
+.param pull=0
 .include benches/pins.inc
 .include cells/lna.sp
 .include cells/mod.sp
 .include cells/coblin.sp
 .include rtl/coblin_ctrl.sp
 
+* Pull both LNA outputs towards VDD during the ramp and let go 1.5 us before release, to show that
+* the common-mode loop recovers from the rail with the input pair off.
+ipullp vdd xdut.outp pwl(0 {pull} 2.5u {pull} 2.51u 0)
+ipulln vdd xdut.outn pwl(0 {pull} 2.5u {pull} 2.51u 0)
+
 .option method=gear reltol=1e-4
-.ic v(xdut.outp)={lna_start*vdd} v(xdut.outn)={lna_start*vdd}
 .save v(ant0p) v(ant0n) v(rst_n) v(xdut.outp) v(xdut.outn)
 + v(xdut.xmod.out1p) v(xdut.xmod.out1n) v(xdut.xmod.out2p) v(xdut.xmod.out2n)
 
@@ -18,8 +22,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* ramp the supply from zero with reset held
-tran 2n 27u
+* power up with reset held, release, and watch 20 us
+tran 2n 24.03u
 let port = v(ant0p) - v(ant0n)
 let rstn = v(rst_n)
 let lnap = v(xdut.outp)
@@ -30,11 +34,10 @@ let int2p = v(xdut.xmod.out2p)
 let int2n = v(xdut.xmod.out2n)
 wrdata wave_ramp.txt port rstn lnap lnan int1p int1n int2p int2n
 
-* start again with the supply up and both LNA outputs at the upper rail
-alterparam supply_start=1
-alterparam lna_start=1
+* again with the outputs carried to the rail
+alterparam pull=200u
 reset
-tran 2n 27u
+tran 2n 24.03u
 let port = v(ant0p) - v(ant0n)
 let rstn = v(rst_n)
 let lnap = v(xdut.outp)
@@ -43,7 +46,7 @@ let int1p = v(xdut.xmod.out1p)
 let int1n = v(xdut.xmod.out1n)
 let int2p = v(xdut.xmod.out2p)
 let int2n = v(xdut.xmod.out2n)
-wrdata wave_high.txt port rstn lnap lnan int1p int1n int2p int2n
+wrdata wave_pulled.txt port rstn lnap lnan int1p int1n int2p int2n
 rusage time
 .endc
 .end

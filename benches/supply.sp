@@ -1,6 +1,6 @@
 * COBLIN supply current with the controller on kit cells
 
-.param port_amp=2m cport=20.5p gain_hi=1 att_ovr=0 att_code=0 t_start=0.53u
+.param port_amp=2m cport=20.5p gain_hi=1 att_ovr=0 att_code=0 t_start=3.03u
 .include benches/pins.inc
 .include cells/lna.sp
 .include cells/mod.sp
@@ -13,9 +13,9 @@
 .control
 set num_threads=1
 
-* average 32 clocks after 3 us from the reset operating point
-tran 2n 5.05u
-meas tran idd avg i(vdd) from=3u to=5u
+* average 32 clocks, one microsecond after reset release
+tran 2n 6.05u
+meas tran idd avg i(vdd) from=4.0u to=6.0u
 let idd_ma = -1e3 * idd
 echo "idd_ma = $&idd_ma"
 rusage time

@@ -24,63 +24,55 @@ xshort_p sp reset outn vss sg13_lv_nmos w=10u l=0.13u ; keeps the reset loop pol
 xshort_n sn reset outp vss sg13_lv_nmos w=10u l=0.13u ; keeps the reset loop pole above its crossover
 
 * Differential DC servo
-* Each summing node takes g((outn - outp) - (sp - sn)) from a pair of weak-inversion pairs
-* (g about 7.5 nS, so 15 nS from output to summing node and a 6 kHz corner with Cf). The
-* servo carries no common mode, so no common-mode path runs from the outputs to the pair.
-* Its output never exceeds the 0.5 nA tail of a pair, whatever the swing.
-xdc_outp_p sp outp dtail_pa vss sg13_lv_nmos w=1u l=1u ; weak inversion
-xdc_outn_p ymirror_p outn dtail_pa vss sg13_lv_nmos w=1u l=1u ; weak inversion
-xdc_sp_p sp sp dtail_pb vss sg13_lv_nmos w=1u l=1u ; weak inversion
-xdc_sn_p ymirror_p sn dtail_pb vss sg13_lv_nmos w=1u l=1u ; weak inversion
-xdc_load_p ymirror_p ymirror_p vdd vdd sg13_lv_pmos w=0.5u l=20u ; mirror
-xdc_out_p sp ymirror_p vdd vdd sg13_lv_pmos w=0.5u l=20u ; mirror
-xtail_pa_01 dtail_pa servo_bias tail_pa_01 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pa_02 tail_pa_01 servo_bias tail_pa_02 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pa_03 tail_pa_02 servo_bias tail_pa_03 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pa_04 tail_pa_03 servo_bias tail_pa_04 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pa_05 tail_pa_04 servo_bias tail_pa_05 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pa_06 tail_pa_05 servo_bias tail_pa_06 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pa_07 tail_pa_06 servo_bias tail_pa_07 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pa_08 tail_pa_07 servo_bias tail_pa_08 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pa_09 tail_pa_08 servo_bias tail_pa_09 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pa_10 tail_pa_09 servo_bias vss vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pb_01 dtail_pb servo_bias tail_pb_01 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pb_02 tail_pb_01 servo_bias tail_pb_02 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pb_03 tail_pb_02 servo_bias tail_pb_03 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pb_04 tail_pb_03 servo_bias tail_pb_04 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pb_05 tail_pb_04 servo_bias tail_pb_05 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pb_06 tail_pb_05 servo_bias tail_pb_06 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pb_07 tail_pb_06 servo_bias tail_pb_07 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pb_08 tail_pb_07 servo_bias tail_pb_08 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pb_09 tail_pb_08 servo_bias tail_pb_09 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_pb_10 tail_pb_09 servo_bias vss vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
+* One transconductor drives both summing nodes with g((outn - outp) - (sp - sn)), g about
+* 7.5 nS, so 15 nS from output to summing node and a 5 to 7 kHz corner with Cf. Its pairs
+* and mirrors run at 5 nA and only the output stacks divide by seven, because nodes held by
+* a fraction of a nanoamp stall the operating point. The servo carries no common mode.
+xdc_outp lower outp dc_tail_out vss sg13_lv_nmos w=1u l=1u ; weak inversion
+xdc_outn raise outn dc_tail_out vss sg13_lv_nmos w=1u l=1u ; weak inversion
+xdc_sp lower sp dc_tail_sum vss sg13_lv_nmos w=1u l=1u ; weak inversion
+xdc_sn raise sn dc_tail_sum vss sg13_lv_nmos w=1u l=1u ; weak inversion
+xdc_tail_out dc_tail_out servo_bias vss vss sg13_lv_nmos w=0.5u l=20u ; 5 nA unit
+xdc_tail_sum dc_tail_sum servo_bias vss vss sg13_lv_nmos w=0.5u l=20u ; 5 nA unit
 
-xdc_outn_n sn outn dtail_na vss sg13_lv_nmos w=1u l=1u ; weak inversion
-xdc_outp_n ymirror_n outp dtail_na vss sg13_lv_nmos w=1u l=1u ; weak inversion
-xdc_sn_n sn sn dtail_nb vss sg13_lv_nmos w=1u l=1u ; weak inversion
-xdc_sp_n ymirror_n sp dtail_nb vss sg13_lv_nmos w=1u l=1u ; weak inversion
-xdc_load_n ymirror_n ymirror_n vdd vdd sg13_lv_pmos w=0.5u l=20u ; mirror
-xdc_out_n sn ymirror_n vdd vdd sg13_lv_pmos w=0.5u l=20u ; mirror
-xtail_na_01 dtail_na servo_bias tail_na_01 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_na_02 tail_na_01 servo_bias tail_na_02 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_na_03 tail_na_02 servo_bias tail_na_03 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_na_04 tail_na_03 servo_bias tail_na_04 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_na_05 tail_na_04 servo_bias tail_na_05 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_na_06 tail_na_05 servo_bias tail_na_06 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_na_07 tail_na_06 servo_bias tail_na_07 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_na_08 tail_na_07 servo_bias tail_na_08 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_na_09 tail_na_08 servo_bias tail_na_09 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_na_10 tail_na_09 servo_bias vss vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_nb_01 dtail_nb servo_bias tail_nb_01 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_nb_02 tail_nb_01 servo_bias tail_nb_02 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_nb_03 tail_nb_02 servo_bias tail_nb_03 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_nb_04 tail_nb_03 servo_bias tail_nb_04 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_nb_05 tail_nb_04 servo_bias tail_nb_05 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_nb_06 tail_nb_05 servo_bias tail_nb_06 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_nb_07 tail_nb_06 servo_bias tail_nb_07 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_nb_08 tail_nb_07 servo_bias tail_nb_08 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_nb_09 tail_nb_08 servo_bias tail_nb_09 vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
-xtail_nb_10 tail_nb_09 servo_bias vss vss sg13_lv_nmos w=0.5u l=20u ; ten in series carry a tenth
+* Mirror the branch currents
+xdc_raise_load raise raise vdd vdd sg13_lv_pmos w=0.5u l=20u ; mirror unit
+xdc_lower_load lower lower vdd vdd sg13_lv_pmos w=0.5u l=20u ; mirror unit
+xdc_raise_copy raise_sink raise vdd vdd sg13_lv_pmos w=0.5u l=20u ; mirror unit
+xdc_lower_copy lower_sink lower vdd vdd sg13_lv_pmos w=0.5u l=20u ; mirror unit
+xdc_raise_sink raise_sink raise_sink vss vss sg13_lv_nmos w=0.5u l=20u ; mirror unit
+xdc_lower_sink lower_sink lower_sink vss vss sg13_lv_nmos w=0.5u l=20u ; mirror unit
+
+* Source and sink the summing-node currents
+xraise_p_01 sp raise raise_p_01 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_p_02 raise_p_01 raise raise_p_02 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_p_03 raise_p_02 raise raise_p_03 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_p_04 raise_p_03 raise raise_p_04 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_p_05 raise_p_04 raise raise_p_05 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_p_06 raise_p_05 raise raise_p_06 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_p_07 raise_p_06 raise vdd vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_p_01 sp lower_sink lower_p_01 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_p_02 lower_p_01 lower_sink lower_p_02 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_p_03 lower_p_02 lower_sink lower_p_03 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_p_04 lower_p_03 lower_sink lower_p_04 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_p_05 lower_p_04 lower_sink lower_p_05 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_p_06 lower_p_05 lower_sink lower_p_06 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_p_07 lower_p_06 lower_sink vss vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+
+xlower_n_01 sn lower lower_n_01 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_n_02 lower_n_01 lower lower_n_02 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_n_03 lower_n_02 lower lower_n_03 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_n_04 lower_n_03 lower lower_n_04 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_n_05 lower_n_04 lower lower_n_05 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_n_06 lower_n_05 lower lower_n_06 vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xlower_n_07 lower_n_06 lower vdd vdd sg13_lv_pmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_n_01 sn raise_sink raise_n_01 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_n_02 raise_n_01 raise_sink raise_n_02 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_n_03 raise_n_02 raise_sink raise_n_03 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_n_04 raise_n_03 raise_sink raise_n_04 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_n_05 raise_n_04 raise_sink raise_n_05 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_n_06 raise_n_05 raise_sink raise_n_06 vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
+xraise_n_07 raise_n_06 raise_sink vss vss sg13_lv_nmos w=0.5u l=20u ; seven in series carry a seventh
 
 * Common-mode DC servo
 * Hold the mean of the summing nodes at VCM against the gate current of the attenuator

@@ -22,8 +22,8 @@ xpair_b fb inn tail vss sg13_lv_nmos w=400u l=1u ng=20 ; 400 um2 for flicker noi
 * common-mode loop pull the outputs off either rail.
 xfold_a fa vbr vdd vdd sg13_lv_pmos w=1u l=2u m=28 ; 70 uA, 14 times the replica
 xfold_b fb vbr vdd vdd sg13_lv_pmos w=1u l=2u m=28 ; 70 uA, 14 times the replica
-xtrim_a fa cmg vdd vdd sg13_lv_pmos w=1u l=2u m=8 ; 0 to 20 uA, centred on the 10 uA still needed
-xtrim_b fb cmg vdd vdd sg13_lv_pmos w=1u l=2u m=8 ; 0 to 20 uA, centred on the 10 uA still needed
+xtrim_a fa cmg vdd vdd sg13_lv_pmos w=1u l=2u m=15 ; 0 to 19 uA, centred on the 8.7 uA still needed
+xtrim_b fb cmg vdd vdd sg13_lv_pmos w=1u l=2u m=15 ; 0 to 19 uA, centred on the 8.7 uA still needed
 
 * Replica of the input pair
 * The follower holds the replica drains a Vgs above the fold gate, near the pair's own drain
@@ -43,14 +43,14 @@ xcasn_a o1a vbnc na vss sg13_lv_nmos w=10u l=0.5u ; 20 uA near weak inversion
 xcasn_b o1b vbnc nb vss sg13_lv_nmos w=10u l=0.5u ; 20 uA near weak inversion
 
 * Output stage
-xdrive_a outp o1a vss vss sg13_lv_nmos w=10u l=0.5u ; sets the first-stage level near 0.4 V
-xdrive_b outn o1b vss vss sg13_lv_nmos w=10u l=0.5u ; sets the first-stage level near 0.4 V
+xdrive_a outp o1a vss vss sg13_lv_nmos w=8u l=1u ; first-stage level near 0.35 V at fast_hot keeps the NMOS cascode saturated
+xdrive_b outn o1b vss vss sg13_lv_nmos w=8u l=1u ; first-stage level near 0.35 V at fast_hot keeps the NMOS cascode saturated
 xload_a outp vbo vdd vdd sg13_lv_pmos w=4u l=1u m=7 ; 35 uA, saturated up to 0.7 V at 1.08 V
 xload_b outn vbo vdd vdd sg13_lv_pmos w=4u l=1u m=7 ; 35 uA, saturated up to 0.7 V at 1.08 V
 
 * Miller compensation for the 40 dB range
-xzero_a o1a za vss rppd w=0.5u l=3u ; about 1/gm of the output stage
-xzero_b o1b zb vss rppd w=0.5u l=3u ; about 1/gm of the output stage
+xzero_a o1a za vss rppd w=0.5u l=5u ; above 1/gm of the output stage, so its zero leads the 20 dB crossover
+xzero_b o1b zb vss rppd w=0.5u l=5u ; above 1/gm of the output stage, so its zero leads the 20 dB crossover
 xmiller_a za outp cap_cmim w=31.6u l=31.6u ; 1.5 pF, loop crossover near 1 MHz at code 0
 xmiller_b zb outn cap_cmim w=31.6u l=31.6u ; 1.5 pF, loop crossover near 1 MHz at code 0
 
@@ -82,17 +82,26 @@ xcasn_ref vbnc vbnc vss vss sg13_lv_nmos w=1u l=2u ; Vgs of the cascode plus the
 xcasp_sink vbpc ibn vss vss sg13_lv_nmos w=4u l=2u ; 5 uA
 xcasp_ref vbpc vbpc vdd vdd sg13_lv_pmos w=1u l=4u ; Vsg of the cascode plus the fold headroom
 
-* Common-mode feedback on the outputs
-xsense_a cmd outp sense_a vss sg13_lv_nmos w=4u l=1u ; weak inversion, low Vgs
-xsense_b cmd outn sense_b vss sg13_lv_nmos w=4u l=1u ; weak inversion, low Vgs
-xrefer_a vdd vcm refer_a vss sg13_lv_nmos w=4u l=1u ; weak inversion, low Vgs
-xrefer_b vdd vcm refer_b vss sg13_lv_nmos w=4u l=1u ; weak inversion, low Vgs
-xdegen_sense_a sense_a cmt vss rppd w=0.5u l=38.5u ; 20 kohm, halves the pair's gm for 50 mV
-xdegen_sense_b sense_b cmt vss rppd w=0.5u l=38.5u ; 20 kohm, halves the pair's gm for 50 mV
-xdegen_refer_a refer_a cmt vss rppd w=0.5u l=38.5u ; 20 kohm, halves the pair's gm for 50 mV
-xdegen_refer_b refer_b cmt vss rppd w=0.5u l=38.5u ; 20 kohm, halves the pair's gm for 50 mV
+* Average the outputs
+* The resistors average linearly over the whole swing, where a sense pair on each output
+* rectifies. They load the second stage, so they are made as high as the area allows.
+xaverage_p outp cm_sense vss rppd w=0.5u l=1920u ; 1 Mohm, light beside the output resistance
+xaverage_n outn cm_sense vss rppd w=0.5u l=1920u ; 1 Mohm, light beside the output resistance
+xaverage_bypass_p outp cm_sense cap_cmim w=13u l=13u ; 0.25 pF, best common-mode margin over 0.1 to 0.5 pF
+xaverage_bypass_n outn cm_sense cap_cmim w=13u l=13u ; 0.25 pF, best common-mode margin over 0.1 to 0.5 pF
+
+* Common-mode feedback on the output average
+xsense_a cmd cm_sense sense_a vss sg13_lv_nmos w=16u l=0.5u ; low Vgs keeps the tail saturated at slow_cold
+xsense_b cmd cm_sense sense_b vss sg13_lv_nmos w=16u l=0.5u ; low Vgs keeps the tail saturated at slow_cold
+xrefer_a cm_return vcm refer_a vss sg13_lv_nmos w=16u l=0.5u ; low Vgs keeps the tail saturated at slow_cold
+xrefer_b cm_return vcm refer_b vss sg13_lv_nmos w=16u l=0.5u ; low Vgs keeps the tail saturated at slow_cold
+xdegen_sense_a sense_a cmt vss rppd w=0.5u l=38.5u ; 20 kohm, sets the common-mode loop gain for its margin
+xdegen_sense_b sense_b cmt vss rppd w=0.5u l=38.5u ; 20 kohm, sets the common-mode loop gain for its margin
+xdegen_refer_a refer_a cmt vss rppd w=0.5u l=38.5u ; 20 kohm, sets the common-mode loop gain for its margin
+xdegen_refer_b refer_b cmt vss rppd w=0.5u l=38.5u ; 20 kohm, sets the common-mode loop gain for its margin
 xcm_tail cmt ibn vss vss sg13_lv_nmos w=4u l=2u m=2 ; 10 uA
-xcm_ref cmd cmd vdd vdd sg13_lv_pmos w=1u l=2u m=4 ; half the trim units, 0 to 20 uA of trim
+xcm_ref cmd cmd vdd vdd sg13_lv_pmos w=1u l=2u m=8 ; trim is 15/8 of the sensed current, balanced at half the tail
+xcm_return cm_return cm_return vdd vdd sg13_lv_pmos w=1u l=2u m=8 ; matches the sense drain level, so no Vds offset
 xcm_line cmd cmg vss rppd w=0.5u l=10u ; 5 kohm, its pole far above the loop crossover
 * The stability bench breaks the common-mode loop across this resistor.
 
