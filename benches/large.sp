@@ -7,7 +7,9 @@
 .include cells/coblin.sp
 .include rtl/coblin_ctrl.sp
 
-.option method=gear reltol=1e-4
+* Loosen the step control, because the kit's MOS models make every time point costly, and let
+* the controller's XSPICE bridges keep the usual truncation tolerance.
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 xtrtol=7
 .save v(ant0p) v(ant0n) v(bs) v(clk)
 + v(xdut.xmod.out1p) v(xdut.xmod.out1n) v(xdut.xmod.out2p) v(xdut.xmod.out2n)
 
@@ -17,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 
 * power up, release reset, and run two carrier cycles after the first rising zero crossing
-tran 1n 44.8u
+tran 10n 44.8u
 let port = v(ant0p) - v(ant0n)
 let bs = v(bs)
 let clk = v(clk)

@@ -13,7 +13,9 @@
 ipullp vdd xdut.outp pwl(0 {pull} 2.5u {pull} 2.51u 0)
 ipulln vdd xdut.outn pwl(0 {pull} 2.5u {pull} 2.51u 0)
 
-.option method=gear reltol=1e-4
+* Loosen the step control, because the kit's MOS models make every time point costly, and let
+* the controller's XSPICE bridges keep the usual truncation tolerance.
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 xtrtol=7
 .save v(ant0p) v(ant0n) v(rst_n) v(xdut.outp) v(xdut.outn)
 + v(xdut.xmod.out1p) v(xdut.xmod.out1n) v(xdut.xmod.out2p) v(xdut.xmod.out2n)
 
@@ -23,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 
 * power up with reset held, release, and watch 20 us
-tran 2n 24.03u
+tran 10n 24.03u
 let port = v(ant0p) - v(ant0n)
 let rstn = v(rst_n)
 let lnap = v(xdut.outp)
@@ -37,7 +39,7 @@ wrdata wave_ramp.txt port rstn lnap lnan int1p int1n int2p int2n
 * again with the outputs carried to the rail
 alterparam pull=200u
 reset
-tran 2n 24.03u
+tran 10n 24.03u
 let port = v(ant0p) - v(ant0n)
 let rstn = v(rst_n)
 let lnap = v(xdut.outp)

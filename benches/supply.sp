@@ -7,14 +7,16 @@
 .include cells/coblin.sp
 .include build/ctrl/coblin_ctrl.spice
 
-.option method=gear reltol=1e-4
+* Loosen the step control, because the kit's MOS models make every time point costly, and let
+* the controller's XSPICE bridges keep the usual truncation tolerance.
+.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 xtrtol=7
 .save i(vdd)
 
 .control
 set num_threads=1
 
 * average 32 clocks, one microsecond after reset release
-tran 2n 6.05u
+tran 10n 6.05u
 meas tran idd avg i(vdd) from=4.0u to=6.0u
 let idd_ma = -1e3 * idd
 echo "idd_ma = $&idd_ma"

@@ -11,6 +11,10 @@ xlowbar lowbar bsbar p2d vdd vss sg13g2_nand2_1      ; REFN on the positive side
 xlow low lowbar vdd vss sg13g2_inv_1                 ; drives about 10 fF of switch gates
 xrstbar rstbar rst vdd vss sg13g2_inv_1              ; complement for the reset switches
 
+* reference decoupling
+xdecouplep refp vss cap_cmim w=81.6u l=81.6u   ; 10 pF keeps the dip from one reference transfer near 25 mV
+xdecouplen refn vss cap_cmim w=81.6u l=81.6u   ; matches xdecouplep
+
 * first integrator, sampling
 xsample1pn left1p p1d inp vss sg13_lv_nmos w=6u l=0.13u     ; input switch, about 2 kohm at slow_cold, over ten time constants in phase 1
 xsample1pp left1p p1db inp vdd sg13_lv_pmos w=12u l=0.13u   ; PMOS half carries the upper part of the input range
@@ -22,10 +26,9 @@ xbottom1nn right1n p1 vcm vss sg13_lv_nmos w=8u l=0.13u     ; matches xbottom1pn
 xbottom1np right1n p1b vcm vdd sg13_lv_pmos w=8u l=0.13u    ; matches xbottom1pp
 
 * first integrator, reference
-xrefp1pn left1p high refp vss sg13_lv_nmos w=1u l=0.13u     ; helps the PMOS at the fast corner
+* REFP is switched by a PMOS alone, because an NMOS half would add little conductance at 0.70 V.
 xrefp1pp left1p highbar refp vdd sg13_lv_pmos w=4u l=0.13u  ; about 2 kohm, slows the plate step so the OTA output spikes less
 xrefn1pn left1p low refn vss sg13_lv_nmos w=0.5u l=0.13u    ; 0.20 V needs only an NMOS, about 2 kohm to match the REFP switch
-xrefp1nn left1n low refp vss sg13_lv_nmos w=1u l=0.13u      ; matches xrefp1pn
 xrefp1np left1n lowbar refp vdd sg13_lv_pmos w=4u l=0.13u   ; matches xrefp1pp
 xrefn1nn left1n high refn vss sg13_lv_nmos w=0.5u l=0.13u   ; matches xrefn1pn
 
@@ -38,7 +41,7 @@ xsum1np right1n p2b sum1p vdd sg13_lv_pmos w=12u l=0.13u    ; matches xsum1pp
 * first integrator, capacitors
 xsample1p right1p left1p cap_cmim w=18.25u l=18.25u   ; 0.5 pF halves the kick on the LNA against 1 pF and still leaves kT/C below the stretch SNDR
 xsample1n right1n left1n cap_cmim w=18.25u l=18.25u   ; matches xsample1p
-xhold1p sum1n out1p cap_cmim w=36.5u l=36.5u          ; 2.0 pF for a coefficient of 0.25, which keeps the output 0.24 V from the rails at 0.9 of full scale
+xhold1p sum1n out1p cap_cmim w=36.5u l=36.5u          ; 2.0 pF for a coefficient of 0.25, which keeps the settled output 0.24 V from the rails at 0.9 of full scale
 xhold1n sum1p out1n cap_cmim w=36.5u l=36.5u          ; matches xhold1p
 
 * first integrator, reset
@@ -55,10 +58,10 @@ xsample2pn left2p p1d out1p vss sg13_lv_nmos w=3u l=0.13u      ; half the first 
 xsample2pp left2p p1db out1p vdd sg13_lv_pmos w=6u l=0.13u     ; PMOS half carries the upper part of the range
 xsample2nn left2n p1d out1n vss sg13_lv_nmos w=3u l=0.13u      ; matches xsample2pn
 xsample2np left2n p1db out1n vdd sg13_lv_pmos w=6u l=0.13u     ; matches xsample2pp
-xcommon2pn left2p p2d vcm vss sg13_lv_nmos w=2u l=0.13u        ; returns the sampling plate to VCM in phase 2
-xcommon2pp left2p p2db vcm vdd sg13_lv_pmos w=2u l=0.13u       ; PMOS half for the fast corner
-xcommon2nn left2n p2d vcm vss sg13_lv_nmos w=2u l=0.13u        ; matches xcommon2pn
-xcommon2np left2n p2db vcm vdd sg13_lv_pmos w=2u l=0.13u       ; matches xcommon2pp
+xcommon2pn left2p p2d vcm vss sg13_lv_nmos w=6u l=0.13u        ; returns the sampling plate to VCM in phase 2, about 3 kohm at slow_cold
+xcommon2pp left2p p2db vcm vdd sg13_lv_pmos w=6u l=0.13u       ; PMOS half for the fast corner
+xcommon2nn left2n p2d vcm vss sg13_lv_nmos w=6u l=0.13u        ; matches xcommon2pn
+xcommon2np left2n p2db vcm vdd sg13_lv_pmos w=6u l=0.13u       ; matches xcommon2pp
 xbottom2pn right2p p1 vcm vss sg13_lv_nmos w=4u l=0.13u        ; bottom-plate switch shared by both input capacitors
 xbottom2pp right2p p1b vcm vdd sg13_lv_pmos w=4u l=0.13u       ; PMOS half cancels part of the NMOS charge
 xbottom2nn right2n p1 vcm vss sg13_lv_nmos w=4u l=0.13u        ; matches xbottom2pn
@@ -69,10 +72,8 @@ xidle2pn dac2p p1d vcm vss sg13_lv_nmos w=2u l=0.13u           ; holds the refer
 xidle2pp dac2p p1db vcm vdd sg13_lv_pmos w=2u l=0.13u          ; PMOS half for the fast corner
 xidle2nn dac2n p1d vcm vss sg13_lv_nmos w=2u l=0.13u           ; matches xidle2pn
 xidle2np dac2n p1db vcm vdd sg13_lv_pmos w=2u l=0.13u          ; matches xidle2pp
-xrefp2pn dac2p high refp vss sg13_lv_nmos w=0.5u l=0.13u       ; half the first stage for 0.12 pF
-xrefp2pp dac2p highbar refp vdd sg13_lv_pmos w=2u l=0.13u      ; carries 0.70 V
-xrefn2pn dac2p low refn vss sg13_lv_nmos w=0.5u l=0.13u        ; carries 0.20 V
-xrefp2nn dac2n low refp vss sg13_lv_nmos w=0.5u l=0.13u        ; matches xrefp2pn
+xrefp2pp dac2p highbar refp vdd sg13_lv_pmos w=2u l=0.13u      ; about 4 kohm is enough for 0.12 pF
+xrefn2pn dac2p low refn vss sg13_lv_nmos w=0.5u l=0.13u        ; about 2 kohm at 0.20 V
 xrefp2np dac2n lowbar refp vdd sg13_lv_pmos w=2u l=0.13u       ; matches xrefp2pp
 xrefn2nn dac2n high refn vss sg13_lv_nmos w=0.5u l=0.13u       ; matches xrefn2pn
 
@@ -87,7 +88,7 @@ xsample2p right2p left2p cap_cmim w=12.6u l=12.6u   ; 0.24 pF for a coefficient 
 xsample2n right2n left2n cap_cmim w=12.6u l=12.6u   ; matches xsample2p
 xdac2p right2p dac2p cap_cmim w=8.9u l=8.9u         ; 0.12 pF, half of xsample2p as the loop needs for two zeros at DC
 xdac2n right2n dac2n cap_cmim w=8.9u l=8.9u         ; matches xdac2p
-xhold2p sum2n out2p cap_cmim w=23u l=23u            ; 0.8 pF keeps the output 0.24 V from the rails at 0.9 of full scale
+xhold2p sum2n out2p cap_cmim w=23u l=23u            ; 0.8 pF keeps the settled output 0.24 V from the rails at 0.9 of full scale
 xhold2n sum2p out2n cap_cmim w=23u l=23u            ; matches xhold2p
 
 * second integrator, reset
@@ -103,28 +104,28 @@ xota2 sum2p sum2n out2p out2n vcm ib2 vdd vss int_ota2
 xcomp out2p out2n pc bs vdd vss comp
 
 * wire loads
-cwiresum1p sum1p vss 6f
-cwiresum1n sum1n vss 6f
-cwireout1p out1p vss 15f
-cwireout1n out1n vss 15f
-cwiresum2p sum2p vss 6f
-cwiresum2n sum2n vss 6f
-cwireout2p out2p vss 10f
-cwireout2n out2n vss 10f
-cwireleft1p left1p vss 5f
-cwireleft1n left1n vss 5f
-cwirehigh high vss 20f
-cwirehighbar highbar vss 20f
-cwirelow low vss 20f
-cwirelowbar lowbar vss 20f
-cwirep1 p1 vss 30f
-cwirep1b p1b vss 30f
-cwirep1d p1d vss 30f
-cwirep1db p1db vss 30f
-cwirep2 p2 vss 30f
-cwirep2b p2b vss 30f
-cwirep2d p2d vss 30f
-cwirep2db p2db vss 30f
-cwirebs bs vss 20f
+cwiresum1p sum1p vss 6f   ; 60 um
+cwiresum1n sum1n vss 6f   ; 60 um
+cwireout1p out1p vss 15f  ; 150 um
+cwireout1n out1n vss 15f  ; 150 um
+cwiresum2p sum2p vss 6f   ; 60 um
+cwiresum2n sum2n vss 6f   ; 60 um
+cwireout2p out2p vss 10f  ; 100 um
+cwireout2n out2n vss 10f  ; 100 um
+cwireleft1p left1p vss 5f   ; 50 um
+cwireleft1n left1n vss 5f   ; 50 um
+cwirehigh high vss 20f  ; 200 um
+cwirehighbar highbar vss 20f  ; 200 um
+cwirelow low vss 20f  ; 200 um
+cwirelowbar lowbar vss 20f  ; 200 um
+cwirep1 p1 vss 30f  ; 300 um
+cwirep1b p1b vss 30f  ; 300 um
+cwirep1d p1d vss 30f  ; 300 um
+cwirep1db p1db vss 30f  ; 300 um
+cwirep2 p2 vss 30f  ; 300 um
+cwirep2b p2b vss 30f  ; 300 um
+cwirep2d p2d vss 30f  ; 300 um
+cwirep2db p2db vss 30f  ; 300 um
+cwirebs bs vss 20f  ; 200 um
 
 .ends mod
