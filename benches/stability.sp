@@ -89,277 +89,139 @@ xsample_cn held_n vcm cap_cmim w=18.3u l=18.3u
 .csparam vsupply_value = {vdd}
 
 * integrator amplifiers in their transfer phase
-* int1 differential loop broken at the inputs, transfer phase, voltage and current injection copies
-vint1_dm_vcm int1_dm_vcm 0 0.45
-vint1_dm_refn int1_dm_refn 0 0.20
-iint1_dm_v_bias vdd int1_dm_v_ib dc 5u
-xint1_dm_v_holdp int1_dm_v_sumn int1_dm_v_outp cap_cmim w=36.5u l=36.5u
-rint1_dm_v_dcp int1_dm_v_sumn int1_dm_v_outp 1e10
-xint1_dm_v_resetnp int1_dm_v_sumn 0 int1_dm_v_outp 0 sg13_lv_nmos w=4u l=0.13u
-xint1_dm_v_resetpp int1_dm_v_sumn vdd int1_dm_v_outp vdd sg13_lv_pmos w=8u l=0.13u
-cint1_dm_v_wiresump int1_dm_v_sumn 0 6f
-cint1_dm_v_wireoutp int1_dm_v_outp 0 15f
-xint1_dm_v_samplep int1_dm_v_rightp int1_dm_v_leftp cap_cmim w=18.25u l=18.25u
-xint1_dm_v_summingnp int1_dm_v_rightp vdd int1_dm_v_sumn 0 sg13_lv_nmos w=12u l=0.13u
-xint1_dm_v_summingpp int1_dm_v_rightp 0 int1_dm_v_sumn vdd sg13_lv_pmos w=12u l=0.13u
-xint1_dm_v_referencep int1_dm_v_leftp vdd int1_dm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint1_dm_v_nextnp int1_dm_v_outp 0 int1_dm_vcm 0 sg13_lv_nmos w=3u l=0.13u
-xint1_dm_v_nextpp int1_dm_v_outp vdd int1_dm_vcm vdd sg13_lv_pmos w=6u l=0.13u
-xint1_dm_v_holdn int1_dm_v_sump int1_dm_v_outn cap_cmim w=36.5u l=36.5u
-rint1_dm_v_dcn int1_dm_v_sump int1_dm_v_outn 1e10
-xint1_dm_v_resetnn int1_dm_v_sump 0 int1_dm_v_outn 0 sg13_lv_nmos w=4u l=0.13u
-xint1_dm_v_resetpn int1_dm_v_sump vdd int1_dm_v_outn vdd sg13_lv_pmos w=8u l=0.13u
-cint1_dm_v_wiresumn int1_dm_v_sump 0 6f
-cint1_dm_v_wireoutn int1_dm_v_outn 0 15f
-xint1_dm_v_samplen int1_dm_v_rightn int1_dm_v_leftn cap_cmim w=18.25u l=18.25u
-xint1_dm_v_summingnn int1_dm_v_rightn vdd int1_dm_v_sump 0 sg13_lv_nmos w=12u l=0.13u
-xint1_dm_v_summingpn int1_dm_v_rightn 0 int1_dm_v_sump vdd sg13_lv_pmos w=12u l=0.13u
-xint1_dm_v_referencen int1_dm_v_leftn vdd int1_dm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint1_dm_v_nextnn int1_dm_v_outn 0 int1_dm_vcm 0 sg13_lv_nmos w=3u l=0.13u
-xint1_dm_v_nextpn int1_dm_v_outn vdd int1_dm_vcm vdd sg13_lv_pmos w=6u l=0.13u
-xint1_dm_v_ota int1_dm_v_ap int1_dm_v_an int1_dm_v_outp int1_dm_v_outn int1_dm_vcm int1_dm_v_ib vdd 0 int_ota
+* Their supply stays at zero while the LNA cases run, so that their operating point cannot
+* disturb the LNA's, and is raised for the integrator sweep alone.
+vloop_supply vdd_loop 0 0
+* Each integrator is held in its transfer phase, where its loops are weakest. The switches are the modulator's,
+* held on or off. The 10 Gohm resistors only set the operating point of the summing nodes.
+.subckt int1_transfer sump sumn outp outn vcm refn vdd vss
+xholdp sumn outp cap_cmim w=36.5u l=36.5u
+xholdn sump outn cap_cmim w=36.5u l=36.5u
+rdcp sumn outp 1e10
+rdcn sump outn 1e10
+xresetpn sumn vss outp vss sg13_lv_nmos w=4u l=0.13u
+xresetpp sumn vdd outp vdd sg13_lv_pmos w=8u l=0.13u
+xresetnn sump vss outn vss sg13_lv_nmos w=4u l=0.13u
+xresetnp sump vdd outn vdd sg13_lv_pmos w=8u l=0.13u
+xsamplep rightp leftp cap_cmim w=18.25u l=18.25u
+xsamplen rightn leftn cap_cmim w=18.25u l=18.25u
+xsumpn rightp vdd sumn vss sg13_lv_nmos w=12u l=0.13u
+xsumpp rightp vss sumn vdd sg13_lv_pmos w=12u l=0.13u
+xsumnn rightn vdd sump vss sg13_lv_nmos w=12u l=0.13u
+xsumnp rightn vss sump vdd sg13_lv_pmos w=12u l=0.13u
+xreferencep leftp vdd refn vss sg13_lv_nmos w=0.5u l=0.13u
+xreferencen leftn vdd refn vss sg13_lv_nmos w=0.5u l=0.13u
+xnextpn outp vss vcm vss sg13_lv_nmos w=3u l=0.13u
+xnextpp outp vdd vcm vdd sg13_lv_pmos w=6u l=0.13u
+xnextnn outn vss vcm vss sg13_lv_nmos w=3u l=0.13u
+xnextnp outn vdd vcm vdd sg13_lv_pmos w=6u l=0.13u
+cwiresump sump vss 6f
+cwiresumn sumn vss 6f
+cwireoutp outp vss 15f
+cwireoutn outn vss 15f
+.ends int1_transfer
+
+.subckt int2_transfer sump sumn outp outn vcm refn vdd vss
+xholdp sumn outp cap_cmim w=23u l=23u
+xholdn sump outn cap_cmim w=23u l=23u
+rdcp sumn outp 1e10
+rdcn sump outn 1e10
+xresetpn sumn vss outp vss sg13_lv_nmos w=2u l=0.13u
+xresetpp sumn vdd outp vdd sg13_lv_pmos w=4u l=0.13u
+xresetnn sump vss outn vss sg13_lv_nmos w=2u l=0.13u
+xresetnp sump vdd outn vdd sg13_lv_pmos w=4u l=0.13u
+xsamplep rightp leftp cap_cmim w=12.6u l=12.6u
+xsamplen rightn leftn cap_cmim w=12.6u l=12.6u
+xdacp rightp dacp cap_cmim w=8.9u l=8.9u
+xdacn rightn dacn cap_cmim w=8.9u l=8.9u
+xsumpn rightp vdd sumn vss sg13_lv_nmos w=6u l=0.13u
+xsumpp rightp vss sumn vdd sg13_lv_pmos w=6u l=0.13u
+xsumnn rightn vdd sump vss sg13_lv_nmos w=6u l=0.13u
+xsumnp rightn vss sump vdd sg13_lv_pmos w=6u l=0.13u
+xcommonpn leftp vdd vcm vss sg13_lv_nmos w=6u l=0.13u
+xcommonpp leftp vss vcm vdd sg13_lv_pmos w=6u l=0.13u
+xcommonnn leftn vdd vcm vss sg13_lv_nmos w=6u l=0.13u
+xcommonnp leftn vss vcm vdd sg13_lv_pmos w=6u l=0.13u
+xreferencep dacp vdd refn vss sg13_lv_nmos w=0.5u l=0.13u
+xreferencen dacn vdd refn vss sg13_lv_nmos w=0.5u l=0.13u
+xcomparator outp outn vss bit vdd vss comp
+cwiresump sump vss 6f
+cwiresumn sumn vss 6f
+cwireoutp outp vss 10f
+cwireoutn outn vss 10f
+.ends int2_transfer
+
+vloop_vcm loop_vcm 0 0.45
+vloop_refn loop_refn 0 0.20
+* int1 differential loop, broken at the inputs, voltage injection
+iint1_dm_v_bias vdd_loop int1_dm_v_ib dc 5u
+xint1_dm_v_network int1_dm_v_sump int1_dm_v_sumn int1_dm_v_outp int1_dm_v_outn loop_vcm loop_refn vdd_loop 0 int1_transfer
+xint1_dm_v_ota int1_dm_v_ap int1_dm_v_an int1_dm_v_outp int1_dm_v_outn loop_vcm int1_dm_v_ib vdd_loop 0 int_ota
 vint1_dm_v_injectp int1_dm_v_ap int1_dm_v_sump dc 0 ac 1
 vint1_dm_v_injectn int1_dm_v_an int1_dm_v_sumn dc 0 ac -1
 iint1_dm_v_injectp 0 int1_dm_v_ap dc 0 ac 0
 iint1_dm_v_injectn 0 int1_dm_v_an dc 0 ac 0
-iint1_dm_i_bias vdd int1_dm_i_ib dc 5u
-xint1_dm_i_holdp int1_dm_i_sumn int1_dm_i_outp cap_cmim w=36.5u l=36.5u
-rint1_dm_i_dcp int1_dm_i_sumn int1_dm_i_outp 1e10
-xint1_dm_i_resetnp int1_dm_i_sumn 0 int1_dm_i_outp 0 sg13_lv_nmos w=4u l=0.13u
-xint1_dm_i_resetpp int1_dm_i_sumn vdd int1_dm_i_outp vdd sg13_lv_pmos w=8u l=0.13u
-cint1_dm_i_wiresump int1_dm_i_sumn 0 6f
-cint1_dm_i_wireoutp int1_dm_i_outp 0 15f
-xint1_dm_i_samplep int1_dm_i_rightp int1_dm_i_leftp cap_cmim w=18.25u l=18.25u
-xint1_dm_i_summingnp int1_dm_i_rightp vdd int1_dm_i_sumn 0 sg13_lv_nmos w=12u l=0.13u
-xint1_dm_i_summingpp int1_dm_i_rightp 0 int1_dm_i_sumn vdd sg13_lv_pmos w=12u l=0.13u
-xint1_dm_i_referencep int1_dm_i_leftp vdd int1_dm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint1_dm_i_nextnp int1_dm_i_outp 0 int1_dm_vcm 0 sg13_lv_nmos w=3u l=0.13u
-xint1_dm_i_nextpp int1_dm_i_outp vdd int1_dm_vcm vdd sg13_lv_pmos w=6u l=0.13u
-xint1_dm_i_holdn int1_dm_i_sump int1_dm_i_outn cap_cmim w=36.5u l=36.5u
-rint1_dm_i_dcn int1_dm_i_sump int1_dm_i_outn 1e10
-xint1_dm_i_resetnn int1_dm_i_sump 0 int1_dm_i_outn 0 sg13_lv_nmos w=4u l=0.13u
-xint1_dm_i_resetpn int1_dm_i_sump vdd int1_dm_i_outn vdd sg13_lv_pmos w=8u l=0.13u
-cint1_dm_i_wiresumn int1_dm_i_sump 0 6f
-cint1_dm_i_wireoutn int1_dm_i_outn 0 15f
-xint1_dm_i_samplen int1_dm_i_rightn int1_dm_i_leftn cap_cmim w=18.25u l=18.25u
-xint1_dm_i_summingnn int1_dm_i_rightn vdd int1_dm_i_sump 0 sg13_lv_nmos w=12u l=0.13u
-xint1_dm_i_summingpn int1_dm_i_rightn 0 int1_dm_i_sump vdd sg13_lv_pmos w=12u l=0.13u
-xint1_dm_i_referencen int1_dm_i_leftn vdd int1_dm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint1_dm_i_nextnn int1_dm_i_outn 0 int1_dm_vcm 0 sg13_lv_nmos w=3u l=0.13u
-xint1_dm_i_nextpn int1_dm_i_outn vdd int1_dm_vcm vdd sg13_lv_pmos w=6u l=0.13u
-xint1_dm_i_ota int1_dm_i_ap int1_dm_i_an int1_dm_i_outp int1_dm_i_outn int1_dm_vcm int1_dm_i_ib vdd 0 int_ota
-vint1_dm_i_injectp int1_dm_i_ap int1_dm_i_sump dc 0 ac 0
-vint1_dm_i_injectn int1_dm_i_an int1_dm_i_sumn dc 0 ac 0
-iint1_dm_i_injectp 0 int1_dm_i_ap dc 0 ac 1
-iint1_dm_i_injectn 0 int1_dm_i_an dc 0 ac -1
-
-* int1 common-mode loop broken at the outputs, transfer phase, voltage and current injection copies
-vint1_cm_vcm int1_cm_vcm 0 0.45
-vint1_cm_refn int1_cm_refn 0 0.20
-iint1_cm_v_bias vdd int1_cm_v_ib dc 5u
-xint1_cm_v_holdp int1_cm_v_sumn int1_cm_v_outp cap_cmim w=36.5u l=36.5u
-rint1_cm_v_dcp int1_cm_v_sumn int1_cm_v_outp 1e10
-xint1_cm_v_resetnp int1_cm_v_sumn 0 int1_cm_v_outp 0 sg13_lv_nmos w=4u l=0.13u
-xint1_cm_v_resetpp int1_cm_v_sumn vdd int1_cm_v_outp vdd sg13_lv_pmos w=8u l=0.13u
-cint1_cm_v_wiresump int1_cm_v_sumn 0 6f
-cint1_cm_v_wireoutp int1_cm_v_outp 0 15f
-xint1_cm_v_samplep int1_cm_v_rightp int1_cm_v_leftp cap_cmim w=18.25u l=18.25u
-xint1_cm_v_summingnp int1_cm_v_rightp vdd int1_cm_v_sumn 0 sg13_lv_nmos w=12u l=0.13u
-xint1_cm_v_summingpp int1_cm_v_rightp 0 int1_cm_v_sumn vdd sg13_lv_pmos w=12u l=0.13u
-xint1_cm_v_referencep int1_cm_v_leftp vdd int1_cm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint1_cm_v_nextnp int1_cm_v_outp 0 int1_cm_vcm 0 sg13_lv_nmos w=3u l=0.13u
-xint1_cm_v_nextpp int1_cm_v_outp vdd int1_cm_vcm vdd sg13_lv_pmos w=6u l=0.13u
-xint1_cm_v_holdn int1_cm_v_sump int1_cm_v_outn cap_cmim w=36.5u l=36.5u
-rint1_cm_v_dcn int1_cm_v_sump int1_cm_v_outn 1e10
-xint1_cm_v_resetnn int1_cm_v_sump 0 int1_cm_v_outn 0 sg13_lv_nmos w=4u l=0.13u
-xint1_cm_v_resetpn int1_cm_v_sump vdd int1_cm_v_outn vdd sg13_lv_pmos w=8u l=0.13u
-cint1_cm_v_wiresumn int1_cm_v_sump 0 6f
-cint1_cm_v_wireoutn int1_cm_v_outn 0 15f
-xint1_cm_v_samplen int1_cm_v_rightn int1_cm_v_leftn cap_cmim w=18.25u l=18.25u
-xint1_cm_v_summingnn int1_cm_v_rightn vdd int1_cm_v_sump 0 sg13_lv_nmos w=12u l=0.13u
-xint1_cm_v_summingpn int1_cm_v_rightn 0 int1_cm_v_sump vdd sg13_lv_pmos w=12u l=0.13u
-xint1_cm_v_referencen int1_cm_v_leftn vdd int1_cm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint1_cm_v_nextnn int1_cm_v_outn 0 int1_cm_vcm 0 sg13_lv_nmos w=3u l=0.13u
-xint1_cm_v_nextpn int1_cm_v_outn vdd int1_cm_vcm vdd sg13_lv_pmos w=6u l=0.13u
-xint1_cm_v_amplifier int1_cm_v_sump int1_cm_v_sumn int1_cm_v_driverp int1_cm_v_drivern int1_cm_v_control int1_cm_v_ib vdd 0 int_ota_amplifier
-xint1_cm_v_cmfb int1_cm_v_outp int1_cm_v_outn int1_cm_vcm int1_cm_v_control int1_cm_v_ib vdd 0 int_ota_cmfb
+* int1 common-mode loop, broken at the outputs, voltage injection
+iint1_cm_v_bias vdd_loop int1_cm_v_ib dc 5u
+xint1_cm_v_network int1_cm_v_sump int1_cm_v_sumn int1_cm_v_outp int1_cm_v_outn loop_vcm loop_refn vdd_loop 0 int1_transfer
+xint1_cm_v_amplifier int1_cm_v_sump int1_cm_v_sumn int1_cm_v_driverp int1_cm_v_drivern int1_cm_v_control int1_cm_v_ib vdd_loop 0 int_ota_amplifier
+xint1_cm_v_cmfb int1_cm_v_outp int1_cm_v_outn loop_vcm int1_cm_v_control int1_cm_v_ib vdd_loop 0 int_ota_cmfb
 vint1_cm_v_injectp int1_cm_v_outp int1_cm_v_driverp dc 0 ac 1
 vint1_cm_v_injectn int1_cm_v_outn int1_cm_v_drivern dc 0 ac 1
 iint1_cm_v_injectp 0 int1_cm_v_outp dc 0 ac 0
 iint1_cm_v_injectn 0 int1_cm_v_outn dc 0 ac 0
-iint1_cm_i_bias vdd int1_cm_i_ib dc 5u
-xint1_cm_i_holdp int1_cm_i_sumn int1_cm_i_outp cap_cmim w=36.5u l=36.5u
-rint1_cm_i_dcp int1_cm_i_sumn int1_cm_i_outp 1e10
-xint1_cm_i_resetnp int1_cm_i_sumn 0 int1_cm_i_outp 0 sg13_lv_nmos w=4u l=0.13u
-xint1_cm_i_resetpp int1_cm_i_sumn vdd int1_cm_i_outp vdd sg13_lv_pmos w=8u l=0.13u
-cint1_cm_i_wiresump int1_cm_i_sumn 0 6f
-cint1_cm_i_wireoutp int1_cm_i_outp 0 15f
-xint1_cm_i_samplep int1_cm_i_rightp int1_cm_i_leftp cap_cmim w=18.25u l=18.25u
-xint1_cm_i_summingnp int1_cm_i_rightp vdd int1_cm_i_sumn 0 sg13_lv_nmos w=12u l=0.13u
-xint1_cm_i_summingpp int1_cm_i_rightp 0 int1_cm_i_sumn vdd sg13_lv_pmos w=12u l=0.13u
-xint1_cm_i_referencep int1_cm_i_leftp vdd int1_cm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint1_cm_i_nextnp int1_cm_i_outp 0 int1_cm_vcm 0 sg13_lv_nmos w=3u l=0.13u
-xint1_cm_i_nextpp int1_cm_i_outp vdd int1_cm_vcm vdd sg13_lv_pmos w=6u l=0.13u
-xint1_cm_i_holdn int1_cm_i_sump int1_cm_i_outn cap_cmim w=36.5u l=36.5u
-rint1_cm_i_dcn int1_cm_i_sump int1_cm_i_outn 1e10
-xint1_cm_i_resetnn int1_cm_i_sump 0 int1_cm_i_outn 0 sg13_lv_nmos w=4u l=0.13u
-xint1_cm_i_resetpn int1_cm_i_sump vdd int1_cm_i_outn vdd sg13_lv_pmos w=8u l=0.13u
-cint1_cm_i_wiresumn int1_cm_i_sump 0 6f
-cint1_cm_i_wireoutn int1_cm_i_outn 0 15f
-xint1_cm_i_samplen int1_cm_i_rightn int1_cm_i_leftn cap_cmim w=18.25u l=18.25u
-xint1_cm_i_summingnn int1_cm_i_rightn vdd int1_cm_i_sump 0 sg13_lv_nmos w=12u l=0.13u
-xint1_cm_i_summingpn int1_cm_i_rightn 0 int1_cm_i_sump vdd sg13_lv_pmos w=12u l=0.13u
-xint1_cm_i_referencen int1_cm_i_leftn vdd int1_cm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint1_cm_i_nextnn int1_cm_i_outn 0 int1_cm_vcm 0 sg13_lv_nmos w=3u l=0.13u
-xint1_cm_i_nextpn int1_cm_i_outn vdd int1_cm_vcm vdd sg13_lv_pmos w=6u l=0.13u
-xint1_cm_i_amplifier int1_cm_i_sump int1_cm_i_sumn int1_cm_i_driverp int1_cm_i_drivern int1_cm_i_control int1_cm_i_ib vdd 0 int_ota_amplifier
-xint1_cm_i_cmfb int1_cm_i_outp int1_cm_i_outn int1_cm_vcm int1_cm_i_control int1_cm_i_ib vdd 0 int_ota_cmfb
+* int1 differential loop, broken at the inputs, current injection
+iint1_dm_i_bias vdd_loop int1_dm_i_ib dc 5u
+xint1_dm_i_network int1_dm_i_sump int1_dm_i_sumn int1_dm_i_outp int1_dm_i_outn loop_vcm loop_refn vdd_loop 0 int1_transfer
+xint1_dm_i_ota int1_dm_i_ap int1_dm_i_an int1_dm_i_outp int1_dm_i_outn loop_vcm int1_dm_i_ib vdd_loop 0 int_ota
+vint1_dm_i_injectp int1_dm_i_ap int1_dm_i_sump dc 0 ac 0
+vint1_dm_i_injectn int1_dm_i_an int1_dm_i_sumn dc 0 ac 0
+iint1_dm_i_injectp 0 int1_dm_i_ap dc 0 ac 1
+iint1_dm_i_injectn 0 int1_dm_i_an dc 0 ac -1
+* int1 common-mode loop, broken at the outputs, current injection
+iint1_cm_i_bias vdd_loop int1_cm_i_ib dc 5u
+xint1_cm_i_network int1_cm_i_sump int1_cm_i_sumn int1_cm_i_outp int1_cm_i_outn loop_vcm loop_refn vdd_loop 0 int1_transfer
+xint1_cm_i_amplifier int1_cm_i_sump int1_cm_i_sumn int1_cm_i_driverp int1_cm_i_drivern int1_cm_i_control int1_cm_i_ib vdd_loop 0 int_ota_amplifier
+xint1_cm_i_cmfb int1_cm_i_outp int1_cm_i_outn loop_vcm int1_cm_i_control int1_cm_i_ib vdd_loop 0 int_ota_cmfb
 vint1_cm_i_injectp int1_cm_i_outp int1_cm_i_driverp dc 0 ac 0
 vint1_cm_i_injectn int1_cm_i_outn int1_cm_i_drivern dc 0 ac 0
 iint1_cm_i_injectp 0 int1_cm_i_outp dc 0 ac 1
 iint1_cm_i_injectn 0 int1_cm_i_outn dc 0 ac 1
-
-* int2 differential loop broken at the inputs, transfer phase, voltage and current injection copies
-vint2_dm_vcm int2_dm_vcm 0 0.45
-vint2_dm_refn int2_dm_refn 0 0.20
-iint2_dm_v_bias vdd int2_dm_v_ib dc 5u
-xint2_dm_v_holdp int2_dm_v_sumn int2_dm_v_outp cap_cmim w=23u l=23u
-rint2_dm_v_dcp int2_dm_v_sumn int2_dm_v_outp 1e10
-xint2_dm_v_resetnp int2_dm_v_sumn 0 int2_dm_v_outp 0 sg13_lv_nmos w=2u l=0.13u
-xint2_dm_v_resetpp int2_dm_v_sumn vdd int2_dm_v_outp vdd sg13_lv_pmos w=4u l=0.13u
-cint2_dm_v_wiresump int2_dm_v_sumn 0 6f
-cint2_dm_v_wireoutp int2_dm_v_outp 0 10f
-xint2_dm_v_samplep int2_dm_v_rightp int2_dm_v_leftp cap_cmim w=12.6u l=12.6u
-xint2_dm_v_summingnp int2_dm_v_rightp vdd int2_dm_v_sumn 0 sg13_lv_nmos w=6u l=0.13u
-xint2_dm_v_summingpp int2_dm_v_rightp 0 int2_dm_v_sumn vdd sg13_lv_pmos w=6u l=0.13u
-xint2_dm_v_dacp int2_dm_v_rightp int2_dm_v_dacp cap_cmim w=8.9u l=8.9u
-xint2_dm_v_referencep int2_dm_v_dacp vdd int2_dm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint2_dm_v_commonnp int2_dm_v_leftp vdd int2_dm_vcm 0 sg13_lv_nmos w=2u l=0.13u
-xint2_dm_v_commonpp int2_dm_v_leftp 0 int2_dm_vcm vdd sg13_lv_pmos w=2u l=0.13u
-xint2_dm_v_holdn int2_dm_v_sump int2_dm_v_outn cap_cmim w=23u l=23u
-rint2_dm_v_dcn int2_dm_v_sump int2_dm_v_outn 1e10
-xint2_dm_v_resetnn int2_dm_v_sump 0 int2_dm_v_outn 0 sg13_lv_nmos w=2u l=0.13u
-xint2_dm_v_resetpn int2_dm_v_sump vdd int2_dm_v_outn vdd sg13_lv_pmos w=4u l=0.13u
-cint2_dm_v_wiresumn int2_dm_v_sump 0 6f
-cint2_dm_v_wireoutn int2_dm_v_outn 0 10f
-xint2_dm_v_samplen int2_dm_v_rightn int2_dm_v_leftn cap_cmim w=12.6u l=12.6u
-xint2_dm_v_summingnn int2_dm_v_rightn vdd int2_dm_v_sump 0 sg13_lv_nmos w=6u l=0.13u
-xint2_dm_v_summingpn int2_dm_v_rightn 0 int2_dm_v_sump vdd sg13_lv_pmos w=6u l=0.13u
-xint2_dm_v_dacn int2_dm_v_rightn int2_dm_v_dacn cap_cmim w=8.9u l=8.9u
-xint2_dm_v_referencen int2_dm_v_dacn vdd int2_dm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint2_dm_v_commonnn int2_dm_v_leftn vdd int2_dm_vcm 0 sg13_lv_nmos w=2u l=0.13u
-xint2_dm_v_commonpn int2_dm_v_leftn 0 int2_dm_vcm vdd sg13_lv_pmos w=2u l=0.13u
-xint2_dm_v_comparator int2_dm_v_outp int2_dm_v_outn 0 int2_dm_v_bit vdd 0 comp
-xint2_dm_v_ota int2_dm_v_ap int2_dm_v_an int2_dm_v_outp int2_dm_v_outn int2_dm_vcm int2_dm_v_ib vdd 0 int_ota2
+* int2 differential loop, broken at the inputs, voltage injection
+iint2_dm_v_bias vdd_loop int2_dm_v_ib dc 5u
+xint2_dm_v_network int2_dm_v_sump int2_dm_v_sumn int2_dm_v_outp int2_dm_v_outn loop_vcm loop_refn vdd_loop 0 int2_transfer
+xint2_dm_v_ota int2_dm_v_ap int2_dm_v_an int2_dm_v_outp int2_dm_v_outn loop_vcm int2_dm_v_ib vdd_loop 0 int_ota2
 vint2_dm_v_injectp int2_dm_v_ap int2_dm_v_sump dc 0 ac 1
 vint2_dm_v_injectn int2_dm_v_an int2_dm_v_sumn dc 0 ac -1
 iint2_dm_v_injectp 0 int2_dm_v_ap dc 0 ac 0
 iint2_dm_v_injectn 0 int2_dm_v_an dc 0 ac 0
-iint2_dm_i_bias vdd int2_dm_i_ib dc 5u
-xint2_dm_i_holdp int2_dm_i_sumn int2_dm_i_outp cap_cmim w=23u l=23u
-rint2_dm_i_dcp int2_dm_i_sumn int2_dm_i_outp 1e10
-xint2_dm_i_resetnp int2_dm_i_sumn 0 int2_dm_i_outp 0 sg13_lv_nmos w=2u l=0.13u
-xint2_dm_i_resetpp int2_dm_i_sumn vdd int2_dm_i_outp vdd sg13_lv_pmos w=4u l=0.13u
-cint2_dm_i_wiresump int2_dm_i_sumn 0 6f
-cint2_dm_i_wireoutp int2_dm_i_outp 0 10f
-xint2_dm_i_samplep int2_dm_i_rightp int2_dm_i_leftp cap_cmim w=12.6u l=12.6u
-xint2_dm_i_summingnp int2_dm_i_rightp vdd int2_dm_i_sumn 0 sg13_lv_nmos w=6u l=0.13u
-xint2_dm_i_summingpp int2_dm_i_rightp 0 int2_dm_i_sumn vdd sg13_lv_pmos w=6u l=0.13u
-xint2_dm_i_dacp int2_dm_i_rightp int2_dm_i_dacp cap_cmim w=8.9u l=8.9u
-xint2_dm_i_referencep int2_dm_i_dacp vdd int2_dm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint2_dm_i_commonnp int2_dm_i_leftp vdd int2_dm_vcm 0 sg13_lv_nmos w=2u l=0.13u
-xint2_dm_i_commonpp int2_dm_i_leftp 0 int2_dm_vcm vdd sg13_lv_pmos w=2u l=0.13u
-xint2_dm_i_holdn int2_dm_i_sump int2_dm_i_outn cap_cmim w=23u l=23u
-rint2_dm_i_dcn int2_dm_i_sump int2_dm_i_outn 1e10
-xint2_dm_i_resetnn int2_dm_i_sump 0 int2_dm_i_outn 0 sg13_lv_nmos w=2u l=0.13u
-xint2_dm_i_resetpn int2_dm_i_sump vdd int2_dm_i_outn vdd sg13_lv_pmos w=4u l=0.13u
-cint2_dm_i_wiresumn int2_dm_i_sump 0 6f
-cint2_dm_i_wireoutn int2_dm_i_outn 0 10f
-xint2_dm_i_samplen int2_dm_i_rightn int2_dm_i_leftn cap_cmim w=12.6u l=12.6u
-xint2_dm_i_summingnn int2_dm_i_rightn vdd int2_dm_i_sump 0 sg13_lv_nmos w=6u l=0.13u
-xint2_dm_i_summingpn int2_dm_i_rightn 0 int2_dm_i_sump vdd sg13_lv_pmos w=6u l=0.13u
-xint2_dm_i_dacn int2_dm_i_rightn int2_dm_i_dacn cap_cmim w=8.9u l=8.9u
-xint2_dm_i_referencen int2_dm_i_dacn vdd int2_dm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint2_dm_i_commonnn int2_dm_i_leftn vdd int2_dm_vcm 0 sg13_lv_nmos w=2u l=0.13u
-xint2_dm_i_commonpn int2_dm_i_leftn 0 int2_dm_vcm vdd sg13_lv_pmos w=2u l=0.13u
-xint2_dm_i_comparator int2_dm_i_outp int2_dm_i_outn 0 int2_dm_i_bit vdd 0 comp
-xint2_dm_i_ota int2_dm_i_ap int2_dm_i_an int2_dm_i_outp int2_dm_i_outn int2_dm_vcm int2_dm_i_ib vdd 0 int_ota2
-vint2_dm_i_injectp int2_dm_i_ap int2_dm_i_sump dc 0 ac 0
-vint2_dm_i_injectn int2_dm_i_an int2_dm_i_sumn dc 0 ac 0
-iint2_dm_i_injectp 0 int2_dm_i_ap dc 0 ac 1
-iint2_dm_i_injectn 0 int2_dm_i_an dc 0 ac -1
-
-* int2 common-mode loop broken at the outputs, transfer phase, voltage and current injection copies
-vint2_cm_vcm int2_cm_vcm 0 0.45
-vint2_cm_refn int2_cm_refn 0 0.20
-iint2_cm_v_bias vdd int2_cm_v_ib dc 5u
-xint2_cm_v_holdp int2_cm_v_sumn int2_cm_v_outp cap_cmim w=23u l=23u
-rint2_cm_v_dcp int2_cm_v_sumn int2_cm_v_outp 1e10
-xint2_cm_v_resetnp int2_cm_v_sumn 0 int2_cm_v_outp 0 sg13_lv_nmos w=2u l=0.13u
-xint2_cm_v_resetpp int2_cm_v_sumn vdd int2_cm_v_outp vdd sg13_lv_pmos w=4u l=0.13u
-cint2_cm_v_wiresump int2_cm_v_sumn 0 6f
-cint2_cm_v_wireoutp int2_cm_v_outp 0 10f
-xint2_cm_v_samplep int2_cm_v_rightp int2_cm_v_leftp cap_cmim w=12.6u l=12.6u
-xint2_cm_v_summingnp int2_cm_v_rightp vdd int2_cm_v_sumn 0 sg13_lv_nmos w=6u l=0.13u
-xint2_cm_v_summingpp int2_cm_v_rightp 0 int2_cm_v_sumn vdd sg13_lv_pmos w=6u l=0.13u
-xint2_cm_v_dacp int2_cm_v_rightp int2_cm_v_dacp cap_cmim w=8.9u l=8.9u
-xint2_cm_v_referencep int2_cm_v_dacp vdd int2_cm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint2_cm_v_commonnp int2_cm_v_leftp vdd int2_cm_vcm 0 sg13_lv_nmos w=2u l=0.13u
-xint2_cm_v_commonpp int2_cm_v_leftp 0 int2_cm_vcm vdd sg13_lv_pmos w=2u l=0.13u
-xint2_cm_v_holdn int2_cm_v_sump int2_cm_v_outn cap_cmim w=23u l=23u
-rint2_cm_v_dcn int2_cm_v_sump int2_cm_v_outn 1e10
-xint2_cm_v_resetnn int2_cm_v_sump 0 int2_cm_v_outn 0 sg13_lv_nmos w=2u l=0.13u
-xint2_cm_v_resetpn int2_cm_v_sump vdd int2_cm_v_outn vdd sg13_lv_pmos w=4u l=0.13u
-cint2_cm_v_wiresumn int2_cm_v_sump 0 6f
-cint2_cm_v_wireoutn int2_cm_v_outn 0 10f
-xint2_cm_v_samplen int2_cm_v_rightn int2_cm_v_leftn cap_cmim w=12.6u l=12.6u
-xint2_cm_v_summingnn int2_cm_v_rightn vdd int2_cm_v_sump 0 sg13_lv_nmos w=6u l=0.13u
-xint2_cm_v_summingpn int2_cm_v_rightn 0 int2_cm_v_sump vdd sg13_lv_pmos w=6u l=0.13u
-xint2_cm_v_dacn int2_cm_v_rightn int2_cm_v_dacn cap_cmim w=8.9u l=8.9u
-xint2_cm_v_referencen int2_cm_v_dacn vdd int2_cm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint2_cm_v_commonnn int2_cm_v_leftn vdd int2_cm_vcm 0 sg13_lv_nmos w=2u l=0.13u
-xint2_cm_v_commonpn int2_cm_v_leftn 0 int2_cm_vcm vdd sg13_lv_pmos w=2u l=0.13u
-xint2_cm_v_comparator int2_cm_v_outp int2_cm_v_outn 0 int2_cm_v_bit vdd 0 comp
-xint2_cm_v_amplifier int2_cm_v_sump int2_cm_v_sumn int2_cm_v_driverp int2_cm_v_drivern int2_cm_v_control int2_cm_v_ib vdd 0 int_ota2_amplifier
-xint2_cm_v_cmfb int2_cm_v_outp int2_cm_v_outn int2_cm_vcm int2_cm_v_control int2_cm_v_ib vdd 0 int_ota_cmfb
+* int2 common-mode loop, broken at the outputs, voltage injection
+iint2_cm_v_bias vdd_loop int2_cm_v_ib dc 5u
+xint2_cm_v_network int2_cm_v_sump int2_cm_v_sumn int2_cm_v_outp int2_cm_v_outn loop_vcm loop_refn vdd_loop 0 int2_transfer
+xint2_cm_v_amplifier int2_cm_v_sump int2_cm_v_sumn int2_cm_v_driverp int2_cm_v_drivern int2_cm_v_control int2_cm_v_ib vdd_loop 0 int_ota2_amplifier
+xint2_cm_v_cmfb int2_cm_v_outp int2_cm_v_outn loop_vcm int2_cm_v_control int2_cm_v_ib vdd_loop 0 int_ota_cmfb
 vint2_cm_v_injectp int2_cm_v_outp int2_cm_v_driverp dc 0 ac 1
 vint2_cm_v_injectn int2_cm_v_outn int2_cm_v_drivern dc 0 ac 1
 iint2_cm_v_injectp 0 int2_cm_v_outp dc 0 ac 0
 iint2_cm_v_injectn 0 int2_cm_v_outn dc 0 ac 0
-iint2_cm_i_bias vdd int2_cm_i_ib dc 5u
-xint2_cm_i_holdp int2_cm_i_sumn int2_cm_i_outp cap_cmim w=23u l=23u
-rint2_cm_i_dcp int2_cm_i_sumn int2_cm_i_outp 1e10
-xint2_cm_i_resetnp int2_cm_i_sumn 0 int2_cm_i_outp 0 sg13_lv_nmos w=2u l=0.13u
-xint2_cm_i_resetpp int2_cm_i_sumn vdd int2_cm_i_outp vdd sg13_lv_pmos w=4u l=0.13u
-cint2_cm_i_wiresump int2_cm_i_sumn 0 6f
-cint2_cm_i_wireoutp int2_cm_i_outp 0 10f
-xint2_cm_i_samplep int2_cm_i_rightp int2_cm_i_leftp cap_cmim w=12.6u l=12.6u
-xint2_cm_i_summingnp int2_cm_i_rightp vdd int2_cm_i_sumn 0 sg13_lv_nmos w=6u l=0.13u
-xint2_cm_i_summingpp int2_cm_i_rightp 0 int2_cm_i_sumn vdd sg13_lv_pmos w=6u l=0.13u
-xint2_cm_i_dacp int2_cm_i_rightp int2_cm_i_dacp cap_cmim w=8.9u l=8.9u
-xint2_cm_i_referencep int2_cm_i_dacp vdd int2_cm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint2_cm_i_commonnp int2_cm_i_leftp vdd int2_cm_vcm 0 sg13_lv_nmos w=2u l=0.13u
-xint2_cm_i_commonpp int2_cm_i_leftp 0 int2_cm_vcm vdd sg13_lv_pmos w=2u l=0.13u
-xint2_cm_i_holdn int2_cm_i_sump int2_cm_i_outn cap_cmim w=23u l=23u
-rint2_cm_i_dcn int2_cm_i_sump int2_cm_i_outn 1e10
-xint2_cm_i_resetnn int2_cm_i_sump 0 int2_cm_i_outn 0 sg13_lv_nmos w=2u l=0.13u
-xint2_cm_i_resetpn int2_cm_i_sump vdd int2_cm_i_outn vdd sg13_lv_pmos w=4u l=0.13u
-cint2_cm_i_wiresumn int2_cm_i_sump 0 6f
-cint2_cm_i_wireoutn int2_cm_i_outn 0 10f
-xint2_cm_i_samplen int2_cm_i_rightn int2_cm_i_leftn cap_cmim w=12.6u l=12.6u
-xint2_cm_i_summingnn int2_cm_i_rightn vdd int2_cm_i_sump 0 sg13_lv_nmos w=6u l=0.13u
-xint2_cm_i_summingpn int2_cm_i_rightn 0 int2_cm_i_sump vdd sg13_lv_pmos w=6u l=0.13u
-xint2_cm_i_dacn int2_cm_i_rightn int2_cm_i_dacn cap_cmim w=8.9u l=8.9u
-xint2_cm_i_referencen int2_cm_i_dacn vdd int2_cm_refn 0 sg13_lv_nmos w=0.5u l=0.13u
-xint2_cm_i_commonnn int2_cm_i_leftn vdd int2_cm_vcm 0 sg13_lv_nmos w=2u l=0.13u
-xint2_cm_i_commonpn int2_cm_i_leftn 0 int2_cm_vcm vdd sg13_lv_pmos w=2u l=0.13u
-xint2_cm_i_comparator int2_cm_i_outp int2_cm_i_outn 0 int2_cm_i_bit vdd 0 comp
-xint2_cm_i_amplifier int2_cm_i_sump int2_cm_i_sumn int2_cm_i_driverp int2_cm_i_drivern int2_cm_i_control int2_cm_i_ib vdd 0 int_ota2_amplifier
-xint2_cm_i_cmfb int2_cm_i_outp int2_cm_i_outn int2_cm_vcm int2_cm_i_control int2_cm_i_ib vdd 0 int_ota_cmfb
+* int2 differential loop, broken at the inputs, current injection
+iint2_dm_i_bias vdd_loop int2_dm_i_ib dc 5u
+xint2_dm_i_network int2_dm_i_sump int2_dm_i_sumn int2_dm_i_outp int2_dm_i_outn loop_vcm loop_refn vdd_loop 0 int2_transfer
+xint2_dm_i_ota int2_dm_i_ap int2_dm_i_an int2_dm_i_outp int2_dm_i_outn loop_vcm int2_dm_i_ib vdd_loop 0 int_ota2
+vint2_dm_i_injectp int2_dm_i_ap int2_dm_i_sump dc 0 ac 0
+vint2_dm_i_injectn int2_dm_i_an int2_dm_i_sumn dc 0 ac 0
+iint2_dm_i_injectp 0 int2_dm_i_ap dc 0 ac 1
+iint2_dm_i_injectn 0 int2_dm_i_an dc 0 ac -1
+* int2 common-mode loop, broken at the outputs, current injection
+iint2_cm_i_bias vdd_loop int2_cm_i_ib dc 5u
+xint2_cm_i_network int2_cm_i_sump int2_cm_i_sumn int2_cm_i_outp int2_cm_i_outn loop_vcm loop_refn vdd_loop 0 int2_transfer
+xint2_cm_i_amplifier int2_cm_i_sump int2_cm_i_sumn int2_cm_i_driverp int2_cm_i_drivern int2_cm_i_control int2_cm_i_ib vdd_loop 0 int_ota2_amplifier
+xint2_cm_i_cmfb int2_cm_i_outp int2_cm_i_outn loop_vcm int2_cm_i_control int2_cm_i_ib vdd_loop 0 int_ota_cmfb
 vint2_cm_i_injectp int2_cm_i_outp int2_cm_i_driverp dc 0 ac 0
 vint2_cm_i_injectn int2_cm_i_outn int2_cm_i_drivern dc 0 ac 0
 iint2_cm_i_injectp 0 int2_cm_i_outp dc 0 ac 1
 iint2_cm_i_injectn 0 int2_cm_i_outn dc 0 ac 1
+
 
 .control
 set num_threads=1
@@ -481,8 +343,13 @@ setplot const
 echo "lna_pm_deck_deg = $&worst"
 
 * integrator loops
+alter vloop_supply dc = $&vsupply_value
 ac dec 20 1 1g
-let loop_int1_dm = -1/(1-1/(2*(((i(vint1_dm_v_injectp)-i(vint1_dm_v_injectn))/2)*((v(int1_dm_i_ap)-v(int1_dm_i_an))/2)-((v(int1_dm_v_ap)-v(int1_dm_v_an))/2)*((i(vint1_dm_i_injectp)-i(vint1_dm_i_injectn))/2))+((v(int1_dm_v_ap)-v(int1_dm_v_an))/2)+((i(vint1_dm_i_injectp)-i(vint1_dm_i_injectn))/2)))
+let loop_int1_dm_a = (v(int1_dm_v_ap)-v(int1_dm_v_an))/2
+let loop_int1_dm_b = (i(vint1_dm_v_injectp)-i(vint1_dm_v_injectn))/2
+let loop_int1_dm_c = (v(int1_dm_i_ap)-v(int1_dm_i_an))/2
+let loop_int1_dm_d = (i(vint1_dm_i_injectp)-i(vint1_dm_i_injectn))/2
+let loop_int1_dm = -1/(1-1/(2*(loop_int1_dm_b*loop_int1_dm_c-loop_int1_dm_a*loop_int1_dm_d)+loop_int1_dm_a+loop_int1_dm_d))
 wrdata loop_int1_dm.txt loop_int1_dm
 let loop_int1_dm_db = db(loop_int1_dm)
 let loop_int1_dm_deg = 180/pi*cph(loop_int1_dm)
@@ -490,8 +357,11 @@ meas ac loop_int1_dm_cross when loop_int1_dm_db=0 fall=1
 meas ac loop_int1_dm_phase find loop_int1_dm_deg when loop_int1_dm_db=0 fall=1
 let loop_int1_dm_pm = loop_int1_dm_phase - 360*floor((loop_int1_dm_phase+180)/360) + 180
 echo stability: int1 differential margin $&loop_int1_dm_pm deg at $&loop_int1_dm_cross Hz
-
-let loop_int1_cm = -1/(1-1/(2*(((i(vint1_cm_v_injectp)+i(vint1_cm_v_injectn))/2)*((v(int1_cm_i_outp)+v(int1_cm_i_outn))/2)-((v(int1_cm_v_outp)+v(int1_cm_v_outn))/2)*((i(vint1_cm_i_injectp)+i(vint1_cm_i_injectn))/2))+((v(int1_cm_v_outp)+v(int1_cm_v_outn))/2)+((i(vint1_cm_i_injectp)+i(vint1_cm_i_injectn))/2)))
+let loop_int1_cm_a = (v(int1_cm_v_outp)+v(int1_cm_v_outn))/2
+let loop_int1_cm_b = (i(vint1_cm_v_injectp)+i(vint1_cm_v_injectn))/2
+let loop_int1_cm_c = (v(int1_cm_i_outp)+v(int1_cm_i_outn))/2
+let loop_int1_cm_d = (i(vint1_cm_i_injectp)+i(vint1_cm_i_injectn))/2
+let loop_int1_cm = -1/(1-1/(2*(loop_int1_cm_b*loop_int1_cm_c-loop_int1_cm_a*loop_int1_cm_d)+loop_int1_cm_a+loop_int1_cm_d))
 wrdata loop_int1_cm.txt loop_int1_cm
 let loop_int1_cm_db = db(loop_int1_cm)
 let loop_int1_cm_deg = 180/pi*cph(loop_int1_cm)
@@ -499,8 +369,11 @@ meas ac loop_int1_cm_cross when loop_int1_cm_db=0 fall=1
 meas ac loop_int1_cm_phase find loop_int1_cm_deg when loop_int1_cm_db=0 fall=1
 let loop_int1_cm_pm = loop_int1_cm_phase - 360*floor((loop_int1_cm_phase+180)/360) + 180
 echo stability: int1 common-mode margin $&loop_int1_cm_pm deg at $&loop_int1_cm_cross Hz
-
-let loop_int2_dm = -1/(1-1/(2*(((i(vint2_dm_v_injectp)-i(vint2_dm_v_injectn))/2)*((v(int2_dm_i_ap)-v(int2_dm_i_an))/2)-((v(int2_dm_v_ap)-v(int2_dm_v_an))/2)*((i(vint2_dm_i_injectp)-i(vint2_dm_i_injectn))/2))+((v(int2_dm_v_ap)-v(int2_dm_v_an))/2)+((i(vint2_dm_i_injectp)-i(vint2_dm_i_injectn))/2)))
+let loop_int2_dm_a = (v(int2_dm_v_ap)-v(int2_dm_v_an))/2
+let loop_int2_dm_b = (i(vint2_dm_v_injectp)-i(vint2_dm_v_injectn))/2
+let loop_int2_dm_c = (v(int2_dm_i_ap)-v(int2_dm_i_an))/2
+let loop_int2_dm_d = (i(vint2_dm_i_injectp)-i(vint2_dm_i_injectn))/2
+let loop_int2_dm = -1/(1-1/(2*(loop_int2_dm_b*loop_int2_dm_c-loop_int2_dm_a*loop_int2_dm_d)+loop_int2_dm_a+loop_int2_dm_d))
 wrdata loop_int2_dm.txt loop_int2_dm
 let loop_int2_dm_db = db(loop_int2_dm)
 let loop_int2_dm_deg = 180/pi*cph(loop_int2_dm)
@@ -508,8 +381,11 @@ meas ac loop_int2_dm_cross when loop_int2_dm_db=0 fall=1
 meas ac loop_int2_dm_phase find loop_int2_dm_deg when loop_int2_dm_db=0 fall=1
 let loop_int2_dm_pm = loop_int2_dm_phase - 360*floor((loop_int2_dm_phase+180)/360) + 180
 echo stability: int2 differential margin $&loop_int2_dm_pm deg at $&loop_int2_dm_cross Hz
-
-let loop_int2_cm = -1/(1-1/(2*(((i(vint2_cm_v_injectp)+i(vint2_cm_v_injectn))/2)*((v(int2_cm_i_outp)+v(int2_cm_i_outn))/2)-((v(int2_cm_v_outp)+v(int2_cm_v_outn))/2)*((i(vint2_cm_i_injectp)+i(vint2_cm_i_injectn))/2))+((v(int2_cm_v_outp)+v(int2_cm_v_outn))/2)+((i(vint2_cm_i_injectp)+i(vint2_cm_i_injectn))/2)))
+let loop_int2_cm_a = (v(int2_cm_v_outp)+v(int2_cm_v_outn))/2
+let loop_int2_cm_b = (i(vint2_cm_v_injectp)+i(vint2_cm_v_injectn))/2
+let loop_int2_cm_c = (v(int2_cm_i_outp)+v(int2_cm_i_outn))/2
+let loop_int2_cm_d = (i(vint2_cm_i_injectp)+i(vint2_cm_i_injectn))/2
+let loop_int2_cm = -1/(1-1/(2*(loop_int2_cm_b*loop_int2_cm_c-loop_int2_cm_a*loop_int2_cm_d)+loop_int2_cm_a+loop_int2_cm_d))
 wrdata loop_int2_cm.txt loop_int2_cm
 let loop_int2_cm_db = db(loop_int2_cm)
 let loop_int2_cm_deg = 180/pi*cph(loop_int2_cm)
@@ -517,5 +393,6 @@ meas ac loop_int2_cm_cross when loop_int2_cm_db=0 fall=1
 meas ac loop_int2_cm_phase find loop_int2_cm_deg when loop_int2_cm_db=0 fall=1
 let loop_int2_cm_pm = loop_int2_cm_phase - 360*floor((loop_int2_cm_phase+180)/360) + 180
 echo stability: int2 common-mode margin $&loop_int2_cm_pm deg at $&loop_int2_cm_cross Hz
+
 .endc
 .end

@@ -17,9 +17,16 @@ set num_threads=1
 
 * average 32 clocks, one microsecond after reset release
 tran 10n 6.05u
-meas tran idd avg i(vdd) from=4.0u to=6.0u
-let idd_ma = -1e3 * idd
-echo "idd_ma = $&idd_ma"
+
+* print the average only if the run reached the end of its window
+let last = time[length(time) - 1]
+if last ge 6e-6
+  meas tran idd avg i(vdd) from=4.0u to=6.0u
+  let idd_ma = -1e3 * idd
+  echo "idd_ma = $&idd_ma"
+else
+  echo "supply: the run stopped at $&last s, before the averaging window ended"
+end
 rusage time
 .endc
 .end

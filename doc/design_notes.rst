@@ -43,6 +43,107 @@ Ringing in reset
    across the first-stage outputs and the 13 pF of the 20 dB range, both switched in while RST_N is
    low, hold the reset loop's margin at 59 deg or more at tt.
 
+Latch states through the summing-node common mode
+   The summing-node common mode followed the output common mode, directly through the reset
+   switches and through the DC path out of reset, and the pair's common-mode current fed back
+   positively. A fold source fixed at 77.5 uA with a 0 to 10 uA trim could not cover the pair
+   being off or its tail surging, so the LNA latched with both outputs at VDD at slow_cold and the
+   operating point failed in reset. The fold sources are now biased from a replica of the pair
+   with a 0 to 20 uA trim, the DC path is split into a differential servo that carries no common
+   mode and a common-mode servo that holds the summing nodes at VCM, and both outputs recover from
+   either rail at every corner.
+
+Nanoamp mirrors at fast_hot
+   At fast_hot a 1u/2u NMOS leaks 3.4 nA at zero gate voltage, so a single nanoamp mirror moved the
+   high-pass corner to 12.8 kHz. The servo currents are now made from stacks of unit devices, and
+   the servo's mirrors run at 5 nA with the division only at its outputs, which also cured the
+   failing operating point at slow_cold for codes 1 to 7.
+
+Rectifying common-mode sense
+   The weak-inversion sense pairs of the common-mode loop regulated the peak of the outputs rather
+   than their mean, so at 0.6 V differential the output common mode fell to 0.31 V. Two 1 Mohm
+   rppd resistors now average the outputs into one sense node, and each side then stays within
+   0.215 V to 0.714 V at 0.5 V differential at slow_cold.
+
+Output drive in triode at fast_hot
+   At fast_hot the first stage sat at 0.29 V and left its NMOS cascode in triode, which held the
+   DC gain to 80.2 dB. A 8u/1u output drive device raises that level and gives 86.9 dB. The nulling
+   resistor grew to keep the 20 dB range's margin.
+
+Operating point under mismatch
+   With the kit's mismatch models the LNA's operating point still fails in many samples of the
+   attenuator bench at tt, slow_cold and slow_hot, and ngspice's fallback leaves the LNA dead. This
+   is open and listed in the pending list.
+
+Modulator
+---------
+
+Common-mode loop measured with the wrong sign
+   Broken at the common-mode amplifier's input, the integrator OTA's common-mode loop showed a
+   negative gain at low frequency, because the input pair's low-headroom tail closes a second,
+   positive common-mode path through the integrating capacitors. The sense network now sits in
+   ``int_ota_cmfb`` and the loop is broken at the OTA outputs, which catches every common-mode
+   path. The gain is then positive with 51 to 65 deg of margin.
+
+Wrong bits behind a good fit
+   With trapezoidal integration and a truncation tolerance of 15 the simulator stepped across the
+   comparator's regeneration, and 7 % of the bits disagreed with the sign of the second integrator
+   at inputs up to 84 mV, while the fitted amplitude still read 0.401. Tighter step control gave
+   full agreement. A long bench should check the bits against the integrator, not the fit alone.
+
+Reference-step spikes
+   The reference plate's step feeds through the integrating and compensation capacitors, about
+   0.1 V at the OTA output for a 0.25 V step, which uses up integrator swing. Reference switches
+   of about 2 kohm slow the step and roughly halve the spike.
+
+Second integrator too slow at the slow corners
+   Its VCM return switch had 8.8 kohm at slow_cold, for 33.6 ns of settling. A 6u/6u
+   transmission gate gives 22.9 ns, within the 25 ns of half a clock.
+
+Time step too small at clock edges
+   About one modulator run in five stopped with a time step too small at a clock edge. The node
+   that ngspice names is only the first in node order. Pad capacitance, reference decoupling,
+   dropping the NMOS half of the REFP switches, ``rshunt``, ``itl4`` and ``gmin`` only moved the
+   failure. The cause is not found.
+
+Whole circuit
+-------------
+
+Operating point of the whole circuit
+   With every block in place the operating point failed in gmin stepping, source stepping and the
+   transient fallback, with NaN on every node, even where each block converged on its own bench.
+   The whole-circuit benches therefore ramp the supply, the references and IBIAS from zero, so the
+   operating point is the unpowered circuit, and release RST_N only after the circuit has settled
+   in reset.
+
+Unknown controller outputs at power-up
+   Before its first clock the controller's registers are unknown, and the bridges drove unknown as
+   half the supply. The attenuator switches then sat half on and the LNA's operating point failed.
+   The bridges now drive unknown as 0, as registers that power up at 0 would, and the code loads
+   within two clocks of reset.
+
+Offset at reset release (open)
+   In the 2 mV whole-circuit run at tt the LNA's differential output steps to about -0.3 V when
+   RST_N rises and decays only with the 26 us time constant of the DC servo. The modulator then
+   runs near 0.6 of full scale with its bits 70 % low, which compresses the carrier and adds phase.
+   The same run at slow_cold holds the gain within 0.4 dB, while slow_hot and fast_hot lose 5.6 dB
+   and 2.5 dB. The cause has not been isolated yet. The reset switches, the reset compensation and
+   the damping switch all change state at release.
+
+Time step too small in the whole circuit (open)
+   With trapezoidal integration five of the thirteen whole-circuit runs of the first sign-off run
+   stopped with a time step too small, at tt in the 2 mV case, at slow_cold and fast_hot in the
+   0.15 V case and at tt in the supply bench. The cause has not been found. Gear integration at
+   ``reltol=1e-4`` stopped at the first clock edge in a probe of the same circuit.
+
+Simulation time
+   The kit's MOS models make each time point of the whole circuit cost about 25 ms of CPU. ngspice
+   also cuts the truncation tolerance to 1 when XSPICE devices are present and limits the step to
+   the print step, so 2 us of clocked operation took 3.7 minutes. The whole-circuit decks set
+   ``xtrtol=7``, use trapezoidal integration with ``reltol=1e-3`` and print every 10 ns, which cut
+   the time points by a factor of three. A run of 44.8 us still takes about half an hour, against
+   the aim of 5 minutes.
+
 Attenuator and selector
 -----------------------
 
