@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and
 the plan and worked concrete cases through it. A second review of the plan added R13 and R14. The
 table keeps each failing case, how serious it is, the fix, and the bench or test that covers it.
-The state column says what the last whole sign-off run showed; figures are in the README's table.
+The state column gives the figures of the sign-off run named in the README, except the margins and
+bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` bench at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ The state column says what the last whole sign-off run showed; figures are in th
        closed-loop bandwidth at 40 dB and code 0.
      - ``cin`` at every corner; ``stability`` prints ``lna_a0_db`` and ``lna_bw_khz``; ``atten``
        ratios OUT to the measured port voltage.
-     - STATE_R1
+     - met: spread 0.13 to 0.32 pF, DC gain 83 to 88 dB, bandwidth 917 to 1267 kHz at every corner
    * - R2
      - An attenuation change takes the removed group's charge off the summing node and leaves an
        output step of (G_old - G_new) times the port voltage. Steps at carrier peaks ratchet the
@@ -53,14 +54,14 @@ The state column says what the last whole sign-off run showed; figures are in th
        supply bench starts from the reset operating point and averages 32 clocks after 3 us.
      - ``small``, ``large``, ``startup`` and ``supply`` print ``cpu_s``; CI prints the time of the
        whole run.
-     - STATE_R4
+     - open: each whole-circuit run takes 23 to 26 minutes of CPU
    * - R5
      - The thin-oxide input pair draws up to 1 nA of gate current, which a pseudo-resistor cannot
        carry. The summing nodes drift to 0.7 to 0.8 V and the gain collapses at the slow corners.
      - Breaks noise, gain, steps and port capacitance at slow corners
      - A DC path across each Cf that carries 1 nA with at most 50 mV of drop at every corner.
      - ``lna_gain`` prints the summing-node DC and the input-pair gate current at every corner.
-     - STATE_R5
+     - met: summing nodes at 0.446 to 0.455 V, gate current at most 0.031 nA
    * - R6
      - Resetting the summing nodes to VCM stores the OTA offset times the noise gain (about 0.2 V)
        on Cf.
@@ -68,21 +69,21 @@ The state column says what the last whole sign-off run showed; figures are in th
      - Reset shorts each Cf, so the OTA is in unity feedback and keeps only its own offset.
      - ``startup`` prints ``out_offset_mv`` 1 us after release. A mismatch run of it is not in CI
        yet and is listed in ``signoff/pending``.
-     - STATE_R6
+     - open: the start-up runs stop or do not settle, and the 2 mV run shows about -0.3 V of LNA offset after release at tt
    * - R7
      - The LNA's current and its input capacitance were inconsistent, so its closed-loop bandwidth
        and phase margin were lower than budgeted.
      - Costs phase margin
      - Input capacitance taken from the pair's area. The Miller capacitor sets the bandwidth.
      - ``stability`` prints ``lna_bw_khz``; ``small`` phase at every corner.
-     - STATE_R7
+     - met: 917 to 1267 kHz; the 2 mV phase is met only at slow_cold
    * - R8
      - The noise budget left out the rod tank, whose current through Cin raises the port noise gain
        from 1.2 to 1.31.
      - Minor
      - Budget with the complex factor. The ``noise`` bench keeps the whole tank at the port.
      - ``noise`` at every corner.
-     - STATE_R8
+     - met: 11.6 to 14.8 nV/rtHz
    * - R9
      - kT/C was budgeted at full scale and 27 C. At the peak input and 70 C, 0.4 pF allows only 77
        to 79 dB.
@@ -103,7 +104,7 @@ The state column says what the last whole sign-off run showed; figures are in th
      - Breaks gain, port capacitance and step 1
      - Two-stage OTA with at least 80 dB at every corner.
      - ``stability`` prints ``lna_a0_db`` at every corner; ``lna_gain``, ``cin``, ``atten``.
-     - STATE_R11
+     - met: 83 to 88 dB
    * - R12
      - The rod's steady state cannot be set by an operating point, and ``uic`` starts the IP from
        0 V.
@@ -112,22 +113,22 @@ The state column says what the last whole sign-off run showed; figures are in th
        and then steps to zero. RST_N is released at that zero crossing.
      - ``small`` and ``large`` print the fitted port amplitude (``port_amp_mv``) and the start of
        the fit window (``window_start_us``).
-     - STATE_R12
+     - met: the fitted port amplitude reads 1.986 to 2.002 mV
    * - R13
      - In reset the LNA runs at a feedback factor near 1 with Cin, the pair and the load on its
        output, so a compensation sized for 1/120 leaves it ringing. No row looked at that state,
        and every transient released reset from a quiet operating point.
-     - STATE_SEV_R13
+     - Could leave the LNA ringing in reset
      - Extra compensation switched in while RST_N is low. The reset state is a case of
        ``lna_pm_deg``, and ``startup`` holds reset for 5 us with a supply ramp before release and
        prints the ripple in reset (``reset_pp_mv``).
      - ``stability`` (reset case), ``startup``.
-     - STATE_R13
+     - partly met: the LNA's worst margin over every case, reset included, is 49.7 deg; the start-up runs do not complete yet
    * - R14
      - The start-up bench began from an operating point with VDD present, so a circuit whose
        outputs latch at a rail after power-up would still pass.
-     - STATE_SEV_R14
+     - Could pass a circuit that never starts
      - ``startup`` ramps VDD, the references and IBIAS from zero with RST_N low, and runs a second
        case from both LNA outputs at VDD. Its figure is the worse of the two.
      - ``startup``.
-     - STATE_R14
+     - open: the tt, slow_cold and fast_hot start-up runs stop with a time step too small, and slow_hot does not settle

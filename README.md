@@ -21,7 +21,34 @@ hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim capacitors and rpp
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of commit ee31e82 (`make check` in a fresh clone),
+on the schematic with estimated wire loads. The stability figures come from `signoff sim` runs of
+the corrected `stability` bench of commit e12321a at each corner. "stopped" means that ngspice
+ended the run with a time step too small before the bench's window ended.
+
+| row | limit | tt | slow_cold | slow_hot | fast_hot | state |
+|---|---|---|---|---|---|---|
+| input noise, nV/rtHz | at most 22 (stretch 17) | 12.93 | 11.57 | 14.64 | 14.76 | met |
+| LNA gain, 40 dB range, dB | 39 to 41 | 40.20 | 40.20 | 40.05 | 40.21 | met |
+| LNA gain, 20 dB range, dB | 19 to 21 | 20.01 | 20.01 | 19.99 | 20.02 | met |
+| port capacitance spread, pF | at most 1.0 | 0.157 | 0.126 | 0.321 | 0.153 | met |
+| attenuator steps, dB (20 mismatch samples) | 2.7 to 3.3 | | | | | open: the LNA's operating point fails in 18 to 29 of 80 samples |
+| 2 mV case, amplitude error, dB | -1.5 to 1.5 | stopped | +0.39 | -5.60 | -2.52 | open |
+| 2 mV case, phase error, deg | -15 to 15 | stopped | -5.3 | -19.4 | -17.8 | open |
+| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | -0.05 | stopped | -0.03 | stopped | open |
+| 0.15 V case, phase error, deg | -15 to 15 | -4.5 | stopped | -4.3 | stopped | open |
+| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.304 | stopped | 0.311 | stopped | open |
+| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.381 | stopped | 0.383 | stopped | open |
+| supply current, mA | at most 1.0 at tt | stopped | | | | open |
+| LNA phase margin, deg | at least 45 | 54.8 | 58.9 | 57.0 | 49.7 | met |
+| first integrator phase margin, deg | at least 45 | 56.8 | 56.4 | 61.4 | 51.2 | met |
+| second integrator phase margin, deg | at least 45 | 61.8 | 64.3 | 65.3 | 56.9 | met |
+| start-up settling, us | at most 20 | stopped | stopped | not settled | stopped | open |
+| model agreement, SNDR, controller bench, flow | | | | | | not built |
+
+The LNA's open-loop DC gain is 88.1, 88.0, 83.1 and 86.9 dB and its closed-loop bandwidth at 40 dB
+and code 0 is 1219, 1146, 917 and 1267 kHz at the four corners. The summing nodes sit at 0.446 to
+0.455 V with at most 0.031 nA of input-pair gate current.
 
 ## Pins
 
