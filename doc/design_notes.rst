@@ -131,9 +131,10 @@ Offset at reset release (open)
    the damping switch all change state at release.
 
 Time step too small in the whole circuit (open)
-   With trapezoidal integration five of the thirteen whole-circuit runs of the first sign-off run
-   stopped with a time step too small, at tt in the 2 mV case, at slow_cold and fast_hot in the
-   0.15 V case and at tt in the supply bench. The cause has not been found. Gear integration at
+   With trapezoidal integration seven of the thirteen whole-circuit runs of the first sign-off run
+   stopped with a time step too small: at tt in the 2 mV case, at slow_cold and fast_hot in the
+   0.15 V case, at tt, slow_cold and fast_hot in the start-up bench, and in the supply bench. The
+   cause has not been found. Gear integration at
    ``reltol=1e-4`` stopped at the first clock edge in a probe of the same circuit.
 
 Simulation time
