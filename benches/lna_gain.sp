@@ -75,8 +75,6 @@ xsample_cn held_n vcm cap_cmim w=18.3u l=18.3u
 * only by nanoamp devices and the operating point does not converge without it.
 .option rshunt=1e12
 
-.csparam vsupply_value = {vdd}
-
 .control
 set num_threads=1
 

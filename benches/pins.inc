@@ -1,7 +1,9 @@
 * COBLIN pin drive and rod
 
-* rod and tank
+* supply ramp
 .param supply_start=0 t_ramp=1u
+
+* rod and tank
 .param fc=60k lrod=1.5m qrod=120
 .param omega={6.283185307179586*fc}
 .param rrod={omega*lrod/qrod}
