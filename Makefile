@@ -39,3 +39,16 @@ check: test ctrl
 
 clean:
 	rm -rf build spec
+
+# attenuator layout from the kit's PCells, and its picture
+KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+
+.PHONY: layout layout-png
+
+layout: build/layout/atten.gds
+
+build/layout/atten.gds: layout/atten.py
+	$(KLAYOUT) -r layout/atten.py
+
+layout-png: build/layout/atten.gds layout/plot.py
+	$(KLAYOUT) -r layout/plot.py

@@ -1,9 +1,8 @@
 * Capacitor-array attenuator
 
 .subckt atten inp inn sp sn vcm t1 t2 t3 t4 t5 t6 t7 t8 vdd vss
-* Wire loads take 0.1 fF/um of routing at a 14 um unit pitch (14 um a unit on each plate net,
-* 150 um from a group to its switches, 300 um on each port and summing net), and the port nets
-* also carry 1.5 fF a unit for the Metal5 bottom plates over substrate.
+* The array is drawn, so its wire loads come from the capacitance extraction of the layout
+* and none are written here.
 
 * Every unit has its bottom plate on the port, where the plate's substrate capacitance only adds
 * to the rod's tuning capacitance, and its top plate on the summing node or on its group's plate net.
@@ -524,26 +523,4 @@ xcommon_p8 plate_p8 idle8 vcm vss sg13_lv_nmos w=22.4u l=0.13u ng=3 ; same as th
 xsum_n8 plate_n8 active8 sn vss sg13_lv_nmos w=22.4u l=0.13u ng=3 ; 0.4 um a unit in wide fingers for 2 nV
 xcommon_n8 plate_n8 idle8 vcm vss sg13_lv_nmos w=22.4u l=0.13u ng=3 ; same as the summing switch
 
-* Wire loads
-cwire_inp inp vss 587f
-cwire_sp sp vss 47f
-cwire_plate_p1 plate_p1 vss 22f
-cwire_plate_p2 plate_p2 vss 25f
-cwire_plate_p3 plate_p3 vss 29f
-cwire_plate_p4 plate_p4 vss 35f
-cwire_plate_p5 plate_p5 vss 43f
-cwire_plate_p6 plate_p6 vss 54f
-cwire_plate_p7 plate_p7 vss 71f
-cwire_plate_p8 plate_p8 vss 93f
-cwire_inn inn vss 587f
-cwire_sn sn vss 47f
-cwire_plate_n1 plate_n1 vss 22f
-cwire_plate_n2 plate_n2 vss 25f
-cwire_plate_n3 plate_n3 vss 29f
-cwire_plate_n4 plate_n4 vss 35f
-cwire_plate_n5 plate_n5 vss 43f
-cwire_plate_n6 plate_n6 vss 54f
-cwire_plate_n7 plate_n7 vss 71f
-cwire_plate_n8 plate_n8 vss 93f
-cwire_vcm vcm vss 30f
 .ends atten
