@@ -174,3 +174,68 @@ Bias
 Bias mirror input in weak inversion
    A 6u/4u mirror input sat at 0.33 V while its copy's drain was at 0.71 V, so the outputs were
    12 % high (5.63 uA). Devices of 2u/8u put the input at 0.55 V and give 5.16 uA.
+
+Layout
+------
+
+Only the attenuator is drawn. ``make layout`` runs a KLayout script that places the kit's cmim,
+nmos, pmos, ptap1 and ntap1 PCells, draws straight routes between them and writes
+``build/layout/atten.gds``. ``make layout-png`` draws the picture below from that file. Before it
+writes, the script counts the units of every group and checks that each group's centroid lies on
+the centre of the array.
+
+.. image:: atten_layout.png
+   :width: 480
+
+The units of 11.8 um sit at a pitch of 14 um in 17 rows of 23, inside a ring of dummy units. Groups
+of 5 and 7 units can be centred only on a grid with an odd number of rows and columns, so the grid
+has 391 places for 384 units. The centre place and three pairs in the centre column hold dummies.
+Every other unit is paired with the unit mirrored through the centre, and each of the four odd
+groups puts three units on the centre row in columns that sum to zero. The centroid of every group,
+and of each side, is therefore exactly the centre of the array.
+
+Each bottom plate (Metal5) reaches its port through a Metal3 line under its row. Each top plate
+(TopMetal1) reaches a TopMetal2 track over its column, with at most three tracks a column. The P
+tracks leave the array at the bottom and the N tracks at the top, so that every dummy of the ring
+keeps a free track position for its own tie. The plate buses run on TopMetal1 below and above the
+array, and the N buses come down the right-hand side on TopMetal2. Below the buses, eight slices
+hold the four steering switches of each group and its inverter pair, with the supply, summing-node
+and VCM rails under them. The dummies have both plates on VSS, so LVS drops them as shorted
+devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Check
+     - Result
+   * - DRC, kit deck and maximal rule set, one thread
+     - 0 errors
+   * - LVS (Magic and netgen)
+     - match
+   * - Size
+     - 400.8 um x 414.6 um, 166,172 um\ :sup:`2`
+   * - Extracted wiring capacitance
+     - 5034 fF
+   * - INP or INN to VSS
+     - 607 fF each
+   * - INP to INN
+     - 562 fF
+
+The extracted array gives exactly the steps of the schematic when the summing nodes are held by
+ideal sources (a probe circuit at tt). The largest difference is 0.002 dB, because the bottom
+plate of every unit couples about 1 fF to its own top-plate net, which scales with the unit count.
+
+Port lines under the plates of the other side
+   The first cut ran both port lines of each row on 1 um of Metal4 under every unit, and the
+   extraction gave 1.07 pF from INP to INN. The port lines now run on 0.5 um of Metal3, which
+   halves that to 0.56 pF. The rest comes from the edges of neighbouring plates of the two
+   sides. It is constant over the codes and only adds to the port capacitance.
+
+Steps at tt read the LNA's operating point (open)
+   In the ``atten`` bench at tt the operating point of the LNA fails and falls back to a transient
+   operating point in five of the nine codes, on the schematic (codes 0 to 3 and 6) and on the
+   extraction (codes 3 to 7). The steps then scatter from 2.938 dB to 3.078 dB on the schematic
+   and from 2.890 dB to 3.159 dB on the extraction, while the array alone stays within 0.002 dB of
+   its schematic. The steps on the extraction are therefore not a figure of the array until the
+   LNA's operating point converges at every code.

@@ -182,20 +182,20 @@ for row in range(-RING_R, RING_R):
     for column in (-RING_C, RING_C):
         rect("Metal5", unit_x(column) + 5.0, unit_y(row) + 12.0, unit_x(column) + 7.0, unit_y(row + 1))
 
-# Port rows on Metal4 under the bottom plates
+# Port rows on narrow Metal3, far below the plates of the other side
 for row in range(-HALF_ROWS, HALF_ROWS + 1):
     base = unit_y(row)
-    rect("Metal4", INP_X - 1.0, base + 1.4, unit_x(HALF_COLS) + 12.4, base + 2.4)
-    rect("Metal4", unit_x(-HALF_COLS) - 0.6, base + 9.4, INN_X + 1.0, base + 10.4)
-    stack(INP_X, base + 1.9, "Metal4", "Metal5")
-    stack(INN_X, base + 9.9, "Metal4", "Metal5")
+    wire("Metal3", INP_X, base + 1.9, unit_x(HALF_COLS) + 12.0, base + 1.9, 0.5)
+    wire("Metal3", unit_x(-HALF_COLS), base + 9.9, INN_X, base + 9.9, 0.5)
+    stack(INP_X, base + 1.9, "Metal3", "Metal5")
+    stack(INN_X, base + 9.9, "Metal3", "Metal5")
 pin("Metal5", "inp", INP_X - 1.0, unit_y(-HALF_ROWS), INP_X + 1.0, unit_y(HALF_ROWS) + UNIT)
 pin("Metal5", "inn", INN_X - 1.0, unit_y(-HALF_ROWS), INN_X + 1.0, unit_y(HALF_ROWS) + UNIT)
 for (column, row), net in grid.items():
     if net != "dummy":
         y = unit_y(row) + (1.9 if net[0] == "p" else 9.9)
-        for step in range(8):
-            square("Via4", unit_x(column) + 3.8 + 0.6 * step, y, 0.19)
+        for step in range(4):
+            stack(unit_x(column) + 3.0 + 1.9 * step, y, "Metal3", "Metal5")
 
 # Top-plate tracks on TopMetal2: P nets leave at the bottom, N nets at the top
 bus_ends = {}
@@ -224,11 +224,11 @@ for column in range(-HALF_COLS, HALF_COLS + 1):
         square("TopVia2", x, end, 0.9)
         bus_ends.setdefault(net, []).append(x)
 
-# Inner dummies: top plates on their track, bottom plates down a Metal3 spine to the ring
+# Inner dummies: top plates on their track, bottom plates down a Metal2 spine to the ring
 spine = unit_x(0) + 5.9
-wire("Metal3", spine, unit_y(-RING_R) + 5.9, spine, unit_y(max(CENTRE_DUMMIES)) + 5.9, 0.6)
+wire("Metal2", spine, unit_y(-RING_R) + 5.9, spine, unit_y(max(CENTRE_DUMMIES)) + 5.9, 0.6)
 for row in [-RING_R, 0] + [sign * y for y in CENTRE_DUMMIES for sign in (1, -1)]:
-    stack(spine, unit_y(row) + 5.9, "Metal3", "Metal5")
+    stack(spine, unit_y(row) + 5.9, "Metal2", "Metal5")
 
 # Dummy ring top plates: stubs to the dummy buses and straps on the side columns
 for (column, row), slot in ring_slot.items():
