@@ -27,7 +27,7 @@ TRIANGLES = {"p1": [1, 2, -3], "n1": [-1, -2, 3], "p2": [4, 5, -9], "n2": [-4, -
 CENTRE_DUMMIES = [2, 5, 8]
 SIZES = {0: 12, 1: 5, 2: 7, 3: 10, 4: 14, 5: 20, 6: 28, 7: 40, 8: 56}
 
-# Switch sizes from cells/atten.sp: (width, fingers)
+# Switch widths and fingers of cells/atten.sp
 SWITCHES = {1: ("2u", 1), 2: ("2.8u", 1), 3: ("4u", 1), 4: ("5.6u", 1), 5: ("8u", 1),
             6: ("11.2u", 2), 7: ("16u", 2), 8: ("22.4u", 3)}
 
@@ -124,7 +124,7 @@ for side in "pn":
 assert len(grid) == (2 * HALF_ROWS + 1) * (2 * HALF_COLS + 1)
 print(f"atten: {sum(net != 'dummy' for net in grid.values())} units, centroids checked")
 
-# Floorplan
+# Set the floorplan
 ARRAY_X = 40.0
 DEVICE_Y = 11.0
 ARRAY_Y = DEVICE_Y + 96.0
@@ -144,8 +144,6 @@ def slot_x(column, slot):
 
 
 ARRAY_TOP = unit_y(RING_R) + UNIT
-NETS = {f"p{g}": ("sp" if g == 0 else f"plate_p{g}") for g in range(9)}
-NETS.update({f"n{g}": ("sn" if g == 0 else f"plate_n{g}") for g in range(9)})
 
 
 def p_bus_y(group):
@@ -182,7 +180,7 @@ for row in range(-RING_R, RING_R):
     for column in (-RING_C, RING_C):
         rect("Metal5", unit_x(column) + 5.0, unit_y(row) + 12.0, unit_x(column) + 7.0, unit_y(row + 1))
 
-# Port rows on narrow Metal3, far below the plates of the other side
+# Run the port lines on narrow Metal3, far below the plates of the other side
 for row in range(-HALF_ROWS, HALF_ROWS + 1):
     base = unit_y(row)
     wire("Metal3", INP_X, base + 1.9, unit_x(HALF_COLS) + 12.0, base + 1.9, 0.5)
@@ -197,7 +195,7 @@ for (column, row), net in grid.items():
         for step in range(4):
             stack(unit_x(column) + 3.0 + 1.9 * step, y, "Metal3", "Metal5")
 
-# Top-plate tracks on TopMetal2: P nets leave at the bottom, N nets at the top
+# Route the top plates on TopMetal2, P nets out at the bottom and N nets at the top
 bus_ends = {}
 ring_slot = {}
 for column in range(-HALF_COLS, HALF_COLS + 1):
@@ -224,13 +222,13 @@ for column in range(-HALF_COLS, HALF_COLS + 1):
         square("TopVia2", x, end, 0.9)
         bus_ends.setdefault(net, []).append(x)
 
-# Inner dummies: top plates on their track, bottom plates down a Metal2 spine to the ring
+# Tie the inner dummies to the ring, top plates on their track and bottom plates on a spine
 spine = unit_x(0) + 5.9
 wire("Metal2", spine, unit_y(-RING_R) + 5.9, spine, unit_y(max(CENTRE_DUMMIES)) + 5.9, 0.6)
 for row in [-RING_R, 0] + [sign * y for y in CENTRE_DUMMIES for sign in (1, -1)]:
     stack(spine, unit_y(row) + 5.9, "Metal2", "Metal5")
 
-# Dummy ring top plates: stubs to the dummy buses and straps on the side columns
+# Tie the ring's top plates to the dummy buses
 for (column, row), slot in ring_slot.items():
     x = slot_x(column, slot)
     end = DUMMY_LOW_Y if row < 0 else DUMMY_TOP_Y
@@ -251,7 +249,7 @@ for y in (DUMMY_LOW_Y, DUMMY_TOP_Y):
 corner = unit_x(-RING_C) + 9.0
 rect("Metal5", corner - 1.0, DUMMY_LOW_Y, corner + 1.0, unit_y(-RING_R))
 
-# Switch slices
+# Draw the switch slices
 NMOS, PMOS = {}, {}
 
 
@@ -311,13 +309,13 @@ for group in range(1, 9):
     rail = {name: y0 + offset for name, offset in RAILS.items()}
     width, fingers = SWITCHES[group]
 
-    # Steering switches
+    # Place the steering switches
     sum_p = mos("nmos", left + 2.0, y0, width, fingers)
     common_p = mos("nmos", left + 7.0, y0, width, fingers)
     common_n = mos("nmos", left + 12.0, y0, width, fingers)
     sum_n = mos("nmos", left + 17.0, y0, width, fingers)
 
-    # Gate drivers
+    # Place the gate drivers and their ties
     invert_n = mos("nmos", left + 22.0, y0, "0.5u", 1)
     buffer_n = mos("nmos", left + 25.0, y0, "0.5u", 1)
     invert_p = mos("pmos", left + 31.0, y0, "1u", 1)
@@ -332,7 +330,7 @@ for group in range(1, 9):
     stack(left + 0.9, y0 - 2.7, "Metal1", "Metal2")
     stub((left + 0.9, y0 - 2.7), rail["vss"])
 
-    # Slice lines
+    # Draw the slice lines
     wire("Metal3", left + 1.0, line["plate_p"], left + 10.0, line["plate_p"], 0.5)
     wire("Metal3", left + 11.0, line["plate_n"], left + 20.0, line["plate_n"], 0.5)
     wire("Metal3", left + 0.5, line["idle"], left + 38.0, line["idle"], 0.5)
@@ -348,19 +346,19 @@ for group in range(1, 9):
         stub(device[1], line[drain])
         stub(device[2], rail[source])
 
-    # Line input from the pin
+    # Bring the line in from its pin
     wire("Metal4", left + 39.0, 0.5, left + 39.0, line["t"], 0.6)
     stack(left + 39.0, line["t"], "Metal3", "Metal4")
     pin("Metal4", f"t{group}", left + 38.7, 0.5, left + 39.3, 2.5)
 
-    # Plate drops from the buses
+    # Drop the plates from the buses
     for side, x, bus in (("p", left + 4.5, p_bus_y(group)), ("n", left + 14.5, n_low_bus_y(group))):
         wire("Metal4", x, bus, x, line[f"plate_{side}"], 0.6)
         stack(x, line[f"plate_{side}"], "Metal3", "Metal4")
         stack(x, bus, "Metal4", "TopMetal1")
         bus_ends.setdefault(f"{side}{group}-low", []).append(x)
 
-# Summing-node and ground drops
+# Drop the summing nodes and the ring to their rails
 drops = {"p0": (SLICE_X - 6.0, p_bus_y(0), "sp"), "n0": (SLICE_X + 8 * SLICE_W + 3.0, n_low_bus_y(0), "sn"),
          "dummy": (corner, DUMMY_LOW_Y, "vss")}
 for net, (x, bus, rail_name) in drops.items():
@@ -369,7 +367,7 @@ for net, (x, bus, rail_name) in drops.items():
     stack(x, bus, "Metal4", "TopMetal1")
     bus_ends.setdefault(f"{net}-low", []).append(x)
 
-# Buses on TopMetal1
+# Draw the buses on TopMetal1
 for group in range(9):
     xs = bus_ends[f"p{group}"] + bus_ends[f"p{group}-low"]
     wire("TopMetal1", min(xs), p_bus_y(group), max(xs), p_bus_y(group), 2.0)
