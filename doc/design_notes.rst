@@ -222,9 +222,12 @@ devices.
    * - INP to INN
      - 562 fF
 
-The extracted array gives exactly the steps of the schematic when the summing nodes are held by
-ideal sources (a probe circuit at tt). The largest difference is 0.002 dB, because the bottom
-plate of every unit couples about 1 fF to its own top-plate net, which scales with the unit count.
+The extracted array gives the steps of the schematic when the summing nodes are held by ideal
+sources (a probe circuit at tt). The largest difference is 0.002 dB, because the bottom plate of
+every unit couples about 1 fF to its own top-plate net, which scales with the unit count. With the
+kit's mismatch models, 20 samples of the same probe give a largest deviation from 3 dB of 0.028 dB
+on the extraction and 0.027 dB on the schematic, of which 0.025 dB is the rounding of the unit
+counts.
 
 Port lines under the plates of the other side
    The first cut ran both port lines of each row on 1 um of Metal4 under every unit, and the
@@ -237,5 +240,7 @@ Steps at tt read the LNA's operating point (open)
    operating point in five of the nine codes, on the schematic (codes 0 to 3 and 6) and on the
    extraction (codes 3 to 7). The steps then scatter from 2.938 dB to 3.078 dB on the schematic
    and from 2.890 dB to 3.159 dB on the extraction, while the array alone stays within 0.002 dB of
-   its schematic. The steps on the extraction are therefore not a figure of the array until the
-   LNA's operating point converges at every code.
+   its schematic. In 20 mismatch samples of the bench at tt on the extraction, with the bias,
+   selector and LNA cells included, the operating point fell back in every sample, the gain at
+   code 0 was below 1 in 13 of them, and only one sample kept every step within 0.36 dB of 3 dB. The steps on the extraction are therefore not a
+   figure of the array until the LNA's operating point converges at every code.
