@@ -229,6 +229,31 @@ kit's mismatch models, 20 samples of the same probe give a largest deviation fro
 on the extraction and 0.027 dB on the schematic, of which 0.025 dB is the rounding of the unit
 counts.
 
+The benches that name the attenuator gave these figures at tt without mismatch. The schematic
+now carries no wire loads, so its port capacitance lacks the plates' substrate capacitance and the
+coupling between the two ports. In the ``cin`` runs the LNA's operating point fell back to a
+transient one at five (extraction) and six (schematic) of the nine codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Figure at tt
+     - Schematic
+     - Extraction
+   * - ``noise.vn_nv`` (nV/rtHz)
+     - 12.855
+     - 13.163
+   * - ``cin.c0_pf`` (pF)
+     - 20.216
+     - 21.232
+   * - ``cin.spread_pf`` (pF)
+     - 0.163
+     - 0.128
+   * - ``atten`` steps (dB)
+     - 2.938 to 3.078
+     - 2.890 to 3.159
+
 Port lines under the plates of the other side
    The first cut ran both port lines of each row on 1 um of Metal4 under every unit, and the
    extraction gave 1.07 pF from INP to INN. The port lines now run on 0.5 um of Metal3, which
