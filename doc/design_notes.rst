@@ -257,8 +257,8 @@ transient one at five (extraction) and six (schematic) of the nine codes.
 Port lines under the plates of the other side
    The first cut ran both port lines of each row on 1 um of Metal4 under every unit, and the
    extraction gave 1.07 pF from INP to INN. The port lines now run on 0.5 um of Metal3, which
-   halves that to 0.56 pF. The rest comes from the edges of neighbouring plates of the two
-   sides. It is constant over the codes and only adds to the port capacitance.
+   halves that to 0.56 pF. What is left does not change with the code and only adds to the port
+   capacitance.
 
 Steps at tt read the LNA's operating point (open)
    In the ``atten`` bench at tt the operating point of the LNA fails and falls back to a transient
@@ -267,5 +267,6 @@ Steps at tt read the LNA's operating point (open)
    and from 2.890 dB to 3.159 dB on the extraction, while the array alone stays within 0.002 dB of
    its schematic. In 20 mismatch samples of the bench at tt on the extraction, with the bias,
    selector and LNA cells included, the operating point fell back in every sample, the gain at
-   code 0 was below 1 in 13 of them, and only one sample kept every step within 0.36 dB of 3 dB. The steps on the extraction are therefore not a
-   figure of the array until the LNA's operating point converges at every code.
+   code 0 was below 1 in 13 of them, and only one sample kept every step within 0.36 dB of 3 dB.
+   The steps on the extraction are therefore not a figure of the array until the LNA's operating
+   point converges at every code.
