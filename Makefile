@@ -27,15 +27,20 @@ $(CTRL)/coblin_ctrl.spice: $(CTRL)/coblin_ctrl.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(CELL_SPICE) $@
 
 # main job: the 2 mV whole-circuit bench at the typical corner
-sim: ctrl
+sim: ctrl layout
 	signoff sim signoff/coblin.toml small --corner tt
 
 test:
 	$(PYTHON) -m pytest -v tests
 
 # everything that CI runs
-check: test ctrl
-	signoff run signoff/coblin.toml
+check: test ctrl layout
+	@for config in coblin atten; do \
+	    start=$$(date +%s); \
+	    signoff run signoff/$$config.toml; status=$$?; \
+	    echo "== sign-off of signoff/$$config.toml took $$(( $$(date +%s) - start )) s"; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
 
 clean:
 	rm -rf build spec
