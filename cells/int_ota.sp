@@ -10,17 +10,17 @@ xcommon outp outn vcm cmfb ibn vdd vss int_ota_cmfb
 
 * bias mirror
 xbias ibn ibn vss vss sg13_lv_nmos w=8u l=2u        ; 5 uA unit, weak inversion keeps every sink's saturation voltage near 0.1 V
-xtail tail ibn vss vss sg13_lv_nmos w=8u l=2u m=6   ; 30 uA tail
-xsinkp outp ibn vss vss sg13_lv_nmos w=8u l=2u m=8  ; 40 uA class-A sink
-xsinkn outn ibn vss vss sg13_lv_nmos w=8u l=2u m=8  ; 40 uA class-A sink
+xtail tail ibn vss vss sg13_lv_nmos w=48u l=2u ng=6   ; 30 uA tail
+xsinkp outp ibn vss vss sg13_lv_nmos w=64u l=2u ng=8  ; 40 uA class-A sink
+xsinkn outn ibn vss vss sg13_lv_nmos w=64u l=2u ng=8  ; 40 uA class-A sink
 
 * input pair
 xinputp stagep inp tail vss sg13_lv_nmos w=32u l=0.5u ng=4  ; wide for weak inversion, so the tail keeps its headroom at 0.45 V input
 xinputn stagen inn tail vss sg13_lv_nmos w=32u l=0.5u ng=4  ; matches xinputp
 
 * first-stage loads
-xloadp stagep cmfb vdd vdd sg13_lv_pmos w=6u l=0.5u m=3   ; 15 uA, three copies of the common-mode diode
-xloadn stagen cmfb vdd vdd sg13_lv_pmos w=6u l=0.5u m=3   ; matches xloadp
+xloadp stagep cmfb vdd vdd sg13_lv_pmos w=18u l=0.5u ng=3   ; 15 uA, three copies of the common-mode diode
+xloadn stagen cmfb vdd vdd sg13_lv_pmos w=18u l=0.5u ng=3   ; matches xloadp
 
 * output stage
 xoutp outp stagep vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4  ; 40 uA, gm of 0.67 mS puts the second pole well above the crossover
@@ -31,39 +31,17 @@ xmillerp stagep nullp cap_cmim w=20u l=20u   ; 0.6 pF gives 60 to 70 MHz of loop
 xmillern stagen nulln cap_cmim w=20u l=20u   ; matches xmillerp
 xnullp nullp outp vss rppd w=1u l=12u  ; 3 kohm nulling resistor moves the zero into the left half-plane
 xnulln nulln outn vss rppd w=1u l=12u  ; matches xnullp
+
+* wire loads
+* Metal1 and Metal2 at 0.1 fF per um over the routes of a 60 um by 40 um amplifier.
+cwirestagep stagep vss 3f   ; 30 um to the output device and the Miller capacitor
+cwirestagen stagen vss 3f   ; 30 um to the output device and the Miller capacitor
+cwiretail tail vss 1f       ; 10 um
+cwirenullp nullp vss 1f     ; 10 um
+cwirenulln nulln vss 1f     ; 10 um
+cwirecmfb cmfb vss 3f       ; 30 um to both loads and the common-mode diode
+cwireibn ibn vss 4f         ; 40 um across the mirror row
 .ends int_ota_amplifier
-
-.subckt int_ota2 inp inn outp outn vcm ibn vdd vss
-xamplifier inp inn outp outn cmfb ibn vdd vss int_ota2_amplifier
-xcommon outp outn vcm cmfb ibn vdd vss int_ota_cmfb
-.ends int_ota2
-
-.subckt int_ota2_amplifier inp inn outp outn cmfb ibn vdd vss
-
-* bias mirror
-xbias ibn ibn vss vss sg13_lv_nmos w=8u l=2u        ; 5 uA unit, weak inversion keeps every sink's saturation voltage near 0.1 V
-xtail tail ibn vss vss sg13_lv_nmos w=8u l=2u m=4   ; 20 uA tail
-xsinkp outp ibn vss vss sg13_lv_nmos w=8u l=2u m=6  ; 30 uA class-A sink
-xsinkn outn ibn vss vss sg13_lv_nmos w=8u l=2u m=6  ; 30 uA class-A sink
-
-* input pair
-xinputp stagep inp tail vss sg13_lv_nmos w=24u l=0.5u ng=4  ; same current density as the first OTA
-xinputn stagen inn tail vss sg13_lv_nmos w=24u l=0.5u ng=4  ; matches xinputp
-
-* first-stage loads
-xloadp stagep cmfb vdd vdd sg13_lv_pmos w=6u l=0.5u m=2   ; 10 uA, two copies of the common-mode diode
-xloadn stagen cmfb vdd vdd sg13_lv_pmos w=6u l=0.5u m=2   ; matches xloadp
-
-* output stage
-xoutp outp stagep vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4  ; 30 uA for a load of a third of the first integrator's
-xoutn outn stagen vdd vdd sg13_lv_pmos w=24u l=0.3u ng=4  ; matches xoutp
-
-* Miller compensation
-xmillerp stagep nullp cap_cmim w=16u l=16u   ; 0.4 pF gives about 60 MHz of loop crossover with the smaller pair
-xmillern stagen nulln cap_cmim w=16u l=16u   ; matches xmillerp
-xnullp nullp outp vss rppd w=1u l=16u  ; 4 kohm, scaled with the output stage
-xnulln nulln outn vss rppd w=1u l=16u  ; matches xnullp
-.ends int_ota2_amplifier
 
 .subckt int_ota_cmfb outp outn vcm cmfb ibn vdd vss
 
@@ -74,10 +52,17 @@ xbypassp outp sense cap_cmim w=6u l=6u    ; 55 fF bypass keeps the sense fast
 xbypassn outn sense cap_cmim w=6u l=6u    ; matches xbypassp
 
 * common-mode amplifier
-xtail sensetail ibn vss vss sg13_lv_nmos w=8u l=2u m=2   ; 10 uA tail, a copy of the 5 uA unit
+xtail sensetail ibn vss vss sg13_lv_nmos w=16u l=2u ng=2   ; 10 uA tail, a copy of the 5 uA unit
 xsense cmfb sense sensetail vss sg13_lv_nmos w=6u l=0.5u   ; 5 uA, weak inversion like the main pair
 xreference reference vcm sensetail vss sg13_lv_nmos w=6u l=0.5u    ; matches xsense
 xdiode cmfb cmfb vdd vdd sg13_lv_pmos w=6u l=0.5u      ; 5 uA diode, the unit of the first-stage loads
 xload reference reference vdd vdd sg13_lv_pmos w=6u l=0.5u    ; balances xdiode
+
+
+* wire loads
+* Metal1 and Metal2 at 0.1 fF per um over the routes of a 30 um by 20 um block.
+cwiresense sense vss 2f           ; 20 um from both sense resistors
+cwiresensetail sensetail vss 1f   ; 10 um
+cwirereference reference vss 1f   ; 10 um
 
 .ends int_ota_cmfb
