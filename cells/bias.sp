@@ -28,4 +28,15 @@ xlower vcm refn vss rppd w=1u l=48u b=1 ; matches the upper half
 xdecouple_1 vcm vss cap_cmim w=70u l=70u ; three make 22 pF, filtering the divider above 600 kHz
 xdecouple_2 vcm vss cap_cmim w=70u l=70u ; three make 22 pF, filtering the divider above 600 kHz
 xdecouple_3 vcm vss cap_cmim w=70u l=70u ; three make 22 pF, filtering the divider above 600 kHz
+
+* Wire loads
+* Metal2 at 0.1 fF per um: the mirror gates run about 50 um inside the cell, and each
+* block's current line about 300 um (LNA) or 200 um (integrators) across the floor plan.
+cwire_gate_main gate_main vss 5f
+cwire_gate_cascode gate_cascode vss 5f
+cwire_ib_lna ib_lna vss 30f
+cwire_ib_int1 ib_int1 vss 20f
+cwire_ib_int2 ib_int2 vss 20f
+cwire_refp refp vss 20f
+cwire_refn refn vss 20f
 .ends bias

@@ -61,4 +61,24 @@ xhold2ap hold2bar p2d vdd vdd sg13_lv_pmos w=1u l=0.3u       ; matches xhold1ap
 xhold2bn hold2 hold2bar vss vss sg13_lv_nmos w=1u l=0.13u    ; matches xhold1bn
 xhold2bp hold2 hold2bar vdd vdd sg13_lv_pmos w=2u l=0.13u    ; matches xhold1bp
 
+* wire loads
+* Metal1 and Metal2 at 0.1 fF per um over the routes of a 60 um by 30 um cell. The phase lines
+* leave the cell and carry their own loads in the modulator.
+cwireclockbar clockbar vss 2f   ; 20 um
+cwireclock clock vss 2f         ; 20 um
+cwirestart1 start1 vss 2f       ; 20 um
+cwirestart1s start1s vss 0.5f   ; 5 um
+cwirestart2 start2 vss 2f       ; 20 um
+cwirestart2s start2s vss 0.5f   ; 5 um
+cwireearly1bar early1bar vss 3f ; 30 um to three drivers
+cwireearly2bar early2bar vss 3f ; 30 um to three drivers
+cwiremiddle1 middle1 vss 2f     ; 20 um
+cwiremiddle2 middle2 vss 2f     ; 20 um
+cwirelate1bar late1bar vss 2f   ; 20 um
+cwirelate2bar late2bar vss 2f   ; 20 um
+cwirehold1bar hold1bar vss 1f   ; 10 um
+cwirehold2bar hold2bar vss 1f   ; 10 um
+cwirehold1 hold1 vss 3f         ; 30 um back to the phase 2 latch
+cwirehold2 hold2 vss 3f         ; 30 um back to the phase 1 latch
+
 .ends clkgen

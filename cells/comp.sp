@@ -27,4 +27,17 @@ xnandheld held setbar heldbar vdd vss sg13g2_nand2_1         ; smallest NAND, it
 xnandheldbar heldbar clearbar held vdd vss sg13g2_nand2_1   ; matches xnandheld
 xbuffer q held vdd vss sg13g2_buf_2             ; drives the reference gating and the output line
 
+* wire loads
+* Metal1 and Metal2 at 0.1 fF per um over the routes of a 25 um by 15 um cell.
+cwireclockbar clockbar vss 2f   ; 20 um to the tail and four reset gates
+cwirecommon common vss 1f       ; 10 um
+cwiredrainp drainp vss 1f       ; 10 um
+cwiredrainn drainn vss 1f       ; 10 um
+cwirelatchp latchp vss 1.5f     ; 15 um, crosses to the other half
+cwirelatchn latchn vss 1.5f     ; 15 um, crosses to the other half
+cwiresetbar setbar vss 1f       ; 10 um
+cwireclearbar clearbar vss 1f   ; 10 um
+cwireheld held vss 1.5f         ; 15 um
+cwireheldbar heldbar vss 1.5f   ; 15 um
+
 .ends comp

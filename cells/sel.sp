@@ -42,4 +42,14 @@ xhold_1p_3 hold_1p_2 vss vcm vdd sg13_lv_pmos w=0.15u l=10u ; over 20 Mohm in th
 xhold_1n_1 ant1n vss hold_1n_1 vdd sg13_lv_pmos w=0.15u l=10u ; over 20 Mohm in three for 2 nV in the tank
 xhold_1n_2 hold_1n_1 vss hold_1n_2 vdd sg13_lv_pmos w=0.15u l=10u ; over 20 Mohm in three for 2 nV in the tank
 xhold_1n_3 hold_1n_2 vss vcm vdd sg13_lv_pmos w=0.15u l=10u ; over 20 Mohm in three for 2 nV in the tank
+
+* Wire loads
+* Metal2 at 0.1 fF per um: the select lines run about 150 um along the pass gates, and each
+* pin runs about 200 um from its pad to the pass gates.
+cwire_rod0 rod0 vss 15f
+cwire_rod1 rod1 vss 15f
+cwire_ant0p ant0p vss 20f
+cwire_ant0n ant0n vss 20f
+cwire_ant1p ant1p vss 20f
+cwire_ant1n ant1n vss 20f
 .ends sel
