@@ -11,15 +11,21 @@ xlowbar lowbar bsbar p2d vdd vss sg13g2_nand2_1      ; REFN on the positive side
 xlow low lowbar vdd vss sg13g2_inv_1                 ; drives about 10 fF of switch gates
 xrstbar rstbar rst vdd vss sg13g2_inv_1              ; complement for the reset switches
 
+* Stop sampling the LNA while the integrators are reset. The reference plates keep switching then,
+* and a sampling capacitor that carried them to the LNA would draw a net differential charge from
+* it whenever the bitstream holds one value.
+xtake1 take1 p1db rst vdd vss sg13g2_nor2_1          ; NMOS gate of the input switches
+xtake1bar take1bar p1d rstbar vdd vss sg13g2_nand2_1 ; PMOS gate, one gate delay like take1
+
 * reference decoupling
 xdecouplep refp vss cap_cmim w=81.6u l=81.6u   ; 10 pF keeps the dip from one reference transfer near 25 mV
 xdecouplen refn vss cap_cmim w=81.6u l=81.6u   ; matches xdecouplep
 
 * first integrator, sampling
-xsample1pn left1p p1d inp vss sg13_lv_nmos w=6u l=0.13u     ; input switch, about 2 kohm at slow_cold, over ten time constants in phase 1
-xsample1pp left1p p1db inp vdd sg13_lv_pmos w=12u l=0.13u   ; PMOS half carries the upper part of the input range
-xsample1nn left1n p1d inn vss sg13_lv_nmos w=6u l=0.13u     ; matches xsample1pn
-xsample1np left1n p1db inn vdd sg13_lv_pmos w=12u l=0.13u   ; matches xsample1pp
+xsample1pn left1p take1 inp vss sg13_lv_nmos w=6u l=0.13u     ; input switch, about 2 kohm at slow_cold, over ten time constants in phase 1
+xsample1pp left1p take1bar inp vdd sg13_lv_pmos w=12u l=0.13u   ; PMOS half carries the upper part of the input range
+xsample1nn left1n take1 inn vss sg13_lv_nmos w=6u l=0.13u     ; matches xsample1pn
+xsample1np left1n take1bar inn vdd sg13_lv_pmos w=12u l=0.13u   ; matches xsample1pp
 xbottom1pn right1p p1 vcm vss sg13_lv_nmos w=8u l=0.13u     ; bottom-plate switch, opens first so its charge does not depend on the input
 xbottom1pp right1p p1b vcm vdd sg13_lv_pmos w=8u l=0.13u    ; PMOS half cancels part of the NMOS charge
 xbottom1nn right1n p1 vcm vss sg13_lv_nmos w=8u l=0.13u     ; matches xbottom1pn
@@ -127,5 +133,10 @@ cwirep2b p2b vss 30f  ; 300 um
 cwirep2d p2d vss 30f  ; 300 um
 cwirep2db p2db vss 30f  ; 300 um
 cwirebs bs vss 20f  ; 200 um
+cwiretake1 take1 vss 10f  ; 100 um
+cwiretake1bar take1bar vss 10f  ; 100 um
+cwirepc pc vss 20f  ; 200 um
+cwirerst rst vss 20f  ; 200 um
+cwirerstbar rstbar vss 10f  ; 100 um
 
 .ends mod

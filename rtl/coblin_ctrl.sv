@@ -129,7 +129,8 @@ module coblin_ctrl #(
         if (in_reset)   applied <= reset_code;
         else if (apply) applied <= requested;
 
-    // hold the integrators in reset, and for two clocks after a step up
+    // Hold the integrators in reset while RST_N is low, straight from the pin, so that they are
+    // reset from power-up on and not only from the first clock; then for two clocks after a step up.
     logic [1:0] reset_clocks;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -137,7 +138,7 @@ module coblin_ctrl #(
         else if (in_reset)                      reset_clocks <= 2'd2;
         else if (apply && requested > applied)  reset_clocks <= 2'd2;
         else if (reset_clocks != 0)             reset_clocks <= reset_clocks - 2'd1;
-    assign int_rst = reset_clocks != 0;
+    assign int_rst = !rst_n || reset_clocks != 0;
 
     // decode the thermometer lines from the applied code
     always_ff @(posedge clk)
