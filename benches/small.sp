@@ -2,15 +2,12 @@
 
 .param port_amp=2m cport=20.5p gain_hi=1 att_ovr=1 att_code=0 t_start=3.03u
 .include benches/pins.inc
+.include benches/transient.inc
 .include cells/lna.sp
 .include cells/mod.sp
 .include cells/coblin.sp
 .include rtl/coblin_ctrl.sp
-
-* Loosen the step control, because the kit's MOS models make every time point costly, and let
-* the controller's XSPICE bridges keep the usual truncation tolerance.
-.option method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 xtrtol=7
-.save v(ant0p) v(ant0n) v(bs) v(clk)
+.save v(ant0p) v(ant0n) v(bs) v(clk) v(xdut.pc) v(xdut.xmod.out2p) v(xdut.xmod.out2n)
 
 .control
 set num_threads=1
@@ -22,7 +19,10 @@ tran 10n 44.8u
 let port = v(ant0p) - v(ant0n)
 let bs = v(bs)
 let clk = v(clk)
-wrdata wave.txt port bs clk
-rusage time
+let strobe = v(xdut.pc)
+let int2p = v(xdut.xmod.out2p)
+let int2n = v(xdut.xmod.out2n)
+wrdata wave.txt port bs clk strobe int2p int2n
+rusage all
 .endc
 .end

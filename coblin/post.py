@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from coblin import fit, margin, settle
+from coblin import bits, fit, margin, settle
 from coblin.waves import read_wrdata
 
 SETTLE_S = 5e-6
@@ -42,13 +42,24 @@ def supply_volts():
 
 
 def cpu_seconds(folder):
-    """ngspice's own analysis time, from the deck's `rusage time` line in run.log."""
+    """ngspice's own analysis time, from the deck's closing `rusage` in run.log.
+
+    ngspice adds up the time of every analysis in the run, so the last line holds the total.
+    """
     path = os.path.join(folder, "run.log")
     with open(path) as handle:
         times = [line.split("=")[1] for line in handle if line.startswith("Total analysis time")]
     if not times:
-        raise ValueError(f"{path}: no analysis time; the deck must end with `rusage time`")
+        raise ValueError(f"{path}: no analysis time; the deck must end with `rusage all`")
     return float(times[-1])
+
+
+def points_per_clock(times):
+    """Accepted time points a clock, from a record that holds every accepted point."""
+    times = np.asarray(times, dtype=float)
+    if times.size < 2 or not times[-1] > 0:
+        raise ValueError("time record is empty")
+    return times.size / (times[-1] * fit.CLOCK_HZ)
 
 
 def rising_edges(times, clock, threshold):
@@ -66,7 +77,7 @@ def sample(times, values, at):
 def whole_circuit(bench, folder):
     """Correlation figures of the small and large cases."""
     wave = read_wrdata(os.path.join(folder, "wave.txt"))
-    times, port, bits, clock = wave["time"], wave["port"], wave["bs"], wave["clk"]
+    times, port, bitstream, clock = wave["time"], wave["port"], wave["bs"], wave["clk"]
     vdd = supply_volts()
 
     # sample the bitstream half a clock after each rising edge, where it is steady
@@ -76,14 +87,21 @@ def whole_circuit(bench, folder):
     period = float(np.median(np.diff(edges)))
     start = fit.rising_zero_crossing(times, port, after=SETTLE_S)
     window = fit.clock_window(edges, start)
-    bit_values = (sample(times, bits, window + period / 2) > vdd / 2).astype(float)
+    bit_values = (sample(times, bitstream, window + period / 2) > vdd / 2).astype(float)
     port_values = sample(times, port, window)
 
     figures = fit.correlation(bit_values, port_values, window, NOMINAL_GAIN[bench])
     say("cpu_s", cpu_seconds(folder))
+    say("points_per_clock", points_per_clock(times))
     say("window_start_us", 1e6 * window[0])
     for name, value in figures.items():
         say(name, value)
+
+    # compare each bit with the second integrator at the comparator strobe that decided it
+    strobes = rising_edges(times, wave["strobe"], vdd / 2)
+    decided = bits.decision_times(strobes, window + period / 2)
+    integrator = sample(times, wave["int2p"] - wave["int2n"], decided)
+    say("bit_errors", bits.bit_errors(bit_values, integrator))
 
     # integrator swing over the fit window
     if bench == "large":
@@ -127,7 +145,7 @@ def startup_case(path, vdd):
         raise ValueError(f"{path}: no samples in reset before release")
     ripple = float(np.ptp(lna_difference[held]))
     settled = settle.settle_time(times, signals, windows, release)
-    return settled, float(sample(times, error, release + 1e-6)), ripple
+    return settled, float(sample(times, error, release + 1e-6)), ripple, times
 
 
 def startup(folder):
@@ -137,17 +155,22 @@ def startup(folder):
         raise ValueError("no wave_*.txt records in the run folder")
     vdd = supply_volts()
     worst_settle, worst_offset, worst_ripple = 0.0, 0.0, 0.0
+    points, clocks = 0, 0.0
     for path in files:
         case = os.path.basename(path)[len("wave_"):-len(".txt")]
-        settled, offset, ripple = startup_case(path, vdd)
+        settled, offset, ripple, times = startup_case(path, vdd)
         say(f"settle_{case}_us", 1e6 * settled)
+        say(f"out_offset_{case}_mv", 1e3 * offset)
         worst_settle = max(worst_settle, settled)
         worst_offset = max(worst_offset, abs(offset))
         worst_ripple = max(worst_ripple, ripple)
+        points += times.size
+        clocks += times[-1] * fit.CLOCK_HZ
     say("settle_us", 1e6 * worst_settle)
     say("out_offset_mv", 1e3 * worst_offset)
     say("reset_pp_mv", 1e3 * worst_ripple)
     say("cpu_s", cpu_seconds(folder))
+    say("points_per_clock", points / clocks)
 
 
 def stability(folder):

@@ -31,22 +31,33 @@ def run_post(bench, folder):
     return result.returncode, figures, result.stderr
 
 
-def small_case(folder, gain=100.0, lag_clocks=2):
-    """Clock, port and the bitstream of a first-order loop fed by gain times the port."""
+def small_case(folder, gain=100.0, lag_clocks=2, integrator_sign=1.0, bit_shift=0):
+    """Clock, port and the bitstream of a first-order loop fed by gain times the port.
+
+    The loop state stands for the second integrator (0.1 V a unit), and the comparator strobe
+    rises an eighth of a clock after the clock. bit_shift moves the bits by whole clocks.
+    """
     step = 1 / (8 * fit.CLOCK_HZ)
     times = np.arange(0, 42e-6, step)
     port = -2e-3 * np.sin(2 * np.pi * fit.CARRIER_HZ * times)
     clock = np.where((times * fit.CLOCK_HZ) % 1 < 0.5, VDD, 0.0)
     clock_times = np.arange(0, 42e-6, 1 / fit.CLOCK_HZ)
     signal = np.interp(clock_times - lag_clocks / fit.CLOCK_HZ, times, port) * gain / fit.FULL_SCALE_V
-    state, bits = 0.0, []
+    state, bits, states = 0.0, [], []
     for value in signal:
         bit = 1.0 if state >= 0 else -1.0
         bits.append(bit)
+        states.append(state)
         state += value - bit
-    levels = np.array(bits) > 0
-    bitstream = VDD * levels[np.minimum((times * fit.CLOCK_HZ).astype(int), levels.size - 1)]
-    write_wave(folder / "wave.txt", {"time": times, "port": port, "bs": bitstream, "clk": clock})
+    levels = np.roll(np.array(bits) > 0, bit_shift)
+    clock_index = np.minimum(np.floor(times * fit.CLOCK_HZ + 1e-6).astype(int), levels.size - 1)
+    bitstream = VDD * levels[clock_index]
+    strobe = np.where(((times * fit.CLOCK_HZ) % 1 >= 0.125) & ((times * fit.CLOCK_HZ) % 1 < 0.625),
+                      VDD, 0.0)
+    integrator = 0.1 * integrator_sign * np.array(states)[clock_index]
+    write_wave(folder / "wave.txt", {"time": times, "port": port, "bs": bitstream, "clk": clock,
+                                     "strobe": strobe, "int2p": VDD / 2 + integrator / 2,
+                                     "int2n": VDD / 2 - integrator / 2})
     (folder / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
 
 
@@ -59,6 +70,23 @@ def test_small_known_answer(tmp_path):
     # two clocks of delay at 60 kHz lag by 2.7 degrees
     assert figures["phase_err_deg"] == pytest.approx(-2.7 - 0.5 * 1.35, abs=2.0)
     assert figures["cpu_s"] == 12.5
+    assert figures["points_per_clock"] == pytest.approx(8.0, rel=0.01)
+    assert figures["bit_errors"] == 0
+
+
+def test_small_counts_bits_against_a_swapped_integrator(tmp_path):
+    small_case(tmp_path, integrator_sign=-1.0)
+    code, figures, error = run_post("small", tmp_path)
+    assert code == 0, error
+    # every clock whose integrator lies outside the offset band disagrees
+    assert figures["bit_errors"] > 0.8 * fit.WINDOW_CLOCKS
+
+
+def test_small_counts_bits_a_clock_late(tmp_path):
+    small_case(tmp_path, bit_shift=1)
+    code, figures, error = run_post("small", tmp_path)
+    assert code == 0, error
+    assert figures["bit_errors"] > 0.2 * fit.WINDOW_CLOCKS
 
 
 def test_small_catches_half_the_gain(tmp_path):
