@@ -7,7 +7,7 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CTRL := build/ctrl
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl sim test check clean
+.PHONY: all ctrl sim startup-mismatch test check clean
 
 all: ctrl
 
@@ -29,6 +29,10 @@ $(CTRL)/coblin_ctrl.spice: $(CTRL)/coblin_ctrl.json rtl/spice_netlist.py
 # main job: the 2 mV whole-circuit bench at the typical corner
 sim: ctrl
 	signoff sim signoff/coblin.toml small --corner tt
+
+# start-up offset under mismatch, too long for CI; its result is kept in the design notes
+startup-mismatch: ctrl
+	signoff sim signoff/coblin.toml startup --corner tt --samples 20
 
 test:
 	$(PYTHON) -m pytest -v tests
