@@ -15,8 +15,8 @@ from coblin import fit
 from coblin.post import cpu_seconds, rising_edges, run_folder, say, supply_volts
 from coblin.waves import read_wrdata
 
-RESET_CLOCKS = 4
-SETTLE_CLOCKS = 16
+RESET_CLOCKS = 3
+SETTLE_CLOCKS = 5
 AVERAGE_CLOCKS = 32
 BIT_DELAY_S = 3e-9
 OUTPUT_LOAD = "5f"
@@ -77,8 +77,8 @@ def logic_deck(header, root, bits, supply):
 .include {root}/benches/transient.inc
 
 vlogic vdd_logic 0 {supply}
-vclk clk_source 0 pulse(0 {supply} 0 1n 1n {period / 2 - 1e-9:.6e} {period:.6e})
-rclk clk_source clk 50
+.param t_ramp=0
+.include {root}/benches/clock.inc
 vrst_n rst_n_source 0 pwl(0 0 {release:.6e} 0 {release + 1e-9:.6e} {supply})
 rrst_n rst_n_source rst_n 1k
 vbs bs 0 pwl({stream})

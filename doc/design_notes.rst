@@ -101,10 +101,41 @@ Second integrator too slow at the slow corners
    transmission gate gives 22.9 ns, within the 25 ns of half a clock.
 
 Time step too small at clock edges
-   About one modulator run in five stopped with a time step too small at a clock edge. The node
-   that ngspice names is only the first in node order. Pad capacitance, reference decoupling,
-   dropping the NMOS half of the REFP switches, ``rshunt``, ``itl4`` and ``gmin`` only moved the
-   failure. The cause is not found.
+   The stop was reproduced in a probe deck of the bias, clock generator and modulator alone, fed
+   from an ideal differential source in the deck, with ``reltol=2e-3`` and ``vntol=1e-4``. At
+   fast_hot it stopped at 4.8125 us, exactly at the start of a CLK rise, and the run repeats it.
+   Every node was quiet and finite at the last accepted point, which the integrator had reached in
+   one step of 6.8 ns. The same runs show the precursor of the stop: without a stop, the comparator's
+   SR latch flipped at the start of some CLK rises, while the comparator was still in reset, and
+   the flipped DAC gating kicked both integrators by about 0.1 V. This happened with trapezoidal and
+   with Gear integration alike (4 of 33 bit changes in 5 us at tt, 6 of 104 in 11 us at fast_hot
+   with Gear). Breakpoints every 0.25 ns on the CLK ramp alone moved the stop into the middle of the
+   ramp (4.438 us), where the clock buffer switches, and a breakpoint 1 ns before each edge alone
+   left the stop at the edge's start. The bench clock now carries both (see the whole-circuit
+   section), and the wire loads below are in place. The probe then ran 12 us at fast_hot and at
+   slow_cold with no stop, no spurious latch change and no bit that disagreed with the second
+   integrator.
+
+Bare regenerative and switched nodes
+   The comparator, clock generator, integrator OTAs, selector and bias carried no wire loads, so
+   their internal nodes had only device capacitance. Each cell now states how its loads were
+   estimated (0.1 fF per um of Metal1 or Metal2 over the routes of its expected floor plan) and
+   carries them on every internal net, from 0.5 fF on a NOR series node to 30 fF on a block's bias
+   line.
+
+Charge drawn from the LNA in reset
+   With the bitstream stuck at one value in reset, the sampling capacitors carried REFP or REFN to
+   the LNA every clock, about 4 uA differential, which the LNA's reset loop had to hold and which
+   left 0.35 V at its output at release. The first integrator's input switches are now gated by
+   the integrator reset (a NOR and a NAND, one gate delay each), so the modulator draws no charge
+   from the LNA while it is reset. The controller raises the integrator reset straight from RST_N,
+   so that it holds from power-up on and does not wait for the first clock.
+
+Matched copies drawn with m
+   The integrator OTAs' mirror copies (tail, class-A sinks, first-stage loads and the
+   common-mode tail) were ``m`` copies, which share one mismatch draw. They are now single devices
+   with fingers. The second OTA has its own file, and the common-mode loop that both OTAs share is
+   a cell of its own.
 
 Whole circuit
 -------------
