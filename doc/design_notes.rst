@@ -153,28 +153,57 @@ Unknown controller outputs at power-up
    The bridges now drive unknown as 0, as registers that power up at 0 would, and the code loads
    within two clocks of reset.
 
-Offset at reset release (open)
-   In the 2 mV whole-circuit run at tt the LNA's differential output steps to about -0.3 V when
-   RST_N rises and decays only with the 26 us time constant of the DC servo. The modulator then
-   runs near 0.6 of full scale with its bits 70 % low, which compresses the carrier and adds phase.
-   The same run at slow_cold holds the gain within 0.4 dB, while slow_hot and fast_hot lose 5.6 dB
-   and 2.5 dB. The cause has not been isolated yet. The reset switches, the reset compensation and
-   the damping switch all change state at release.
+Offset at reset release
+   In the 2 mV whole-circuit run at tt the LNA's differential output stepped to about -0.3 V when
+   RST_N rose and decayed only with the 26 us time constant of the DC servo, so the modulator ran
+   near 0.6 of full scale with its bits 70 % low. The cause was the modulator's sampling in reset
+   (see the modulator's charge entry). With the sampling stopped in reset, the same bench at tt
+   gives amp_err_db = +0.03 and phase_err_deg = -5.4 with no bit error.
 
-Time step too small in the whole circuit (open)
-   With trapezoidal integration seven of the thirteen whole-circuit runs of the first sign-off run
-   stopped with a time step too small: at tt in the 2 mV case, at slow_cold and fast_hot in the
-   0.15 V case, at tt, slow_cold and fast_hot in the start-up bench, and in the supply bench. The
-   cause has not been found. Gear integration at
-   ``reltol=1e-4`` stopped at the first clock edge in a probe of the same circuit.
+Time step too small in the whole circuit
+   Seven of the thirteen whole-circuit runs of the first sign-off run stopped with a time step too
+   small. The cause is the one found in the modulator probe: the integrator reached a CLK edge from
+   a long step and then either stopped on a NaN or flipped the comparator's SR latch. The bench
+   clock (``benches/clock.inc``, shared by every whole-circuit deck and by the controller's supply
+   run) now puts a breakpoint 1 ns before each edge, every 0.25 ns along it and three in the
+   1.5 ns after it, and the decks share one option line (``benches/transient.inc``): trapezoidal
+   integration, ``reltol=2e-3``, ``vntol=1e-4``, ``abstol=1e-10``, ``xtrtol=7``. Gear
+   integration at the same tolerances showed the same spurious latch changes and needed 30 % more
+   iterations, so it is not used. The evidence for the choice is the set of runs below. Each
+   completed, and ``bit_errors`` counts the clocks whose bit disagrees with the second integrator
+   by more than 10 mV at the comparator's strobe.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Corner
+        - Simulated
+        - Result
+      * - Modulator probe, 0.4 of full scale
+        - fast_hot, slow_cold
+        - 12 us each
+        - complete, no bit error, no spurious latch change
+      * - Modulator probe, 0.8 of full scale
+        - tt
+        - 12 us
+        - complete, no bit error, no spurious latch change
+      * - ``small``
+        - tt
+        - 44.8 us
+        - complete, amp_err_db +0.03, phase_err_deg -5.4, bit_errors 0
 
 Simulation time
-   The kit's MOS models make each time point of the whole circuit cost about 25 ms of CPU. ngspice
-   also cuts the truncation tolerance to 1 when XSPICE devices are present and limits the step to
-   the print step, so 2 us of clocked operation took 3.7 minutes. The whole-circuit decks set
-   ``xtrtol=7``, use trapezoidal integration with ``reltol=1e-3`` and print every 10 ns, which cut
-   the time points by a factor of three. A run of 44.8 us still takes about half an hour, against
-   the aim of 5 minutes.
+   The kit's MOS models make device evaluation about 87 % of the CPU time. ngspice cuts the
+   truncation tolerance to 1 when XSPICE devices are present unless ``xtrtol`` is set, and limits
+   the step to the print step (10 ns). An 8 us slice of the 2 mV bench at tt took 142 accepted
+   points a clock at 4.1 Newton iterations a point and 7.4 ms an iteration, on a machine shared
+   with other simulations. The modulator probe alone took 1.7 to 2.5 ms an iteration on the same
+   machine, so the front half (selector, array, LNA, bias) is about two thirds of the cost of each
+   iteration. The whole ``small`` run at tt took 2870 s of CPU at 139 points a clock, against the
+   specification's CPU budget of 12 minutes on an idle core. The breakpoints add about 40 points a
+   clock to the 98 of the first cut; removing them brought back the stops, so the cost has to come
+   from fewer devices and fewer edges in the continuously simulated circuit.
 
 Attenuator and selector
 -----------------------
