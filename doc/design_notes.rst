@@ -157,8 +157,10 @@ Offset at reset release
    In the 2 mV whole-circuit run at tt the LNA's differential output stepped to about -0.3 V when
    RST_N rose and decayed only with the 26 us time constant of the DC servo, so the modulator ran
    near 0.6 of full scale with its bits 70 % low. The cause was the modulator's sampling in reset
-   (see the modulator's charge entry). With the sampling stopped in reset, the same bench at tt
-   gives amp_err_db = +0.03 and phase_err_deg = -5.4 with no bit error.
+   (see the modulator's charge entry). With the sampling stopped in reset, a 4.1 us slice of the
+   2 mV bench at tt holds the LNA's differential output at 0.0 mV in reset, and 1 us after release
+   the output differs from 100 times the port voltage by 11.5 mV. The full bench at tt gives
+   amp_err_db = +0.03 and phase_err_deg = -5.4 with no bit error.
 
 Time step too small in the whole circuit
    Seven of the thirteen whole-circuit runs of the first sign-off run stopped with a time step too
