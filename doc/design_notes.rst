@@ -195,6 +195,12 @@ Time step too small in the whole circuit
         - 44.8 us
         - complete, amp_err_db +0.03, phase_err_deg -5.4, bit_errors 0
 
+Start-up under mismatch (not run)
+   ``make startup-mismatch`` runs the ``startup`` bench at tt with 20 mismatch samples and prints
+   ``out_offset_mv`` for each. It has not been run yet. Each sample carries two start-up cases of
+   24 us, about twice the simulated time of the 2 mV bench, so the 20 samples need about 30 hours
+   of CPU at the cost measured below.
+
 Simulation time
    The kit's MOS models make device evaluation about 87 % of the CPU time. ngspice cuts the
    truncation tolerance to 1 when XSPICE devices are present unless ``xtrtol`` is set, and limits
