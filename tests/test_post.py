@@ -145,3 +145,54 @@ def test_stability_takes_the_worst_file(tmp_path):
 def test_stability_fails_without_files(tmp_path):
     code, _, error = run_post("stability", tmp_path)
     assert code != 0 and "loop_" in error
+
+
+def startup_case(folder, name, offset=0.02, settle_s=3e-6):
+    """Start-up record: release at 4 us, LNA offset decaying from `offset`, integrators at mid-rail."""
+    times = np.arange(0, 24e-6, 1 / (4 * fit.CLOCK_HZ))
+    release = 4e-6
+    rstn = np.where(times >= release, VDD, 0.0)
+    port = 2e-3 * np.sin(2 * np.pi * fit.CARRIER_HZ * (times - release))
+    after = np.clip(times - release, 0, None)
+    error = np.where(times >= release, offset * np.exp(-after / 0.5e-6), 0.0)
+    # hold the LNA outside its window until settle_s after release
+    error = np.where((times >= release) & (after < settle_s), 0.5, error)
+    difference = 100 * port + error
+    columns = {"time": times, "port": port, "rstn": rstn,
+               "lnap": 0.45 + difference / 2, "lnan": 0.45 - difference / 2}
+    for stage in ("int1", "int2"):
+        columns[f"{stage}p"] = np.full_like(times, VDD / 2)
+        columns[f"{stage}n"] = np.full_like(times, VDD / 2)
+    write_wave(folder / f"wave_{name}.txt", columns)
+
+
+def test_startup_known_answer(tmp_path):
+    startup_case(tmp_path, "ramp", offset=0.02, settle_s=0.0)
+    startup_case(tmp_path, "pulled", offset=-0.01, settle_s=0.8e-6)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 40\n")
+    code, figures, error = run_post("startup", tmp_path)
+    assert code == 0, error
+    assert figures["settle_pulled_us"] == pytest.approx(0.8, abs=0.02)
+    assert figures["settle_ramp_us"] < 0.05
+    assert figures["settle_us"] == pytest.approx(0.8, abs=0.02)
+    # 1 us after release the offset has decayed by exp(-2) in both cases
+    assert figures["out_offset_ramp_mv"] == pytest.approx(20 * np.exp(-2), rel=0.05)
+    assert figures["out_offset_pulled_mv"] == pytest.approx(-10 * np.exp(-2), rel=0.05)
+    assert figures["out_offset_mv"] == pytest.approx(20 * np.exp(-2), rel=0.05)
+    assert figures["points_per_clock"] == pytest.approx(4.0, rel=0.01)
+    assert figures["cpu_s"] == 40
+
+
+def test_startup_fails_without_records(tmp_path):
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 40\n")
+    code, _, error = run_post("startup", tmp_path)
+    assert code != 0 and "wave_" in error
+
+
+def test_small_fails_without_the_strobe(tmp_path):
+    small_case(tmp_path)
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    (tmp_path / "wave.txt").write_text("\n".join(" ".join(line.split()[:4]) for line in lines) + "\n")
+    code, figures, error = run_post("small", tmp_path)
+    assert code != 0 and "strobe" in error
+    assert "bit_errors" not in figures
