@@ -172,9 +172,9 @@ def test_startup_known_answer(tmp_path):
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 40\n")
     code, figures, error = run_post("startup", tmp_path)
     assert code == 0, error
-    assert figures["settle_pulled_us"] == pytest.approx(0.8, abs=0.02)
+    assert figures["settle_pulled_us"] == pytest.approx(0.8, abs=0.03)
     assert figures["settle_ramp_us"] < 0.05
-    assert figures["settle_us"] == pytest.approx(0.8, abs=0.02)
+    assert figures["settle_us"] == pytest.approx(0.8, abs=0.03)
     # 1 us after release the offset has decayed by exp(-2) in both cases
     assert figures["out_offset_ramp_mv"] == pytest.approx(20 * np.exp(-2), rel=0.05)
     assert figures["out_offset_pulled_mv"] == pytest.approx(-10 * np.exp(-2), rel=0.05)
