@@ -1,9 +1,4 @@
-"""Supply current of the whole circuit with the controller on kit cells.
-
-The whole-circuit run carries the controller in d_cosim, whose bridges draw nothing from VDD. This
-script simulates the controller's kit-cell netlist on its own, at the corner of that run, clocked at
-16 MHz and fed with the run's own bitstream, and adds its average current to the analog one.
-"""
+"""Supply current with the controller on kit cells."""
 
 import os
 import subprocess
@@ -120,6 +115,8 @@ def figure(text, name):
 
 
 def main():
+    # The analog run carries the controller in d_cosim, whose bridges draw nothing from VDD, so the
+    # kit-cell controller runs here on its own, at the same corner and with the same bitstream.
     folder = run_folder()
     supply = supply_volts()
     root = os.getcwd()
