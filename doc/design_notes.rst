@@ -195,6 +195,17 @@ Time step too small in the whole circuit
         - 44.8 us
         - complete, amp_err_db +0.03, phase_err_deg -5.4, bit_errors 0
 
+Supply bench stopped while the kit-cell flip-flops resolved
+   With the controller's 4,188 kit-cell MOS in the whole circuit, the ``supply`` bench stopped at
+   0.40 us, as VDD ramped through 0.48 V, and every iteration cost about 15 times as much. The
+   whole-circuit run now carries the controller in d_cosim, and the post script
+   (``coblin.supply``) simulates the kit-cell netlist on its own at the run's corner, at full
+   supply, clocked by the bench clock and fed with the run's own bitstream: 3 clocks in reset,
+   5 to settle, then 32 averaged. Its first cut, with a plain pulse clock, stopped at 0.94 us on a
+   CLK edge as the modulator had; with the bench clock's breakpoints it completes. At tt the analog
+   part draws 0.558 mA and the controller 0.034 mA, 0.591 mA in all (the specification allows
+   1.0 mA). The analog run took 304 s of CPU and the controller's 1035 s.
+
 Start-up under mismatch (not run)
    ``make startup-mismatch`` runs the ``startup`` bench at tt with 20 mismatch samples and prints
    ``out_offset_mv`` for each. It has not been run yet. Each sample carries two start-up cases of
