@@ -135,7 +135,37 @@ Matched copies drawn with m
    The integrator OTAs' mirror copies (tail, class-A sinks, first-stage loads and the
    common-mode tail) were ``m`` copies, which share one mismatch draw. They are now single devices
    with fingers. The second OTA has its own file, and the common-mode loop that both OTAs share is
-   a cell of its own.
+   a cell of its own. The integrator loops of the ``stability`` deck, run on their own after this
+   change and the wire loads, give these margins (deg):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - int1 differential
+        - int1 common mode
+        - int2 differential
+        - int2 common mode
+      * - tt
+        - 90.6
+        - 57.6
+        - 85.4
+        - 62.2
+      * - slow_cold
+        - 101.1
+        - 53.4
+        - 92.9
+        - 56.9
+      * - slow_hot
+        - 95.6
+        - 62.2
+        - 89.0
+        - 65.7
+      * - fast_hot
+        - 82.8
+        - 52.0
+        - 79.8
+        - 57.3
 
 Whole circuit
 -------------
