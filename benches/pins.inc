@@ -1,7 +1,7 @@
 * COBLIN pin drive and rod
 
-* supply ramp
-.param supply_start=0 t_ramp=1u
+* supply ramp, over t_ramp from the deck
+.param supply_start=0
 
 * rod and tank
 .param fc=60k lrod=1.5m qrod=120
