@@ -224,6 +224,15 @@ Time step too small in the whole circuit
         - tt
         - 44.8 us
         - complete, amp_err_db +0.03, phase_err_deg -5.4, bit_errors 0
+      * - ``large``
+        - tt
+        - 44.8 us
+        - complete, amp_err_db -0.03, phase_err_deg -2.9, bit_errors 0, headroom 0.30 V and
+          0.38 V
+      * - ``supply``
+        - tt
+        - 6.05 us and the controller's own run
+        - complete, idd_ma 0.591
 
 Supply bench stopped while the kit-cell flip-flops resolved
    With the controller's 4,188 kit-cell MOS in the whole circuit, the ``supply`` bench stopped at
@@ -235,6 +244,11 @@ Supply bench stopped while the kit-cell flip-flops resolved
    CLK edge as the modulator had; with the bench clock's breakpoints it completes. At tt the analog
    part draws 0.558 mA and the controller 0.034 mA, 0.591 mA in all (the specification allows
    1.0 mA). The analog run took 304 s of CPU and the controller's 1035 s.
+
+Start-up ramp overridden
+   The ``startup`` deck set a 2 us supply ramp, but the pin drive defined the ramp time again
+   after it, and ngspice keeps the last definition, so the bench ramped in 1 us (VDD read 1.2 V at
+   1.5 us). Each deck now sets the ramp time and the pin drive only uses it.
 
 Start-up under mismatch (not run)
    ``make startup-mismatch`` runs the ``startup`` bench at tt with 20 mismatch samples and prints
@@ -249,8 +263,8 @@ Simulation time
    points a clock at 4.1 Newton iterations a point and 7.4 ms an iteration, on a machine shared
    with other simulations. The modulator probe alone took 1.7 to 2.5 ms an iteration on the same
    machine, so the front half (selector, array, LNA, bias) is about two thirds of the cost of each
-   iteration. The whole ``small`` run at tt took 2870 s of CPU at 139 points a clock, against the
-   specification's CPU budget of 12 minutes on an idle core. The breakpoints add about 40 points a
+   iteration. The whole ``small`` and ``large`` runs at tt took 2870 s and 2874 s of CPU at 139 and
+   140 points a clock, against the specification's CPU budget of 12 minutes on an idle core. The breakpoints add about 40 points a
    clock to the 98 of the first cut; removing them brought back the stops, so the cost has to come
    from fewer devices and fewer edges in the continuously simulated circuit.
 
