@@ -38,7 +38,7 @@ foreach case ramp pulled
   let int2p = v(xdut.xmod.out2p)
   let int2n = v(xdut.xmod.out2n)
   wrdata wave_{$case}.txt port rstn lnap lnan int1p int1n int2p int2n
+  rusage all
 end
-rusage all
 .endc
 .end

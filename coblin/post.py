@@ -42,16 +42,17 @@ def supply_volts():
 
 
 def cpu_seconds(folder):
-    """ngspice's own analysis time, from the deck's closing `rusage` in run.log.
+    """ngspice's own analysis time, from the deck's `rusage` lines in run.log.
 
-    ngspice adds up the time of every analysis in the run, so the last line holds the total.
+    A `reset` restarts ngspice's counters, so a deck that runs several cases prints one line after
+    each, and the lines add up.
     """
     path = os.path.join(folder, "run.log")
     with open(path) as handle:
         times = [line.split("=")[1] for line in handle if line.startswith("Total analysis time")]
     if not times:
-        raise ValueError(f"{path}: no analysis time; the deck must end with `rusage all`")
-    return float(times[-1])
+        raise ValueError(f"{path}: no analysis time; the deck must print `rusage all`")
+    return sum(float(time) for time in times)
 
 
 def points_per_clock(times):

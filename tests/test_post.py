@@ -169,7 +169,9 @@ def startup_case(folder, name, offset=0.02, settle_s=3e-6):
 def test_startup_known_answer(tmp_path):
     startup_case(tmp_path, "ramp", offset=0.02, settle_s=0.0)
     startup_case(tmp_path, "pulled", offset=-0.01, settle_s=0.8e-6)
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 40\n")
+    # each case's reset restarts ngspice's counters, so the two lines add up
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 40\n"
+                                      "Total analysis time (seconds) = 25\n")
     code, figures, error = run_post("startup", tmp_path)
     assert code == 0, error
     assert figures["settle_pulled_us"] == pytest.approx(0.8, abs=0.03)
@@ -180,7 +182,7 @@ def test_startup_known_answer(tmp_path):
     assert figures["out_offset_pulled_mv"] == pytest.approx(-10 * np.exp(-2), rel=0.05)
     assert figures["out_offset_mv"] == pytest.approx(20 * np.exp(-2), rel=0.05)
     assert figures["points_per_clock"] == pytest.approx(4.0, rel=0.01)
-    assert figures["cpu_s"] == 40
+    assert figures["cpu_s"] == 65
 
 
 def test_startup_fails_without_records(tmp_path):
