@@ -203,7 +203,11 @@ Time step too small in the whole circuit
    integration at the same tolerances showed the same spurious latch changes and needed 30 % more
    iterations, so it is not used. The evidence for the choice is the set of runs below. Each
    completed, and ``bit_errors`` counts the clocks whose bit disagrees with the second integrator
-   by more than 10 mV at the comparator's strobe.
+   by more than 10 mV at the comparator's strobe. The 10 mV is three sigma of the comparator
+   pair's threshold mismatch (the kit's 2.2 mV um over 4u/0.2u gives 3.5 mV for the pair), so a
+   disagreement beyond it cannot come from a real comparator. The operating-point tolerance of
+   the other benches (``reltol=1e-4``) stays in the ``[spice]`` section of the configuration, and
+   ``benches/transient.inc`` overrides it for the whole-circuit transients only.
 
    .. list-table::
       :header-rows: 1
