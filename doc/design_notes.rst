@@ -190,7 +190,10 @@ Offset at reset release
    (see the modulator's charge entry). With the sampling stopped in reset, a 4.1 us slice of the
    2 mV bench at tt holds the LNA's differential output at 0.0 mV in reset, and 1 us after release
    the output differs from 100 times the port voltage by 11.5 mV. The full bench at tt gives
-   amp_err_db = +0.03 and phase_err_deg = -5.4 with no bit error.
+   amp_err_db = +0.03 and phase_err_deg = -5.4 with no bit error. A 5.1 us slice of each
+   ``startup`` case at tt gives the same 11.5 mV after the supply ramp, and 42.1 mV after the
+   outputs were carried to the rail, where the LNA still holds -12 mV 0.2 us before release. The
+   full ``startup`` bench has not been run at any corner yet.
 
 Time step too small in the whole circuit
    Seven of the thirteen whole-circuit runs of the first sign-off run stopped with a time step too
