@@ -240,6 +240,14 @@ Time step too small in the whole circuit
         - tt
         - 6.05 us and the controller's own run
         - complete, idd_ma 0.591
+      * - ``small``, first 16 us
+        - fast_hot
+        - 16 us
+        - complete, no bit error in the 203 clocks after release, 126 points a clock, 894 s
+      * - ``startup``, first 5.1 us of each case
+        - tt
+        - 5.1 us twice
+        - complete
 
 Supply bench stopped while the kit-cell flip-flops resolved
    With the controller's 4,188 kit-cell MOS in the whole circuit, the ``supply`` bench stopped at
