@@ -244,6 +244,10 @@ Time step too small in the whole circuit
         - fast_hot
         - 16 us
         - complete, no bit error in the 203 clocks after release, 126 points a clock, 894 s
+      * - ``small``, first 12 us
+        - slow_cold
+        - 12 us
+        - complete, no bit error in the 139 clocks after release, 648 s
       * - ``startup``, first 5.1 us of each case
         - tt
         - 5.1 us twice
