@@ -1,7 +1,7 @@
 * COBLIN pin drive and rod
 
-* supply ramp
-.param supply_start=0 t_ramp=1u
+* supply ramp, over t_ramp from the deck
+.param supply_start=0
 
 * rod and tank
 .param fc=60k lrod=1.5m qrod=120
@@ -23,8 +23,7 @@ ribias vdd ibias 10meg
 cibias vdd ibias 2p
 
 * 16 MHz clock, 1 ns edges, once the supply is up
-vclk clk_source 0 pulse(0 {vdd} {t_ramp} 1n 1n 30.25n 62.5n)
-rclk clk_source clk 50
+.include benches/clock.inc
 
 * static control pins
 vant_sel ant_sel_source 0 0

@@ -101,10 +101,71 @@ Second integrator too slow at the slow corners
    transmission gate gives 22.9 ns, within the 25 ns of half a clock.
 
 Time step too small at clock edges
-   About one modulator run in five stopped with a time step too small at a clock edge. The node
-   that ngspice names is only the first in node order. Pad capacitance, reference decoupling,
-   dropping the NMOS half of the REFP switches, ``rshunt``, ``itl4`` and ``gmin`` only moved the
-   failure. The cause is not found.
+   The stop was reproduced in a probe deck of the bias, clock generator and modulator alone, fed
+   from an ideal differential source in the deck, with ``reltol=2e-3`` and ``vntol=1e-4``. At
+   fast_hot it stopped at 4.8125 us, exactly at the start of a CLK rise, and the run repeats it.
+   Every node was quiet and finite at the last accepted point, which the integrator had reached in
+   one step of 6.8 ns. The same runs show the precursor of the stop: without a stop, the comparator's
+   SR latch flipped at the start of some CLK rises, while the comparator was still in reset, and
+   the flipped DAC gating kicked both integrators by about 0.1 V. This happened with trapezoidal and
+   with Gear integration alike (4 of 33 bit changes in 5 us at tt, 6 of 104 in 11 us at fast_hot
+   with Gear). Breakpoints every 0.25 ns on the CLK ramp alone moved the stop into the middle of the
+   ramp (4.438 us), where the clock buffer switches, and a breakpoint 1 ns before each edge alone
+   left the stop at the edge's start. The bench clock now carries both (see the whole-circuit
+   section), and the wire loads below are in place. The probe then ran 12 us at fast_hot and at
+   slow_cold with no stop, no spurious latch change and no bit that disagreed with the second
+   integrator.
+
+Bare regenerative and switched nodes
+   The comparator, clock generator, integrator OTAs, selector and bias carried no wire loads, so
+   their internal nodes had only device capacitance. Each cell now states how its loads were
+   estimated (0.1 fF per um of Metal1 or Metal2 over the routes of its expected floor plan) and
+   carries them on every internal net, from 0.5 fF on a NOR series node to 30 fF on a block's bias
+   line.
+
+Charge drawn from the LNA in reset
+   With the bitstream stuck at one value in reset, the sampling capacitors carried REFP or REFN to
+   the LNA every clock, about 4 uA differential, which the LNA's reset loop had to hold and which
+   left 0.35 V at its output at release. The first integrator's input switches are now gated by
+   the integrator reset (a NOR and a NAND, one gate delay each), so the modulator draws no charge
+   from the LNA while it is reset. The controller raises the integrator reset straight from RST_N,
+   so that it holds from power-up on and does not wait for the first clock.
+
+Matched copies drawn with m
+   The integrator OTAs' mirror copies (tail, class-A sinks, first-stage loads and the
+   common-mode tail) were ``m`` copies, which share one mismatch draw. They are now single devices
+   with fingers. The second OTA has its own file, and the common-mode loop that both OTAs share is
+   a cell of its own. The integrator loops of the ``stability`` deck, run on their own after this
+   change and the wire loads, give these margins (deg):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - int1 differential
+        - int1 common mode
+        - int2 differential
+        - int2 common mode
+      * - tt
+        - 90.6
+        - 57.6
+        - 85.4
+        - 62.2
+      * - slow_cold
+        - 101.1
+        - 53.4
+        - 92.9
+        - 56.9
+      * - slow_hot
+        - 95.6
+        - 62.2
+        - 89.0
+        - 65.7
+      * - fast_hot
+        - 82.8
+        - 52.0
+        - 79.8
+        - 57.3
 
 Whole circuit
 -------------
@@ -122,28 +183,109 @@ Unknown controller outputs at power-up
    The bridges now drive unknown as 0, as registers that power up at 0 would, and the code loads
    within two clocks of reset.
 
-Offset at reset release (open)
-   In the 2 mV whole-circuit run at tt the LNA's differential output steps to about -0.3 V when
-   RST_N rises and decays only with the 26 us time constant of the DC servo. The modulator then
-   runs near 0.6 of full scale with its bits 70 % low, which compresses the carrier and adds phase.
-   The same run at slow_cold holds the gain within 0.4 dB, while slow_hot and fast_hot lose 5.6 dB
-   and 2.5 dB. The cause has not been isolated yet. The reset switches, the reset compensation and
-   the damping switch all change state at release.
+Offset at reset release
+   In the 2 mV whole-circuit run at tt the LNA's differential output stepped to about -0.3 V when
+   RST_N rose and decayed only with the 26 us time constant of the DC servo, so the modulator ran
+   near 0.6 of full scale with its bits 70 % low. The cause was the modulator's sampling in reset
+   (see the modulator's charge entry). With the sampling stopped in reset, a 4.1 us slice of the
+   2 mV bench at tt holds the LNA's differential output at 0.0 mV in reset, and 1 us after release
+   the output differs from 100 times the port voltage by 11.5 mV. The full bench at tt gives
+   amp_err_db = +0.03 and phase_err_deg = -5.4 with no bit error. A 5.1 us slice of each
+   ``startup`` case at tt gives the same 11.5 mV after the supply ramp, and 42.1 mV after the
+   outputs were carried to the rail, where the LNA still holds -12 mV 0.2 us before release. The
+   full ``startup`` bench has not been run at any corner yet.
 
-Time step too small in the whole circuit (open)
-   With trapezoidal integration seven of the thirteen whole-circuit runs of the first sign-off run
-   stopped with a time step too small: at tt in the 2 mV case, at slow_cold and fast_hot in the
-   0.15 V case, at tt, slow_cold and fast_hot in the start-up bench, and in the supply bench. The
-   cause has not been found. Gear integration at
-   ``reltol=1e-4`` stopped at the first clock edge in a probe of the same circuit.
+Time step too small in the whole circuit
+   Seven of the thirteen whole-circuit runs of the first sign-off run stopped with a time step too
+   small. The cause is the one found in the modulator probe: the integrator reached a CLK edge from
+   a long step and then either stopped on a NaN or flipped the comparator's SR latch. The bench
+   clock (``benches/clock.inc``, shared by every whole-circuit deck and by the controller's supply
+   run) now puts a breakpoint 1 ns before each edge, every 0.25 ns along it and three in the
+   1.5 ns after it, and the decks share one option line (``benches/transient.inc``): trapezoidal
+   integration, ``reltol=2e-3``, ``vntol=1e-4``, ``abstol=1e-10``, ``xtrtol=7``. Gear
+   integration at the same tolerances showed the same spurious latch changes and needed 30 % more
+   iterations, so it is not used. The evidence for the choice is the set of runs below. Each
+   completed, and ``bit_errors`` counts the clocks whose bit disagrees with the second integrator
+   by more than 10 mV at the comparator's strobe. The 10 mV is three sigma of the comparator
+   pair's threshold mismatch (the kit's 2.2 mV um over 4u/0.2u gives 3.5 mV for the pair), so a
+   disagreement beyond it cannot come from a real comparator. The operating-point tolerance of
+   the other benches (``reltol=1e-4``) stays in the ``[spice]`` section of the configuration, and
+   ``benches/transient.inc`` overrides it for the whole-circuit transients only.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Corner
+        - Simulated
+        - Result
+      * - Modulator probe, 0.4 of full scale
+        - fast_hot, slow_cold
+        - 12 us each
+        - complete, no bit error, no spurious latch change
+      * - Modulator probe, 0.8 of full scale
+        - tt
+        - 12 us
+        - complete, no bit error, no spurious latch change
+      * - ``small``
+        - tt
+        - 44.8 us
+        - complete, amp_err_db +0.03, phase_err_deg -5.4, bit_errors 0
+      * - ``large``
+        - tt
+        - 44.8 us
+        - complete, amp_err_db -0.03, phase_err_deg -2.9, bit_errors 0, headroom 0.30 V and
+          0.38 V
+      * - ``supply``
+        - tt
+        - 6.05 us and the controller's own run
+        - complete, idd_ma 0.591
+      * - ``small``, first 16 us
+        - fast_hot
+        - 16 us
+        - complete, no bit error in the 203 clocks after release, 126 points a clock, 894 s
+      * - ``small``, first 12 us
+        - slow_cold
+        - 12 us
+        - complete, no bit error in the 139 clocks after release, 648 s
+      * - ``startup``, first 5.1 us of each case
+        - tt
+        - 5.1 us twice
+        - complete
+
+Supply bench stopped while the kit-cell flip-flops resolved
+   With the controller's 4,188 kit-cell MOS in the whole circuit, the ``supply`` bench stopped at
+   0.40 us, as VDD ramped through 0.48 V, and every iteration cost about 15 times as much. The
+   whole-circuit run now carries the controller in d_cosim, and the post script
+   (``coblin.supply``) simulates the kit-cell netlist on its own at the run's corner, at full
+   supply, clocked by the bench clock and fed with the run's own bitstream: 3 clocks in reset,
+   5 to settle, then 32 averaged. Its first cut, with a plain pulse clock, stopped at 0.94 us on a
+   CLK edge as the modulator had; with the bench clock's breakpoints it completes. At tt the analog
+   part draws 0.558 mA and the controller 0.034 mA, 0.591 mA in all (the specification allows
+   1.0 mA). The analog run took 304 s of CPU and the controller's 1035 s.
+
+Start-up ramp overridden
+   The ``startup`` deck set a 2 us supply ramp, but the pin drive defined the ramp time again
+   after it, and ngspice keeps the last definition, so the bench ramped in 1 us (VDD read 1.2 V at
+   1.5 us). Each deck now sets the ramp time and the pin drive only uses it.
+
+Start-up under mismatch (not run)
+   ``make startup-mismatch`` runs the ``startup`` bench at tt with 20 mismatch samples and prints
+   ``out_offset_mv`` for each. It has not been run yet. Each sample carries two start-up cases of
+   24 us, about twice the simulated time of the 2 mV bench, so the 20 samples need about 30 hours
+   of CPU at the cost measured below.
 
 Simulation time
-   The kit's MOS models make each time point of the whole circuit cost about 25 ms of CPU. ngspice
-   also cuts the truncation tolerance to 1 when XSPICE devices are present and limits the step to
-   the print step, so 2 us of clocked operation took 3.7 minutes. The whole-circuit decks set
-   ``xtrtol=7``, use trapezoidal integration with ``reltol=1e-3`` and print every 10 ns, which cut
-   the time points by a factor of three. A run of 44.8 us still takes about half an hour, against
-   the aim of 5 minutes.
+   The kit's MOS models make device evaluation about 87 % of the CPU time. ngspice cuts the
+   truncation tolerance to 1 when XSPICE devices are present unless ``xtrtol`` is set, and limits
+   the step to the print step (10 ns). An 8 us slice of the 2 mV bench at tt took 142 accepted
+   points a clock at 4.1 Newton iterations a point and 7.4 ms an iteration, on a machine shared
+   with other simulations. The modulator probe alone took 1.7 to 2.5 ms an iteration on the same
+   machine, so the front half (selector, array, LNA, bias) is about two thirds of the cost of each
+   iteration. The whole ``small`` and ``large`` runs at tt took 2870 s and 2874 s of CPU at 139 and
+   140 points a clock, against the specification's CPU budget of 12 minutes on an idle core. The breakpoints add about 40 points a
+   clock to the 98 of the first cut; removing them brought back the stops, so the cost has to come
+   from fewer devices and fewer edges in the continuously simulated circuit.
 
 Attenuator and selector
 -----------------------
