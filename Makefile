@@ -31,20 +31,24 @@ sim: ctrl layout
 	signoff sim signoff/coblin.toml small --corner tt
 
 # start-up offset under mismatch, too long for CI; its result is kept in the design notes
-startup-mismatch: ctrl
+startup-mismatch: ctrl layout
 	signoff sim signoff/coblin.toml startup --corner tt --samples 20
 
 test:
 	$(PYTHON) -m pytest -v tests
 
 # everything that CI runs
+# The attenuator's own sign-off runs beside the main one, so that its short runs fill the cores
+# that the long whole-circuit transients leave idle.
 check: test ctrl layout
-	@for config in coblin atten; do \
-	    start=$$(date +%s); \
-	    signoff run signoff/$$config.toml; status=$$?; \
-	    echo "== sign-off of signoff/$$config.toml took $$(( $$(date +%s) - start )) s"; \
-	    [ $$status -eq 0 ] || exit $$status; \
-	done
+	@start=$$(date +%s); \
+	signoff run signoff/atten.toml > build/atten-signoff.log 2>&1 & array=$$!; \
+	signoff run signoff/coblin.toml; main_status=$$?; \
+	echo "== sign-off of signoff/coblin.toml took $$(( $$(date +%s) - start )) s"; \
+	wait $$array; array_status=$$?; \
+	cat build/atten-signoff.log; \
+	echo "== sign-off of both configurations took $$(( $$(date +%s) - start )) s"; \
+	[ $$main_status -eq 0 ] && [ $$array_status -eq 0 ]
 
 clean:
 	rm -rf build spec

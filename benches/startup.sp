@@ -21,14 +21,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* power up with reset held, release, and watch 20 us; then again with the outputs pulled
+* power up with reset held, release, and watch 8 us; then again with the outputs pulled
+* The record ends 8 us after release to save CPU time. A circuit that has not settled by then fails
+* the bench, although the specification would allow up to 20 us.
 foreach case ramp pulled
   strcmp other $case ramp
   if $other ne 0
     alterparam pull=200u
   end
   reset
-  tran 10n 24.03u
+  tran 10n 12.03u
   let port = v(ant0p) - v(ant0n)
   let rstn = v(rst_n)
   let lnap = v(xdut.outp)
