@@ -1,7 +1,7 @@
-* COBLIN start-up from a supply ramp, also with the LNA outputs carried to the rail
+* COBLIN start-up from a supply ramp, then from LNA outputs carried to the rail
 
 .param port_amp=2m cport=20.5p gain_hi=1 att_ovr=1 att_code=0 t_start=4.03u t_ramp=2u
-.param pull=0
+.param t_again=9.5u t_pull=9.6u t_again_start=12.363u
 .include benches/pins.inc
 .include benches/transient.inc
 .include cells/lna.sp
@@ -9,10 +9,17 @@
 .include cells/coblin.sp
 .include rtl/coblin_ctrl.sp
 
-* Pull both LNA outputs towards VDD during the ramp and let go 1.5 us before release, to show that
-* the common-mode loop recovers from the rail with the input pair off.
-ipullp vdd xdut.outp pwl(0 {pull} 2.5u {pull} 2.51u 0)
-ipulln vdd xdut.outn pwl(0 {pull} 2.5u {pull} 2.51u 0)
+* Both cases run in one transient, because the controller's co-simulation can't be started twice in
+* one ngspice session. The first release follows the supply ramp. RST_N then falls again, both LNA
+* outputs are pulled to VDD with the input pair off, and the second release comes at the port's next
+* zero crossing, 1.5 us after the pull ends.
+
+* Take RST_N low again by sinking VDD/1k through its 1 kohm source
+irst_again rst_n 0 pwl(0 0 {t_again} 0 {t_again+1n} {vdd/1k} {t_again_start} {vdd/1k} {t_again_start+1n} 0)
+
+* Pull the LNA outputs towards VDD in the second reset
+ipullp vdd xdut.outp pwl(0 0 {t_pull} 0 {t_pull+10n} 200u {t_again_start-1.5u} 200u {t_again_start-1.49u} 0)
+ipulln vdd xdut.outn pwl(0 0 {t_pull} 0 {t_pull+10n} 200u {t_again_start-1.5u} 200u {t_again_start-1.49u} 0)
 .save v(ant0p) v(ant0n) v(rst_n) v(xdut.outp) v(xdut.outn)
 + v(xdut.xmod.out1p) v(xdut.xmod.out1n) v(xdut.xmod.out2p) v(xdut.xmod.out2n)
 
@@ -21,26 +28,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* power up with reset held, release, and watch 8 us; then again with the outputs pulled
-* The record ends 8 us after release to save CPU time. A circuit that has not settled by then fails
-* the bench, although the specification would allow up to 20 us.
-foreach case ramp pulled
-  strcmp other $case ramp
-  if $other ne 0
-    alterparam pull=200u
-  end
-  reset
-  tran 10n 12.03u
-  let port = v(ant0p) - v(ant0n)
-  let rstn = v(rst_n)
-  let lnap = v(xdut.outp)
-  let lnan = v(xdut.outn)
-  let int1p = v(xdut.xmod.out1p)
-  let int1n = v(xdut.xmod.out1n)
-  let int2p = v(xdut.xmod.out2p)
-  let int2n = v(xdut.xmod.out2n)
-  wrdata wave_{$case}.txt port rstn lnap lnan int1p int1n int2p int2n
-  rusage all
-end
+* Power up with reset held, release, reset again with the outputs pulled, release, and watch 8 us
+tran 10n 20.363u
+let port = v(ant0p) - v(ant0n)
+let rstn = v(rst_n)
+let lnap = v(xdut.outp)
+let lnan = v(xdut.outn)
+let int1p = v(xdut.xmod.out1p)
+let int1n = v(xdut.xmod.out1n)
+let int2p = v(xdut.xmod.out2p)
+let int2n = v(xdut.xmod.out2n)
+wrdata wave.txt port rstn lnap lnan int1p int1n int2p int2n
+rusage all
 .endc
 .end

@@ -112,14 +112,13 @@ def whole_circuit(bench, folder):
             say(f"{stage}_headroom_v", settle.headroom(outputs, vdd))
 
 
-def startup_case(path, vdd):
-    """Settling time, LNA offset and reset ripple of one start-up record."""
-    wave = read_wrdata(path)
+def startup_case(wave, vdd):
+    """Settling time, LNA offset and reset ripple of one start-up case: one release of RST_N."""
     times = wave["time"]
     release = rising_edges(times, wave["rstn"], vdd / 2)
-    if release.size == 0:
-        raise ValueError(f"{path}: RST_N never rises in the record")
-    release = float(release[-1])
+    if release.size != 1:
+        raise ValueError(f"a start-up case needs one release of RST_N, found {release.size}")
+    release = float(release[0])
 
     lna_difference = wave["lnap"] - wave["lnan"]
     error = lna_difference - LNA_GAIN_40 * wave["port"]
@@ -143,35 +142,43 @@ def startup_case(path, vdd):
     # ripple of the LNA in reset over the last microsecond before release
     held = (times >= release - 1e-6) & (times < release)
     if not np.any(held):
-        raise ValueError(f"{path}: no samples in reset before release")
+        raise ValueError("no samples in reset before release")
     ripple = float(np.ptp(lna_difference[held]))
     settled = settle.settle_time(times, signals, windows, release)
-    return settled, float(sample(times, error, release + 1e-6)), ripple, times
+    return settled, float(sample(times, error, release + 1e-6)), ripple
 
 
 def startup(folder):
-    """Worst settling after power-up or railed outputs, and the LNA offset just after release."""
-    files = sorted(glob.glob(os.path.join(folder, "wave_*.txt")))
-    if not files:
-        raise ValueError("no wave_*.txt records in the run folder")
+    """Worst settling after power-up and after railed outputs, and the LNA offset after release.
+
+    The record holds both cases: the supply ramp up to the first release, and a second reset with
+    the LNA outputs pulled to the rail up to the second release. The fall of RST_N between them
+    splits the record.
+    """
+    path = os.path.join(folder, "wave.txt")
+    if not os.path.isfile(path):
+        raise ValueError("no wave.txt record in the run folder")
+    wave = read_wrdata(path)
     vdd = supply_volts()
+    times = wave["time"]
+    falls = rising_edges(times, -wave["rstn"], -vdd / 2)
+    if falls.size != 1:
+        raise ValueError(f"{path}: RST_N must fall once between the two cases, found {falls.size}")
+    cases = {"ramp": times < falls[0], "pulled": times >= falls[0]}
+
     worst_settle, worst_offset, worst_ripple = 0.0, 0.0, 0.0
-    points, clocks = 0, 0.0
-    for path in files:
-        case = os.path.basename(path)[len("wave_"):-len(".txt")]
-        settled, offset, ripple, times = startup_case(path, vdd)
+    for case, part in cases.items():
+        settled, offset, ripple = startup_case({name: values[part] for name, values in wave.items()}, vdd)
         say(f"settle_{case}_us", 1e6 * settled)
         say(f"out_offset_{case}_mv", 1e3 * offset)
         worst_settle = max(worst_settle, settled)
         worst_offset = max(worst_offset, abs(offset))
         worst_ripple = max(worst_ripple, ripple)
-        points += times.size
-        clocks += times[-1] * fit.CLOCK_HZ
     say("settle_us", 1e6 * worst_settle)
     say("out_offset_mv", 1e3 * worst_offset)
     say("reset_pp_mv", 1e3 * worst_ripple)
     say("cpu_s", cpu_seconds(folder))
-    say("points_per_clock", points / clocks)
+    say("points_per_clock", points_per_clock(times))
 
 
 def stability(folder):

@@ -269,11 +269,19 @@ Start-up ramp overridden
    after it, and ngspice keeps the last definition, so the bench ramped in 1 us (VDD read 1.2 V at
    1.5 us). Each deck now sets the ramp time and the pin drive only uses it.
 
+Second start-up case with a dead controller
+   The ``startup`` deck ran its pulled case as a second transient after ``reset``. The
+   controller's co-simulation can't be started twice in one ngspice session, so the second run
+   warned of mismatched port counts and ran with a dead controller: the integrators were not reset
+   and the attenuation code was wrong, so the LNA output followed the port at a fraction of its
+   gain. Both cases now run in one transient. After the first release RST_N falls again, both LNA
+   outputs are pulled to VDD while the LNA is reset, and the second release comes at the port's
+   next zero crossing. The post script splits the record at the fall of RST_N.
+
 Start-up under mismatch (not run)
    ``make startup-mismatch`` runs the ``startup`` bench at tt with 20 mismatch samples and prints
-   ``out_offset_mv`` for each. It has not been run yet. Each sample carries two start-up cases of
-   24 us, about twice the simulated time of the 2 mV bench, so the 20 samples need about 30 hours
-   of CPU at the cost measured below.
+   ``out_offset_mv`` for each. It has not been run yet. Each sample simulates 20.4 us, which took
+   about 22 minutes of CPU at tt, so the 20 samples need about 7 hours of CPU.
 
 Simulation time
    The kit's MOS models make device evaluation about 87 % of the CPU time. ngspice cuts the

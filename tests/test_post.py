@@ -147,31 +147,43 @@ def test_stability_fails_without_files(tmp_path):
     assert code != 0 and "loop_" in error
 
 
-def startup_case(folder, name, offset=0.02, settle_s=3e-6):
-    """Start-up record: release at 4 us, LNA offset decaying from `offset`, integrators at mid-rail."""
-    times = np.arange(0, 24e-6, 1 / (4 * fit.CLOCK_HZ))
-    release = 4e-6
-    rstn = np.where(times >= release, VDD, 0.0)
+def startup_part(times, release, offset, settle_s):
+    """LNA difference after one release: the port times 100, plus an offset decaying from `offset`,
+    held outside its window until settle_s after release."""
     port = 2e-3 * np.sin(2 * np.pi * fit.CARRIER_HZ * (times - release))
     after = np.clip(times - release, 0, None)
     error = np.where(times >= release, offset * np.exp(-after / 0.5e-6), 0.0)
-    # hold the LNA outside its window until settle_s after release
     error = np.where((times >= release) & (after < settle_s), 0.5, error)
-    difference = 100 * port + error
+    return port, 100 * port + error
+
+
+def startup_record(folder, ramp=(0.02, 0.0), pulled=(-0.01, 0.8e-6), glitch=False):
+    """Start-up record: release at 4 us, RST_N low again from 9.5 us, release at 12 us, end at 20 us.
+
+    Each case is (offset, settle_s). The integrators sit at mid-rail. A glitch puts RST_N high
+    from 10.0 to 10.5 us.
+    """
+    falls = (9.5e-6,)
+    times = np.arange(0, 20e-6, 1 / (4 * fit.CLOCK_HZ))
+    rstn = np.where((times >= 4e-6) & (times < falls[0]), VDD, 0.0)
+    if glitch:
+        rstn = np.where((times >= 10e-6) & (times < 10.5e-6), VDD, rstn)
+    rstn = np.where(times >= 12e-6, VDD, rstn)
+    first = startup_part(times, 4e-6, *ramp)
+    second = startup_part(times, 12e-6, *pulled)
+    port = np.where(times < falls[0], first[0], second[0])
+    difference = np.where(times < falls[0], first[1], second[1])
     columns = {"time": times, "port": port, "rstn": rstn,
                "lnap": 0.45 + difference / 2, "lnan": 0.45 - difference / 2}
     for stage in ("int1", "int2"):
         columns[f"{stage}p"] = np.full_like(times, VDD / 2)
         columns[f"{stage}n"] = np.full_like(times, VDD / 2)
-    write_wave(folder / f"wave_{name}.txt", columns)
+    write_wave(folder / "wave.txt", columns)
+    (folder / "run.log").write_text("Total analysis time (seconds) = 65\n")
 
 
 def test_startup_known_answer(tmp_path):
-    startup_case(tmp_path, "ramp", offset=0.02, settle_s=0.0)
-    startup_case(tmp_path, "pulled", offset=-0.01, settle_s=0.8e-6)
-    # each case's reset restarts ngspice's counters, so the two lines add up
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 40\n"
-                                      "Total analysis time (seconds) = 25\n")
+    startup_record(tmp_path)
     code, figures, error = run_post("startup", tmp_path)
     assert code == 0, error
     assert figures["settle_pulled_us"] == pytest.approx(0.8, abs=0.03)
@@ -185,10 +197,31 @@ def test_startup_known_answer(tmp_path):
     assert figures["cpu_s"] == 65
 
 
+def test_startup_worst_case_in_either_order(tmp_path):
+    startup_record(tmp_path, ramp=(0.01, 0.9e-6), pulled=(-0.03, 0.2e-6))
+    code, figures, error = run_post("startup", tmp_path)
+    assert code == 0, error
+    assert figures["settle_us"] == pytest.approx(0.9, abs=0.03)
+    assert figures["out_offset_mv"] == pytest.approx(30 * np.exp(-2), rel=0.05)
+
+
+def test_startup_fails_when_not_settled(tmp_path):
+    startup_record(tmp_path, pulled=(-0.01, 9e-6))
+    code, figures, error = run_post("startup", tmp_path)
+    assert code != 0 and "still outside" in error
+    assert "settle_us" not in figures
+
+
+def test_startup_fails_without_a_second_reset(tmp_path):
+    startup_record(tmp_path, glitch=True)
+    code, _, error = run_post("startup", tmp_path)
+    assert code != 0 and "fall once" in error
+
+
 def test_startup_fails_without_records(tmp_path):
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 40\n")
     code, _, error = run_post("startup", tmp_path)
-    assert code != 0 and "wave_" in error
+    assert code != 0 and "wave.txt" in error
 
 
 def test_small_fails_without_the_strobe(tmp_path):

@@ -71,10 +71,11 @@ and code 0 is 1219, 1146, 917 and 1267 kHz at the four corners. The summing node
 ## Getting started
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the
-Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Python 3 with NumPy, SciPy
-and pytest, and `signoff`, the sign-off command that the project is judged by. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending`, so the design is not finished.
+Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, KLayout with its Python
+module, Magic and Netgen, Python 3 with NumPy, SciPy and pytest, and `signoff`, the sign-off
+command that the project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the
+design is not finished.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -83,22 +84,34 @@ make sim      # the 2 mV whole-circuit bench at the typical corner, printing its
 make check    # the tests and the whole sign-off, as CI runs them
 ```
 
-`make sim` builds the controller for d_cosim and runs `signoff sim signoff/coblin.toml small
---corner tt`. `make check` runs `pytest` and then `signoff run signoff/coblin.toml`, which
-simulates every bench at every corner of the specification and compares each figure with its
-limit. `.ci/run` installs the Python packages and calls `make check`.
+`make sim` builds the controller for d_cosim and the attenuator's layout, then runs `signoff sim
+signoff/coblin.toml small --corner tt`. `make check` runs `pytest`, builds the same, and then runs
+`signoff run` on both configurations side by side: `signoff/coblin.toml` simulates every bench at
+every corner of the specification and compares each figure with its limit, and
+`signoff/atten.toml` checks the drawn attenuator (DRC, LVS, extraction and its steps under
+mismatch). It prints the time that each sign-off took. `.ci/run` installs the Python packages and
+calls `make check`.
+
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the attenuator from the kit's PCells into `build/layout/atten.gds` |
+| `make layout-png` | renders `doc/atten_layout.png` from that GDS |
+| `make startup-mismatch` | runs `startup` at tt with 20 mismatch samples (about 7 hours of CPU) |
 
 ## Files
 
 | folder | content |
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `lna.sp`, `mod.sp` and `coblin.sp` are parents that the benches include |
-| `benches/` | ngspice decks, one per sign-off bench, and `pins.inc`, the pin drive and rod model of the whole-circuit benches |
+| `benches/` | ngspice decks, one per sign-off bench; `front.inc` is the front end of the AC benches, `pins.inc`, `clock.inc` and `transient.inc` the pin drive, bench clock and options of the whole-circuit benches |
+| `layout/` | the KLayout script that draws the attenuator and the one that renders its picture |
 | `rtl/` | the controller in SystemVerilog, its d_cosim wrapper and its synthesis script |
-| `coblin/` | measurement code called by the benches' post steps (bitstream fit, phase margin, settling, headroom) |
+| `coblin/` | measurement code called by the benches' post steps (bitstream fit, bit check, phase margin, settling, headroom, attenuator steps, the controller's supply run) |
 | `tests/` | pytest tests of the measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `doc/` | design notes, the design review and the layout picture |
 
 ## Open items
 
