@@ -1,65 +1,23 @@
 * LNA loop gains over ranges, codes and reset
 
-.include cells/lna.sp
+.include benches/front.inc
 
-* Supplies and references
-vsupply vdd 0 {vdd}
-vrefp refp_source 0 0.7
-rrefp refp_source refp 50
-vrefn refn_source 0 0.2
-rrefn refn_source refn 50
-ibias_source vdd ibias 5u
-rbias_source vdd ibias 10meg
-cbias_source vdd ibias 2p
-
-* Rods
-.param lrod = 1.5m
-.param omega = {2*3.14159265*60k}
-.param rloss = {omega*lrod/120}
-.param ctune = {1/(omega*omega*lrod) - 20.6p}
+* Rod 0 with a current injection for the closed-loop bandwidth
 lrod0 ant0p loss0 {lrod}
 rrod0 loss0 ant0n {rloss}
 ctune0 ant0p ant0n {ctune}
-lrod1 ant1p loss1 {lrod}
-rrod1 loss1 ant1n {rloss}
-ctune1 ant1p ant1n {ctune}
 iport ant0n ant0p dc 0 ac 0
 
-* Control lines
-vantsel antsel 0 0
-vgainhi gainhi_level 0 {vdd}
-rgainhi gainhi_level gainhi 1k
-vrstn rstn_level 0 {vdd}
-rrstn rstn_level rstn 1k
-vt1 t1_level 0 {vdd}
-vt2 t2_level 0 {vdd}
-vt3 t3_level 0 {vdd}
-vt4 t4_level 0 {vdd}
-vt5 t5_level 0 {vdd}
-vt6 t6_level 0 {vdd}
-vt7 t7_level 0 {vdd}
-vt8 t8_level 0 {vdd}
-xdrive1 t1 t1_level vdd 0 sg13g2_buf_1
-xdrive2 t2 t2_level vdd 0 sg13g2_buf_1
-xdrive3 t3 t3_level vdd 0 sg13g2_buf_1
-xdrive4 t4 t4_level vdd 0 sg13g2_buf_1
-xdrive5 t5 t5_level vdd 0 sg13g2_buf_1
-xdrive6 t6 t6_level vdd 0 sg13g2_buf_1
-xdrive7 t7 t7_level vdd 0 sg13g2_buf_1
-xdrive8 t8 t8_level vdd 0 sg13g2_buf_1
-
-* Front end
+* LNA with the loop broken at its outputs
 * The LNA is placed as its two halves, exactly as in cells/lna.sp, with the differential
-* probe between the OTA outputs (y) and the feedback network (x).
-xbias ibias refp refn vcm ib_lna ib_int1 ib_int2 vdd 0 bias
-xsel ant0p ant0n ant1p ant1n antsel inp inn vcm vdd 0 sel
-xatten inp inn sp sn vcm t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 atten
+* probe between the OTA outputs (y) and the feedback network, whose side carries the
+* sampling load (outp, outn).
 xota sp sn yp yn vcm ib_lna gainhi rstn vdd 0 lna_ota
-vprobe_p xp yp dc 0 ac 0
-vprobe_n xn yn dc 0 ac 0
-iprobe_p 0 xp dc 0 ac 0
-iprobe_n 0 xn dc 0 ac 0
-xnetwork sp sn xp xn vcm ib_lna gainhi rstn vdd 0 lna_network
+vprobe_p outp yp dc 0 ac 0
+vprobe_n outn yn dc 0 ac 0
+iprobe_p 0 outp dc 0 ac 0
+iprobe_n 0 outn dc 0 ac 0
+xnetwork sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_network
 
 * Common-mode probe
 * The common-mode loop closes inside the OTA. It is broken across the 5 kohm line from
@@ -69,22 +27,6 @@ iline_series xota.cmd xota.cmg dc 0 ac 0
 iline_shunt 0 xota.cmg dc 0 ac 0
 xline_copy line_copy 0 0 rppd w=0.5u l=10u
 iline_copy 0 line_copy dc 10u
-
-* Integrator bias loads
-xload_int1 ib_int1 ib_int1 0 0 sg13_lv_nmos w=2u l=2u
-xload_int2 ib_int2 ib_int2 0 0 sg13_lv_nmos w=2u l=2u
-
-* Sampling input of the modulator, gates on
-xsample_np xp vdd held_p 0 sg13_lv_nmos w=2u l=0.13u
-xsample_pp xp 0 held_p vdd sg13_lv_pmos w=4u l=0.13u
-xsample_cp held_p vcm cap_cmim w=18.3u l=18.3u
-xsample_nn xn vdd held_n 0 sg13_lv_nmos w=2u l=0.13u
-xsample_pn xn 0 held_n vdd sg13_lv_pmos w=4u l=0.13u
-xsample_cn held_n vcm cap_cmim w=18.3u l=18.3u
-
-* Give every node 1 Tohm to ground, because the summing, port and servo nodes are held
-* only by nanoamp devices and the operating point does not converge without it.
-.option rshunt=1e12
 
 .csparam vsupply_value = {vdd}
 
@@ -241,7 +183,7 @@ echo "cm_line_ohm = $&rline"
 echo "stability: closed-loop bandwidth"
 alter iport acmag = 1
 ac dec 20 10k 100meg
-let gain = db((v(xp) - v(xn))/(v(ant0p) - v(ant0n)))
+let gain = db((v(outp) - v(outn))/(v(ant0p) - v(ant0n)))
 meas ac g60 find gain at=60k
 meas ac fbw when gain=g60-3 fall=last
 let bw_khz = fbw/1e3
@@ -293,9 +235,9 @@ foreach case 40_c0 40_c1 40_c2 40_c3 40_c4 40_c5 40_c6 40_c7 40_c8 20_c0 20_c1 2
 
   * Combine the two injections
   let r = const.rline
-  let a = ({$vplot}.v(xp) - {$vplot}.v(xn))/2
+  let a = ({$vplot}.v(outp) - {$vplot}.v(outn))/2
   let b = ({$vplot}.i(vprobe_p) - {$vplot}.i(vprobe_n))/2
-  let cc = (v(xp) - v(xn))/2
+  let cc = (v(outp) - v(outn))/2
   let d = (i(vprobe_p) - i(vprobe_n))/2
   let t_dm = -1/(1 - 1/(2*(b*cc - a*d) + a + d))
   let a = {$vplot}.v(xota.cmg)
