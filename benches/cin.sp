@@ -1,76 +1,44 @@
 * Port capacitance over the codes
 
-.include cells/lna.sp
-
-* Supplies and references
-vsupply vdd 0 {vdd}
-vrefp refp_source 0 0.7
-rrefp refp_source refp 50
-vrefn refn_source 0 0.2
-rrefn refn_source refn 50
-ibias_source vdd ibias 5u
-rbias_source vdd ibias 10meg
-cbias_source vdd ibias 2p
+.include benches/front.inc
 
 * Drive port 0 differentially
 * The source floats, so the selector's own pin bias sets the common mode and nothing else loads the port.
 vport ant0p ant0n dc 0 ac 1
 
-* Idle rod 1
-.param lrod = 1.5m
-.param omega = {2*3.14159265*60k}
-.param rloss = {omega*lrod/120}
-.param ctune = {1/(omega*omega*lrod) - 20.5p}
-lrod1 ant1p loss1 {lrod}
-rrod1 loss1 ant1n {rloss}
-ctune1 ant1p ant1n {ctune}
-
-* Static control lines
-vantsel antsel 0 0
-vgainhi gainhi 0 {vdd}
-vrstn rstn 0 {vdd}
-* Attenuation lines through kit buffers
-vt1 t1_level 0 {vdd}
-vt2 t2_level 0 {vdd}
-vt3 t3_level 0 {vdd}
-vt4 t4_level 0 {vdd}
-vt5 t5_level 0 {vdd}
-vt6 t6_level 0 {vdd}
-vt7 t7_level 0 {vdd}
-vt8 t8_level 0 {vdd}
-xdrive1 t1 t1_level vdd 0 sg13g2_buf_1
-xdrive2 t2 t2_level vdd 0 sg13g2_buf_1
-xdrive3 t3 t3_level vdd 0 sg13g2_buf_1
-xdrive4 t4 t4_level vdd 0 sg13g2_buf_1
-xdrive5 t5 t5_level vdd 0 sg13g2_buf_1
-xdrive6 t6 t6_level vdd 0 sg13g2_buf_1
-xdrive7 t7 t7_level vdd 0 sg13g2_buf_1
-xdrive8 t8 t8_level vdd 0 sg13g2_buf_1
-
-* Front end
-xbias ibias refp refn vcm ib_lna ib_int1 ib_int2 vdd 0 bias
-xsel ant0p ant0n ant1p ant1n antsel inp inn vcm vdd 0 sel
-xatten inp inn sp sn vcm t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 atten
+* LNA
 xlna sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna
-
-* Integrator bias loads
-xload_int1 ib_int1 ib_int1 0 0 sg13_lv_nmos w=2u l=2u
-xload_int2 ib_int2 ib_int2 0 0 sg13_lv_nmos w=2u l=2u
-
-* Sampling input of the modulator, gates on
-xsample_np outp vdd held_p 0 sg13_lv_nmos w=2u l=0.13u
-xsample_pp outp 0 held_p vdd sg13_lv_pmos w=4u l=0.13u
-xsample_cp held_p vcm cap_cmim w=18.2u l=18.2u
-xsample_nn outn vdd held_n 0 sg13_lv_nmos w=2u l=0.13u
-xsample_pn outn 0 held_n vdd sg13_lv_pmos w=4u l=0.13u
-xsample_cn held_n vcm cap_cmim w=18.2u l=18.2u
-
-* Start the operating-point search with the summing nodes and outputs at VCM, because the LNA can also
-* settle with its summing nodes near 0.8 V.
-.nodeset v(sp)=0.45 v(sn)=0.45 v(outp)=0.45 v(outn)=0.45
 
 .control
 set num_threads=1
+
+* Measure the operating point
+echo "cin: operating point"
+op
+let sp_dc = v(sp)
+let sn_dc = v(sn)
+let outp_dc = v(outp)
+let outn_dc = v(outn)
+let vcm_dc = v(vcm)
+let out_cm = (outp_dc + outn_dc)/2
+echo "sp_dc_v = $&sp_dc"
+echo "sn_dc_v = $&sn_dc"
+echo "outp_dc_v = $&outp_dc"
+echo "outn_dc_v = $&outn_dc"
+echo "vcm_dc_v = $&vcm_dc"
+
+* Stop on a dead LNA
+* A railed output or a summing node far from VCM means that the operating point was missed.
+let dead = abs(outp_dc - outn_dc) gt 0.1
+let dead = dead or (abs(sp_dc - vcm_dc) gt 0.1) or (abs(sn_dc - vcm_dc) gt 0.1)
+let dead = dead or (abs(out_cm - vcm_dc) gt 0.1)
+if dead
+  echo "Error: the LNA is dead at its operating point"
+  quit 1
+end
+
+* Step through the codes
+setplot const
 let cpf = vector(9)
 let code = 0
 while code < 9
@@ -84,7 +52,7 @@ while code < 9
   ac lin 1 60k 60k
   let cpf[code] = 1e12 * imag(-i(vport)) / (2*3.14159265*60k)
   let this = cpf[code]
-  echo "code $&code, $&this pF"
+  echo "cin: code $&code, $&this pF"
   let code = code + 1
 end
 

@@ -23,9 +23,9 @@ cbias_source vdd ibias 2p
 .param cport = 20.5p
 .param ctune = {1/(omega*omega*lrod) - cport}
 
-* Idle rod 1
+* Idle rod 1, its loss noiseless like rod 0 in the noise bench
 lrod1 ant1p loss1 {lrod}
-rrod1 loss1 ant1n {rloss}
+rrod1 loss1 ant1n {rloss} noisy=0
 ctune1 ant1p ant1n {ctune}
 
 * Control lines, rod 0, 40 dB range, code 0
@@ -70,6 +70,12 @@ xsample_cp held_p vcm cap_cmim w=18.3u l=18.3u
 xsample_nn outn vdd held_n 0 sg13_lv_nmos w=2u l=0.13u
 xsample_pn outn 0 held_n vdd sg13_lv_pmos w=4u l=0.13u
 xsample_cn held_n vcm cap_cmim w=18.3u l=18.3u
+
+* Start the operating-point search near the design levels of the LNA, because Newton does not
+* find the operating point from the default start.
+.nodeset v(sp)=0.45 v(sn)=0.45 v(outp)=0.45 v(outn)=0.45
+.nodeset v(xota.o1a)=0.75 v(xota.o1b)=0.75 v(xota.fa)=0.3 v(xota.fb)=0.3
+.nodeset v(xota.tail)=0.84 v(xota.cmg)=0.35 v(xota.cmd)=0.35
 
 * Give every node 1 Tohm to ground, so that a node held only by a gate or a switch's leakage
 * still has a DC path while the operating point is searched.

@@ -41,18 +41,23 @@ xshort_p sp reset outn vss sg13_lv_nmos w=10u l=0.13u ; keeps the reset loop pol
 xshort_n sn reset outp vss sg13_lv_nmos w=10u l=0.13u ; keeps the reset loop pole above its crossover
 
 * DC path across each feedback capacitor
-* A long PMOS joins each summing node to the opposite output. Its gate sits a follower's
-* source-gate voltage below that output, so its conductance at zero bias is 1/2600 of the
-* follower's current over kT/q (about 18 nS at tt, a 7 kHz corner with Cf). Gate current
+* A long PMOS joins each summing node to a quarter of the opposite output's swing, taken from
+* a divider to VCM. Its gate sits a follower's source-gate voltage below the divider tap, so
+* its conductance at zero bias is 1/650 of the follower's current over kT/q. Gate current
 * lifts the summing node, which makes the summing-node side its source, so the current it
-* carries grows exponentially with the drop: 2 nA or more within 50 mV at every corner.
-* A large swing at the output pulls the summing nodes down, never up towards the tail's limit.
-xfollow_p outn gate_p gate_p outn sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at 0.5 uA
-xfollow_n outp gate_n gate_n outp sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at 0.5 uA
+* carries grows exponentially with the drop. The divider cuts the feedback of the path's
+* conductance, which rises with that current, by four. A large swing at the output pulls the
+* summing nodes down, never up towards the tail's limit.
+xtap_upper_p outn tap_p vss rppd w=0.5u l=577u ; 300 kohm, light beside the output stage
+xtap_lower_p tap_p vcm vss rppd w=0.5u l=192u ; 100 kohm, a quarter of the swing at the tap
+xtap_upper_n outp tap_n vss rppd w=0.5u l=577u ; 300 kohm, light beside the output stage
+xtap_lower_n tap_n vcm vss rppd w=0.5u l=192u ; 100 kohm, a quarter of the swing at the tap
+xfollow_p tap_p gate_p gate_p tap_p sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at 0.5 uA
+xfollow_n tap_n gate_n gate_n tap_n sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at 0.5 uA
 xfollow_sink_p gate_p ibn vss vss sg13_lv_nmos w=0.4u l=2u ; a tenth of the NMOS unit, 0.5 uA
 xfollow_sink_n gate_n ibn vss vss sg13_lv_nmos w=0.4u l=2u ; a tenth of the NMOS unit, 0.5 uA
-xpath_p outn gate_p sp outn sg13_lv_pmos w=0.5u l=18u ; 1/1300 of the follower's width over length
-xpath_n outp gate_n sn outp sg13_lv_pmos w=0.5u l=18u ; 1/1300 of the follower's width over length
+xpath_p tap_p gate_p sp tap_p sg13_lv_pmos w=1u l=18u ; 1/650 of the follower's width over length
+xpath_n tap_n gate_n sn tap_n sg13_lv_pmos w=1u l=18u ; 1/650 of the follower's width over length
 
 * Hold capacitors
 xhold_p outp vss cap_cmim w=36.5u l=36.5u ; 2 pF against the sampling kick
@@ -71,6 +76,8 @@ cwire_outp outp vss 30f
 cwire_outn outn vss 30f
 cwire_gate_p gate_p vss 10f
 cwire_gate_n gate_n vss 10f
+cwire_tap_p tap_p vss 10f
+cwire_tap_n tap_n vss 10f
 .ends lna_network
 
 .subckt lna sp sn outp outn vcm ibn gainhi rstn vdd vss

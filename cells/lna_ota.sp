@@ -47,8 +47,8 @@ xcasp_sink vbpc ibn vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit, 5 uA
 xcasp_ref vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=4u ; cascode Vsg plus 0.15 V for the sources
 
 * Output stage
-xdrive_a outp o1a vdd vdd sg13_lv_pmos w=40u l=0.5u ; 35 uA, saturated down to 0.7 V at 1.08 V
-xdrive_b outn o1b vdd vdd sg13_lv_pmos w=40u l=0.5u ; 35 uA, saturated down to 0.7 V at 1.08 V
+xdrive_a outp o1a vdd vdd sg13_lv_pmos w=120u l=0.5u ng=6 ; 35 uA near weak inversion, so the first stage sits high enough for its NMOS cascode at slow_cold
+xdrive_b outn o1b vdd vdd sg13_lv_pmos w=120u l=0.5u ng=6 ; 35 uA near weak inversion, so the first stage sits high enough for its NMOS cascode at slow_cold
 xload_a outp ibn vss vss sg13_lv_nmos w=28u l=2u ng=7 ; 7 units, 35 uA, saturated from 0.2 V
 xload_b outn ibn vss vss sg13_lv_nmos w=28u l=2u ng=7 ; 7 units, 35 uA, saturated from 0.2 V
 

@@ -1,8 +1,4 @@
-"""Worst attenuator step.
-
-Run as the atten bench's post step: python3 -m coblin.steps, in the project root, with the run
-folder in SIGNOFF_DIR. The deck leaves steps.txt there, one `stepN_db = value` line per step.
-"""
+"""Worst attenuator step"""
 
 import math
 import os
@@ -51,6 +47,7 @@ def worst_error(steps):
 
 
 def main(arguments):
+    # the atten deck leaves steps.txt in the run folder, one `stepN_db = value` line per step
     if arguments:
         raise SystemExit("usage: python3 -m coblin.steps")
     folder = os.environ.get("SIGNOFF_DIR")

@@ -7,73 +7,61 @@ figures come from ngspice runs of the named bench or of a probe circuit on the k
 LNA
 ---
 
-PMOS input pair does not fit at slow_cold
-   The plan asked for a large PMOS input pair. On this kit a PMOS of 400u/1u needs about 0.67 V of
-   source-gate voltage for 60 uA at tt, and at slow_cold a 100u/1u PMOS passes only 16 uA at
-   0.6 V. With its gate at VCM = 0.45 V the pair's source would sit above VDD = 1.08 V. An NMOS
-   400u/1u pair with its gates at VCM passes 60 uA with its source at 0.235 V at slow_cold, which
-   leaves room for its tail. Probe circuits on the kit's models also gave the NMOS the lower flicker
-   noise: 5.2 nV/rtHz at 20 kHz and 3.3 at 100 kHz for one 400u/1u NMOS at 60 uA, against 9.8 and
-   6.3 for the PMOS. The LNA therefore has an NMOS input pair.
+The LNA OTA has two stages. A 800u/1u PMOS pair in its own well (body on the common source)
+takes 120 uA from a 480u/1u tail and folds into NMOS sinks with NMOS and PMOS cascodes. A PMOS
+common-source stage with NMOS loads (35 uA a side) gives the output swing, and its Miller
+capacitors are switched with the range and in reset. A single folded cascode was not kept,
+because on this kit it stops near 62 dB of DC gain, and the port capacitance spread needs at
+least 80 dB.
+
+PMOS pair headroom at slow_cold
+   With its gates at VCM, each 800u/1u device at 60 uA needs 0.365 V of source-gate voltage at
+   tt, 0.441 V at slow_cold and 0.284 V at fast_hot (probe circuit, body at source). The common
+   source then sits at 0.89 V at slow_cold and leaves about 0.19 V for the tail. The tail is a
+   wide device in moderate inversion, and `lna_gain` prints its source-drain voltage
+   (``tail_sd_v``): 0.36 V at tt, 0.23 V at slow_cold, 0.24 V at slow_hot and 0.58 V at
+   fast_hot. An NMOS pair of the same area would have less flicker noise: probe circuits on the
+   kit's models gave 3.5 nV/rtHz at 60 kHz for one 400u/1u NMOS at 60 uA, against 6.1 for the
+   PMOS, so the PMOS pair has twice the area of the first cut's NMOS pair. The `noise` bench
+   gives 14.2 nV/rtHz at tt.
 
 Pseudo-resistor cannot carry the gate current
-   A subthreshold PMOS pseudo-resistor would need its gate below 0 V at slow_cold, and a single
-   NMOS with a fixed gate conducts without limit once the output swings below the summing node.
-   The DC path across each Cf is therefore a small degenerated transconductor that pulls the summing
-   node towards the opposite output. It acts as about 60 Mohm and never carries more than its tail
-   current, so large swings cannot rectify through it.
+   A subthreshold MOS pseudo-resistor with a fixed gate carries at most its forward current,
+   about G kT/q, in one direction: 0.5 nA at 20 nS, against 0.2 to 0.7 nA of pair gate current
+   and up to about 2 nA with the attenuator switches. The DC path is therefore a long PMOS whose
+   gate follows its output-side terminal through a PMOS follower at 0.5 uA. The gate current
+   lifts the summing node, which becomes the source, so the path's current grows exponentially
+   with the drop. Its conductance at zero bias tracks the follower's current over kT/q.
 
-Hidden common-mode loop in the keep-alive bias
-   The keep-alive bias of the fold sources first sensed the outputs, and its sink's output
-   resistance formed a second common-mode loop with only about 6 dB of gain. Its gates now sit on
-   the summing nodes.
+Path conductance rises with the gate current
+   An exponential path has a conductance of its current over kT/q, about 55 nS at 2 nA, which
+   cut the 40 dB gain to 38.8 dB at fast_hot (`lna_gain`). The path now ends on a tap that
+   carries a quarter of the output swing (300 kohm and 100 kohm of rppd to VCM), so its
+   feedback is cut by four, and the gain is 39.7 dB at fast_hot.
 
-Common-mode feedback on the summing nodes
-   Sensing the common mode at the summing nodes held them within 15 mV of VCM, but the output common
-   mode then recovered only through the nanoamp DC path, in milliseconds, and the operating point
-   did not converge at the slow corners. The common-mode feedback senses the outputs.
+First stage too low at slow_cold
+   With a 40u/0.5u output device the first stage sat at 0.38 V at slow_cold, its NMOS cascode
+   left saturation and the common-mode loop ran out of range, so the outputs sat at 0.375 V.
+   A 120u/0.5u output device raises the first stage to about 0.64 V at slow_hot.
 
-Servo without degeneration saturates
-   Without degeneration the DC-path transconductor saturated and the operating point did not
-   converge at slow_cold. Diode-connected devices under its pair widen its linear range to about
-   0.15 V.
+Common-mode loop too fast
+   With the whole cascode current on the trim devices, the common-mode loop crossed at 8.7 MHz
+   with 36 deg of margin at tt. Half of that current now comes from fixed sinks, which gives
+   60 deg at tt.
 
-Ringing in reset
-   With Cf shorted the output carries up to 40 pF and the Miller loop rang. A damping resistor
-   across the first-stage outputs and the 13 pF of the 20 dB range, both switched in while RST_N is
-   low, hold the reset loop's margin at 59 deg or more at tt.
+Reset damping keeps the DC gain
+   A 4 kohm resistor in series with 10 pF across the first-stage outputs, switched in while
+   RST_N is low, damps the reset loop (60 deg at tt in the 40 dB range) and leaves the first
+   stage's full gain at DC.
 
-Latch states through the summing-node common mode
-   The summing-node common mode followed the output common mode, directly through the reset
-   switches and through the DC path out of reset, and the pair's common-mode current fed back
-   positively. A fold source fixed at 77.5 uA with a 0 to 10 uA trim could not cover the pair
-   being off or its tail surging, so the LNA latched with both outputs at VDD at slow_cold and the
-   operating point failed in reset. The fold sources are now biased from a replica of the pair
-   with a 0 to 20 uA trim, the DC path is split into a differential servo that carries no common
-   mode and a common-mode servo that holds the summing nodes at VCM, and both outputs recover from
-   either rail at every corner.
-
-Nanoamp mirrors at fast_hot
-   At fast_hot a 1u/2u NMOS leaks 3.4 nA at zero gate voltage, so a single nanoamp mirror moved the
-   high-pass corner to 12.8 kHz. The servo currents are now made from stacks of unit devices, and
-   the servo's mirrors run at 5 nA with the division only at its outputs, which also cured the
-   failing operating point at slow_cold for codes 1 to 7.
-
-Rectifying common-mode sense
-   The weak-inversion sense pairs of the common-mode loop regulated the peak of the outputs rather
-   than their mean, so at 0.6 V differential the output common mode fell to 0.31 V. Two 1 Mohm
-   rppd resistors now average the outputs into one sense node, and each side then stays within
-   0.215 V to 0.714 V at 0.5 V differential at slow_cold.
-
-Output drive in triode at fast_hot
-   At fast_hot the first stage sat at 0.29 V and left its NMOS cascode in triode, which held the
-   DC gain to 80.2 dB. A 8u/1u output drive device raises that level and gives 86.9 dB. The nulling
-   resistor grew to keep the 20 dB range's margin.
-
-Operating point under mismatch
-   With the kit's mismatch models the LNA's operating point still fails in many samples of the
-   attenuator bench at tt, slow_cold and slow_hot, and ngspice's fallback leaves the LNA dead. This
-   is open and listed in the pending list.
+Operating point not found by Newton (open)
+   Newton does not find the operating point of the standalone OTA, nor of the `lna_gain`,
+   `cin` and `atten` benches at tt, even with node sets near the design levels. ngspice then
+   falls back to a transient operating point, which leaves the summing nodes about 50 mV high
+   (0.465 V at tt, against 0.415 V in the `noise` bench, where Newton converged). Holding the
+   common-mode trim fixed, removing the replica, or a smaller pair each let gmin stepping
+   converge, so the replica's common-mode path and the common-mode loop together are the
+   suspects. This is open, and so are the attenuator steps under mismatch.
 
 Modulator
 ---------
