@@ -6,8 +6,9 @@
 * The source floats, so the selector's own pin bias sets the common mode and nothing else loads the port.
 vport ant0p ant0n dc 0 ac 1
 
-* LNA
-xlna sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna
+* LNA in its two halves, exactly as in cells/lna.sp, so that the node sets reach it
+xota sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_ota
+xnetwork sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_network
 
 .control
 set num_threads=1

@@ -75,7 +75,10 @@ xsample_cn held_n vcm cap_cmim w=18.3u l=18.3u
 * find the operating point from the default start.
 .nodeset v(sp)=0.45 v(sn)=0.45 v(outp)=0.45 v(outn)=0.45
 .nodeset v(xota.o1a)=0.75 v(xota.o1b)=0.75 v(xota.fa)=0.3 v(xota.fb)=0.3
-.nodeset v(xota.tail)=0.84 v(xota.cmg)=0.35 v(xota.cmd)=0.35
+.nodeset v(xota.tail)=0.84 v(xota.cmg)=0.35 v(xota.cmd)=0.35 v(xota.rdrain)=0.34 v(xota.rtail)=0.82
+.nodeset v(xota.cm_sense)=0.42 v(xota.cmt)=0.86 v(xota.cm_return)=0.33 v(xota.ta)=1.01 v(xota.tb)=1.01
+.nodeset v(xota.vbp)=0.77 v(xota.vbnc)=0.6 v(xota.vbpc)=0.36
+.nodeset v(xnetwork.tap_p)=0.41 v(xnetwork.tap_n)=0.41 v(xnetwork.gate_p)=0.13 v(xnetwork.gate_n)=0.13
 
 * Give every node 1 Tohm to ground, so that a node held only by a gate or a switch's leakage
 * still has a DC path while the operating point is searched.

@@ -9,8 +9,9 @@ rrod0 loss0 ant0n {rloss} noisy=0
 ctune0 ant0p ant0n {ctune}
 iport ant0n ant0p dc 0 ac 1
 
-* LNA
-xlna sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna
+* LNA in its two halves, exactly as in cells/lna.sp, so that the node sets reach it
+xota sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_ota
+xnetwork sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_network
 
 .control
 set num_threads=1

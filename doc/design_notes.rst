@@ -55,13 +55,16 @@ Reset damping keeps the DC gain
    stage's full gain at DC.
 
 Operating point not found by Newton (open)
-   Newton does not find the operating point of the standalone OTA, nor of the `lna_gain`,
-   `cin` and `atten` benches at tt, even with node sets near the design levels. ngspice then
-   falls back to a transient operating point, which leaves the summing nodes about 50 mV high
-   (0.465 V at tt, against 0.415 V in the `noise` bench, where Newton converged). Holding the
-   common-mode trim fixed, removing the replica, or a smaller pair each let gmin stepping
-   converge, so the replica's common-mode path and the common-mode loop together are the
-   suspects. This is open, and so are the attenuator steps under mismatch.
+   Newton does not find the operating point of the standalone OTA from the default start. The
+   AC benches therefore set nodes near their design levels (summing nodes, outputs, first
+   stage, fold, tail, bias and common-mode nodes, DC-path taps). With those, gmin stepping
+   converges in `lna_gain` at all four corners and in `noise` at tt, and the summing nodes sit
+   at 0.408 to 0.444 V. Under mismatch it still fails: in two samples of `atten` at tt ngspice
+   fell back to a transient operating point, which leaves the summing nodes near 0.47 V and the
+   outputs 15 to 30 mV apart, and the steps then read 2.15 to 4.14 dB. Holding the common-mode
+   trim fixed, removing the replica, or a smaller pair each let gmin stepping converge without
+   node sets, so the replica's common-mode path together with the common-mode loop is the
+   suspect. This is open.
 
 Modulator
 ---------
