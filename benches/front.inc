@@ -71,14 +71,15 @@ xsample_nn outn vdd held_n 0 sg13_lv_nmos w=2u l=0.13u
 xsample_pn outn 0 held_n vdd sg13_lv_pmos w=4u l=0.13u
 xsample_cn held_n vcm cap_cmim w=18.3u l=18.3u
 
-* Start the operating-point search near the design levels of the LNA, because Newton does not
-* find the operating point from the default start.
-.nodeset v(sp)=0.45 v(sn)=0.45 v(outp)=0.45 v(outn)=0.45
-.nodeset v(xota.o1a)=0.75 v(xota.o1b)=0.75 v(xota.fa)=0.3 v(xota.fb)=0.3
-.nodeset v(xota.tail)=0.84 v(xota.cmg)=0.35 v(xota.cmd)=0.35 v(xota.rdrain)=0.34 v(xota.rtail)=0.82
-.nodeset v(xota.cm_sense)=0.42 v(xota.cmt)=0.86 v(xota.cm_return)=0.33 v(xota.ta)=1.01 v(xota.tb)=1.01
-.nodeset v(xota.vbp)=0.77 v(xota.vbnc)=0.6 v(xota.vbpc)=0.36
-.nodeset v(xnetwork.tap_p)=0.41 v(xnetwork.tap_n)=0.41 v(xnetwork.gate_p)=0.13 v(xnetwork.gate_n)=0.13
+* Skip the plain Newton start and begin gmin stepping from the LNA's levels at tt. From the
+* all-zero start a Newton iterate runs away, the kit's junction model then returns NaN, and
+* every later method fails.
+.option noopiter
+.nodeset v(sp)=0.414 v(sn)=0.414 v(outp)=0.421 v(outn)=0.421
+.nodeset v(xota.o1a)=0.78 v(xota.o1b)=0.78 v(xota.fa)=0.309 v(xota.fb)=0.309
+.nodeset v(xota.tail)=0.786 v(xota.cmg)=0.355 v(xota.cmd)=0.355
+.nodeset v(xnetwork.tap_p)=0.407 v(xnetwork.tap_n)=0.407
+.nodeset v(xnetwork.gate_p)=0.133 v(xnetwork.gate_n)=0.133
 
 * Give every node 1 Tohm to ground, so that a node held only by a gate or a switch's leakage
 * still has a DC path while the operating point is searched.

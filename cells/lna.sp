@@ -52,12 +52,12 @@ xtap_upper_p outn tap_p vss rppd w=0.5u l=577u ; 300 kohm, light beside the outp
 xtap_lower_p tap_p vcm vss rppd w=0.5u l=192u ; 100 kohm, a quarter of the swing at the tap
 xtap_upper_n outp tap_n vss rppd w=0.5u l=577u ; 300 kohm, light beside the output stage
 xtap_lower_n tap_n vcm vss rppd w=0.5u l=192u ; 100 kohm, a quarter of the swing at the tap
-xfollow_p tap_p gate_p gate_p tap_p sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at 0.5 uA
-xfollow_n tap_n gate_n gate_n tap_n sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at 0.5 uA
+xfollow_p tap_p gate_p gate_p vdd sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at 0.5 uA
+xfollow_n tap_n gate_n gate_n vdd sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at 0.5 uA
 xfollow_sink_p gate_p ibn vss vss sg13_lv_nmos w=0.4u l=2u ; a tenth of the NMOS unit, 0.5 uA
 xfollow_sink_n gate_n ibn vss vss sg13_lv_nmos w=0.4u l=2u ; a tenth of the NMOS unit, 0.5 uA
-xpath_p tap_p gate_p sp tap_p sg13_lv_pmos w=1u l=18u ; 1/650 of the follower's width over length
-xpath_n tap_n gate_n sn tap_n sg13_lv_pmos w=1u l=18u ; 1/650 of the follower's width over length
+xpath_p tap_p gate_p sp vdd sg13_lv_pmos w=1u l=18u ; 1/650 of the follower's width over length
+xpath_n tap_n gate_n sn vdd sg13_lv_pmos w=1u l=18u ; 1/650 of the follower's width over length
 
 * Hold capacitors
 xhold_p outp vss cap_cmim w=36.5u l=36.5u ; 2 pF against the sampling kick

@@ -16,8 +16,8 @@ xpair_a fa inp tail tail sg13_lv_pmos w=800u l=1u ng=40 ; 800 um2 for flicker no
 xpair_b fb inn tail tail sg13_lv_pmos w=800u l=1u ng=40 ; 800 um2 for flicker noise, weak inversion
 
 * Replica of the pair
-* The fold sinks copy the replica's current, so that they lose current with the pair when
-* the summing nodes are carried up and the pair turns off. The common-mode loop can then
+* The fold sinks copy most of the replica's current, so that they lose current with the pair
+* when the summing nodes are carried up and the pair turns off. The common-mode loop can then
 * pull both outputs off VDD.
 xreplica_tail rtail vbp vdd vdd sg13_lv_pmos w=20u l=1u ; one tail unit, 1/24
 xreplica_a rdrain inp rtail rtail sg13_lv_pmos w=33.3u l=1u ng=2 ; 1/24 of a pair device
@@ -25,12 +25,14 @@ xreplica_b rdrain inn rtail rtail sg13_lv_pmos w=33.3u l=1u ng=2 ; 1/24 of a pai
 xreplica_diode rdrain rdrain vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit
 
 * Fold sinks
-xfold_a fa rdrain vss vss sg13_lv_nmos w=48u l=2u ng=12 ; 12 units, the pair's 60 uA
-xfold_b fb rdrain vss vss sg13_lv_nmos w=48u l=2u ng=12 ; 12 units, the pair's 60 uA
-xkeep_a fa ibn vss vss sg13_lv_nmos w=8u l=2u ng=2 ; 2 units, 10 uA of the cascode current
-xkeep_b fb ibn vss vss sg13_lv_nmos w=8u l=2u ng=2 ; 2 units, 10 uA of the cascode current
-xtrim_a fa cmg vss vss sg13_lv_nmos w=8u l=2u ng=2 ; 2 units, 10 uA at balance, 0 to 20 uA
-xtrim_b fb cmg vss vss sg13_lv_nmos w=8u l=2u ng=2 ; 2 units, 10 uA at balance, 0 to 20 uA
+* The replica part copies five sixths of the pair current. A full copy cancels the pair's
+* common-mode gain exactly, which leaves the operating point ill-conditioned for Newton.
+xfold_a fa rdrain vss vss sg13_lv_nmos w=40u l=2u ng=10 ; 10 units, 50 uA of the pair's 60 uA
+xfold_b fb rdrain vss vss sg13_lv_nmos w=40u l=2u ng=10 ; 10 units, 50 uA of the pair's 60 uA
+xkeep_a fa ibn vss vss sg13_lv_nmos w=12u l=2u ng=3 ; 3 units, 15 uA, below the 20 uA load when the pair is off
+xkeep_b fb ibn vss vss sg13_lv_nmos w=12u l=2u ng=3 ; 3 units, 15 uA, below the 20 uA load when the pair is off
+xtrim_a fa cmg vss vss sg13_lv_nmos w=12u l=2u ng=3 ; 3 units, 15 uA at balance, 0 to 30 uA
+xtrim_b fb cmg vss vss sg13_lv_nmos w=12u l=2u ng=3 ; 3 units, 15 uA at balance, 0 to 30 uA
 
 * Cascodes and loads
 xcasn_a o1a vbnc fa vss sg13_lv_nmos w=20u l=0.5u ; 20 uA near weak inversion
@@ -63,6 +65,10 @@ xwide_a za widen_b wa vdd sg13_lv_pmos w=8u l=0.13u ; the first-stage level sits
 xwide_b zb widen_b wb vdd sg13_lv_pmos w=8u l=0.13u ; the first-stage level sits near VDD - 0.4 V
 xmillerlow_a wa outp cap_cmim w=93u l=93u ; 13 pF keeps the crossover of code 8 near 7 MHz
 xmillerlow_b wb outn cap_cmim w=93u l=93u ; 13 pF keeps the crossover of code 8 near 7 MHz
+* Short each idle capacitor to its output, so that no node floats on leakage alone. A floating
+* plate leaves the operating point to femtoamps, where Newton does not converge.
+xwide_park_a wa widen_b outp vss sg13_lv_nmos w=1u l=0.13u ; only sets the idle plate
+xwide_park_b wb widen_b outn vss sg13_lv_nmos w=1u l=0.13u ; only sets the idle plate
 
 * Reset damping
 * A resistor in series with a capacitor loads the first stage while reset shorts Cf, because
@@ -72,6 +78,7 @@ xmillerlow_b wb outn cap_cmim w=93u l=93u ; 13 pF keeps the crossover of code 8 
 xdamp_switch o1a rstn damp_a vdd sg13_lv_pmos w=8u l=0.13u ; on while RST_N is low
 xdamp damp_a damp_b vss rppd w=0.5u l=7.5u ; 4 kohm, the reset loop's margin
 xdamp_block damp_b o1b cap_cmim w=80u l=80u ; 10 pF, open at DC
+xdamp_park damp_a rstn o1b vss sg13_lv_nmos w=1u l=0.13u ; only sets the idle network
 
 * Control levels
 xwiden_n1 widen gainhi widen_mid vss sg13_lv_nmos w=1u l=0.13u ; light gate load
@@ -95,7 +102,7 @@ xaverage_bypass_n outn cm_sense cap_cmim w=13u l=13u ; 0.25 pF, common-mode marg
 xcm_tail cmt vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=2 ; 2 units, 10 uA
 xsense cmd cm_sense cmt cmt sg13_lv_pmos w=20u l=1u ; weak inversion keeps the tail saturated at slow_cold
 xrefer cm_return vcm cmt cmt sg13_lv_pmos w=20u l=1u ; matches the sense device
-xcm_diode cmd cmd vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit, the trim is two of it
+xcm_diode cmd cmd vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit, the trim is three of it
 xcm_return cm_return cm_return vss vss sg13_lv_nmos w=4u l=2u ; matches the sense load
 xcm_line cmd cmg vss rppd w=0.5u l=10u ; 5 kohm, its pole far above the loop crossover
 * The stability bench breaks the common-mode loop across this resistor.
