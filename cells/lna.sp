@@ -47,13 +47,16 @@ xshort_n sn reset outp vss sg13_lv_nmos w=10u l=0.13u ; keeps the reset loop pol
 * lifts the summing node, which makes the summing-node side its source, so the current it
 * carries grows exponentially with the drop. The divider cuts the feedback of the path's
 * conductance, which rises with that current, by four. A large swing at the output pulls the
-* summing nodes down, never up towards the tail's limit.
+* summing nodes down, never up towards the tail's limit. The path and its follower sit in the
+* VDD well: with their wells on the tap, Newton iterates forward-biased the well junctions and
+* the operating point failed on NaN under mismatch. The follower's gate then sits at 0.01 to
+* 0.08 V, so its sink runs in triode with 0.2 to 0.5 uA.
 xtap_upper_p outn tap_p vss rppd w=0.5u l=577u ; 300 kohm, light beside the output stage
 xtap_lower_p tap_p vcm vss rppd w=0.5u l=192u ; 100 kohm, a quarter of the swing at the tap
 xtap_upper_n outp tap_n vss rppd w=0.5u l=577u ; 300 kohm, light beside the output stage
 xtap_lower_n tap_n vcm vss rppd w=0.5u l=192u ; 100 kohm, a quarter of the swing at the tap
-xfollow_p tap_p gate_p gate_p vdd sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at 0.5 uA
-xfollow_n tap_n gate_n gate_n vdd sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at 0.5 uA
+xfollow_p tap_p gate_p gate_p vdd sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at up to 0.5 uA
+xfollow_n tap_n gate_n gate_n vdd sg13_lv_pmos w=144u l=4u ng=8 ; weak inversion at up to 0.5 uA
 xfollow_sink_p gate_p ibn vss vss sg13_lv_nmos w=0.4u l=2u ; a tenth of the NMOS unit, 0.5 uA
 xfollow_sink_n gate_n ibn vss vss sg13_lv_nmos w=0.4u l=2u ; a tenth of the NMOS unit, 0.5 uA
 xpath_p tap_p gate_p sp vdd sg13_lv_pmos w=1u l=18u ; 1/650 of the follower's width over length
