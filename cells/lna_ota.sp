@@ -16,8 +16,8 @@ xpair_a fa inp tail tail sg13_lv_pmos w=800u l=1u ng=40 ; 800 um2 for flicker no
 xpair_b fb inn tail tail sg13_lv_pmos w=800u l=1u ng=40 ; 800 um2 for flicker noise, weak inversion
 
 * Replica of the pair
-* The fold sinks copy most of the replica's current, so that they lose current with the pair
-* when the summing nodes are carried up and the pair turns off. The common-mode loop can then
+* The fold sinks copy the replica's current, so that they lose current with the pair when
+* the summing nodes are carried up and the pair turns off. The common-mode loop can then
 * pull both outputs off VDD.
 xreplica_tail rtail vbp vdd vdd sg13_lv_pmos w=20u l=1u ; one tail unit, 1/24
 xreplica_a rdrain inp rtail rtail sg13_lv_pmos w=33.3u l=1u ng=2 ; 1/24 of a pair device
@@ -25,14 +25,14 @@ xreplica_b rdrain inn rtail rtail sg13_lv_pmos w=33.3u l=1u ng=2 ; 1/24 of a pai
 xreplica_diode rdrain rdrain vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit
 
 * Fold sinks
-* The replica part copies five sixths of the pair current. A full copy cancels the pair's
-* common-mode gain exactly, which leaves the operating point ill-conditioned for Newton.
-xfold_a fa rdrain vss vss sg13_lv_nmos w=40u l=2u ng=10 ; 10 units, 50 uA of the pair's 60 uA
-xfold_b fb rdrain vss vss sg13_lv_nmos w=40u l=2u ng=10 ; 10 units, 50 uA of the pair's 60 uA
-xkeep_a fa ibn vss vss sg13_lv_nmos w=12u l=2u ng=3 ; 3 units, 15 uA, below the 20 uA load when the pair is off
-xkeep_b fb ibn vss vss sg13_lv_nmos w=12u l=2u ng=3 ; 3 units, 15 uA, below the 20 uA load when the pair is off
-xtrim_a fa cmg vss vss sg13_lv_nmos w=12u l=2u ng=3 ; 3 units, 15 uA at balance, 0 to 30 uA
-xtrim_b fb cmg vss vss sg13_lv_nmos w=12u l=2u ng=3 ; 3 units, 15 uA at balance, 0 to 30 uA
+* The replica part copies 7/6 of the pair current, so that a rise of the summing nodes' common
+* mode lowers the first stage's output current. A smaller copy closes a positive common-mode
+* loop through the DC path, and an exact copy leaves that loop's gain at zero, where Newton
+* does not converge.
+xfold_a fa rdrain vss vss sg13_lv_nmos w=56u l=2u ng=14 ; 14 units, 70 uA against the pair's 60 uA
+xfold_b fb rdrain vss vss sg13_lv_nmos w=56u l=2u ng=14 ; 14 units, 70 uA against the pair's 60 uA
+xtrim_a fa cmg vss vss sg13_lv_nmos w=8u l=2u ng=2 ; 2 units, 10 uA at balance, 0 to 20 uA
+xtrim_b fb cmg vss vss sg13_lv_nmos w=8u l=2u ng=2 ; 2 units, 10 uA at balance, 0 to 20 uA
 
 * Cascodes and loads
 xcasn_a o1a vbnc fa vss sg13_lv_nmos w=20u l=0.5u ; 20 uA near weak inversion
@@ -102,7 +102,7 @@ xaverage_bypass_n outn cm_sense cap_cmim w=13u l=13u ; 0.25 pF, common-mode marg
 xcm_tail cmt vbp vdd vdd sg13_lv_pmos w=40u l=1u ng=2 ; 2 units, 10 uA
 xsense cmd cm_sense cmt cmt sg13_lv_pmos w=20u l=1u ; weak inversion keeps the tail saturated at slow_cold
 xrefer cm_return vcm cmt cmt sg13_lv_pmos w=20u l=1u ; matches the sense device
-xcm_diode cmd cmd vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit, the trim is three of it
+xcm_diode cmd cmd vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit, the trim is two of it
 xcm_return cm_return cm_return vss vss sg13_lv_nmos w=4u l=2u ; matches the sense load
 xcm_line cmd cmg vss rppd w=0.5u l=10u ; 5 kohm, its pole far above the loop crossover
 * The stability bench breaks the common-mode loop across this resistor.
