@@ -7,64 +7,95 @@ figures come from ngspice runs of the named bench or of a probe circuit on the k
 LNA
 ---
 
-The LNA OTA has two stages. A 800u/1u PMOS pair in its own well (body on the common source)
-takes 120 uA from a 480u/1u tail and folds into NMOS sinks with NMOS and PMOS cascodes. A PMOS
-common-source stage with NMOS loads (35 uA a side) gives the output swing, and its Miller
-capacitors are switched with the range and in reset. A single folded cascode was not kept,
-because on this kit it stops near 62 dB of DC gain, and the port capacitance spread needs at
-least 80 dB.
+The LNA OTA has two stages. An 800u/1u PMOS pair in its own well (body on the common source)
+takes 120 uA from a 480u/1u tail and folds into NMOS sinks, with NMOS and PMOS cascodes at
+20 uA a side. A PMOS common-source stage with NMOS loads (35 uA a side) gives the output swing,
+and its Miller capacitors are switched with the range and in reset. A single folded cascode is
+not enough, because on this kit it stops near 62 dB of DC gain and the port capacitance spread
+needs at least 80 dB. The `stability` bench gives 91.3 dB at tt.
+
+The fold sinks copy 7/6 of a 1/24 replica of the pair, and a trim driven by the common-mode
+loop supplies the rest. When the summing nodes are carried up in reset, the pair and its
+replica turn off together, the fold sinks lose their current and the common-mode loop can pull
+both outputs off VDD.
+
+The DC path across each Cf is a long PMOS (1u/18u) from the summing node to a tap that carries
+a quarter of the opposite output's swing (300 kohm and 100 kohm of rppd to VCM). A PMOS
+follower (144u/4u, up to 0.5 uA) holds its gate one source-gate voltage below the tap, so its
+conductance at zero bias is 1/650 of the follower's current over kT/q. The input pair's gate
+current and the attenuator switches' lift the summing node, which makes the summing-node side
+the path's source, so the current it carries grows exponentially with the drop. The circuit
+holds no loop and no nanoamp mirror, and every current in it is a ratio of the bias current.
+
+The table gives the `lna_gain` operating point. The summing nodes stay within 50 mV of VCM
+(0.445 V at tt) at every corner.
+
+=========  ==========  ==========  ===========  =========  =========
+corner     SP (V)      OUT CM (V)  tail VSD (V) Ig (nA)    g40 (dB)
+=========  ==========  ==========  ===========  =========  =========
+tt         0.438       0.441       0.389        0.22       39.94
+slow_cold  0.426       0.389       0.211        0.077      39.95
+slow_hot   0.426       0.436       0.269        0.088      39.93
+fast_hot   0.463       0.486       0.560        0.64       39.84
+=========  ==========  ==========  ===========  =========  =========
 
 PMOS pair headroom at slow_cold
-   With its gates at VCM, each 800u/1u device at 60 uA needs 0.365 V of source-gate voltage at
+   With its gates at VCM, one 800u/1u device at 60 uA needs 0.365 V of source-gate voltage at
    tt, 0.441 V at slow_cold and 0.284 V at fast_hot (probe circuit, body at source). The common
-   source then sits at 0.89 V at slow_cold and leaves about 0.19 V for the tail. The tail is a
-   wide device in moderate inversion, and `lna_gain` prints its source-drain voltage
-   (``tail_sd_v``): 0.36 V at tt, 0.23 V at slow_cold, 0.24 V at slow_hot and 0.58 V at
-   fast_hot. An NMOS pair of the same area would have less flicker noise: probe circuits on the
-   kit's models gave 3.5 nV/rtHz at 60 kHz for one 400u/1u NMOS at 60 uA, against 6.1 for the
-   PMOS, so the PMOS pair has twice the area of the first cut's NMOS pair. The `noise` bench
-   gives 14.2 nV/rtHz at tt.
+   source then sits near 0.89 V at slow_cold and leaves about 0.2 V for the tail, which is a
+   wide device in moderate inversion. `lna_gain` prints its source-drain voltage
+   (``tail_sd_v``, table above). Probe circuits on the kit's models gave 3.5 nV/rtHz at 60 kHz
+   for one 400u/1u NMOS at 60 uA, against 6.1 for the PMOS, so the PMOS pair has twice the
+   area of the first cut's NMOS pair. The `noise` bench gives 14.0 nV/rtHz at tt and 12.9 at
+   slow_cold.
 
 Pseudo-resistor cannot carry the gate current
    A subthreshold MOS pseudo-resistor with a fixed gate carries at most its forward current,
-   about G kT/q, in one direction: 0.5 nA at 20 nS, against 0.2 to 0.7 nA of pair gate current
-   and up to about 2 nA with the attenuator switches. The DC path is therefore a long PMOS whose
-   gate follows its output-side terminal through a PMOS follower at 0.5 uA. The gate current
-   lifts the summing node, which becomes the source, so the path's current grows exponentially
-   with the drop. Its conductance at zero bias tracks the follower's current over kT/q.
+   about G kT/q, in one direction: 0.5 nA at 20 nS, against 0.08 to 0.64 nA of pair gate
+   current and more with the attenuator switches. The path's gate therefore follows its
+   output-side terminal, so the gate current flows in the direction in which the path's
+   current grows exponentially.
 
 Path conductance rises with the gate current
    An exponential path has a conductance of its current over kT/q, about 55 nS at 2 nA, which
    cut the 40 dB gain to 38.8 dB at fast_hot (`lna_gain`). The path now ends on a tap that
-   carries a quarter of the output swing (300 kohm and 100 kohm of rppd to VCM), so its
-   feedback is cut by four, and the gain is 39.7 dB at fast_hot.
+   carries a quarter of the output swing, so its feedback is cut by four.
 
 First stage too low at slow_cold
    With a 40u/0.5u output device the first stage sat at 0.38 V at slow_cold, its NMOS cascode
-   left saturation and the common-mode loop ran out of range, so the outputs sat at 0.375 V.
-   A 120u/0.5u output device raises the first stage to about 0.64 V at slow_hot.
+   left saturation and the common-mode loop ran out of range, so the outputs sat at 0.375 V
+   (`lna_gain`). A 120u/0.5u output device raises the first stage to about 0.64 V.
 
 Common-mode loop too fast
    With the whole cascode current on the trim devices, the common-mode loop crossed at 8.7 MHz
-   with 36 deg of margin at tt. Half of that current now comes from fixed sinks, which gives
-   60 deg at tt.
+   with 36 deg of margin at tt (`stability`). The trim now carries half of the cascode current.
+
+Positive common-mode loop through the summing nodes
+   With the fold sinks copying only 5/6 of the pair current, a rise of the summing nodes' common
+   mode raised the first stage's output current, and the DC path closed that loop back onto the
+   summing nodes. The common-mode loop gain read -409 at 1 Hz at tt (`stability`), so the
+   operating point that Newton found was unstable. With a full copy the two paths cancel and
+   Newton did not converge. The fold sinks now copy 7/6, and the common-mode margin is 66 deg
+   at tt.
+
+Floating plates stop Newton
+   While the extra Miller capacitors and the reset damping were switched out, their inner
+   plates were held only by switch leakage. Newton did not converge at tt in `lna_gain`, and
+   ngspice fell back to a transient operating point with the summing nodes about 50 mV high.
+   Each idle plate is now shorted to its output by a small switch.
+
+NaN in the operating-point search
+   Under mismatch the search still failed in some codes of `atten` at tt, and with
+   `set ngdebug` the solver reported NaN from the first gmin step on. The device where it
+   starts was not found. With the DC path and its follower in the VDD well instead of a well
+   on the tap, the failures of one sample went away, so they sit in the VDD well, and the AC
+   benches start with gmin stepping (``noopiter``) from node sets at the tt levels. The
+   follower's gate then sits at 0.01 to 0.08 V, so its sink runs in triode at 0.2 to 0.5 uA.
 
 Reset damping keeps the DC gain
    A 4 kohm resistor in series with 10 pF across the first-stage outputs, switched in while
-   RST_N is low, damps the reset loop (60 deg at tt in the 40 dB range) and leaves the first
-   stage's full gain at DC.
-
-Operating point not found by Newton (open)
-   Newton does not find the operating point of the standalone OTA from the default start. The
-   AC benches therefore set nodes near their design levels (summing nodes, outputs, first
-   stage, fold, tail, bias and common-mode nodes, DC-path taps). With those, gmin stepping
-   converges in `lna_gain` at all four corners and in `noise` at tt, and the summing nodes sit
-   at 0.408 to 0.444 V. Under mismatch it still fails: in two samples of `atten` at tt ngspice
-   fell back to a transient operating point, which leaves the summing nodes near 0.47 V and the
-   outputs 15 to 30 mV apart, and the steps then read 2.15 to 4.14 dB. Holding the common-mode
-   trim fixed, removing the replica, or a smaller pair each let gmin stepping converge without
-   node sets, so the replica's common-mode path together with the common-mode loop is the
-   suspect. This is open.
+   RST_N is low, damps the reset loop and leaves the first stage's full gain at DC. The reset
+   loop's margin is 49 deg at tt in the 40 dB range at code 0 (`stability`).
 
 Modulator
 ---------
