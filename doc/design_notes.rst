@@ -46,8 +46,8 @@ PMOS pair headroom at slow_cold
    wide device in moderate inversion. `lna_gain` prints its source-drain voltage
    (``tail_sd_v``, table above). Probe circuits on the kit's models gave 3.5 nV/rtHz at 60 kHz
    for one 400u/1u NMOS at 60 uA, against 6.1 for the PMOS, so the PMOS pair has twice the
-   area of the first cut's NMOS pair. The `noise` bench gives 14.0 nV/rtHz at tt and 12.9 at
-   slow_cold.
+   area of the first cut's NMOS pair. The `noise` bench gives 14.0 nV/rtHz at tt and 15.8 at
+   fast_hot.
 
 Pseudo-resistor cannot carry the gate current
    A subthreshold MOS pseudo-resistor with a fixed gate carries at most its forward current,
@@ -91,6 +91,16 @@ NaN in the operating-point search
    on the tap, the failures of one sample went away, so they sit in the VDD well, and the AC
    benches start with gmin stepping (``noopiter``) from node sets at the tt levels. The
    follower's gate then sits at 0.01 to 0.08 V, so its sink runs in triode at 0.2 to 0.5 uA.
+
+Operating point at the slow corners (open)
+   With the node sets at the tt levels, `lna_gain` converges at all four corners and `atten`
+   at tt converged in every code of 18 of 20 mismatch samples. The `noise` and `cin` benches
+   still fall back to a transient operating point at slow_cold and slow_hot, in some codes of
+   `cin` and in the first operating point of `noise`, which leaves the summing nodes near
+   0.50 V. Their figures at those corners do not come from the true operating point. Node sets
+   without the tail and follower levels, no node sets at all, plain Newton first, and the
+   common-mode pair or the replica in the VDD well were each tried on `cin` at slow_cold, and
+   none converged in every code.
 
 Reset damping keeps the DC gain
    A 4 kohm resistor in series with 10 pF across the first-stage outputs, switched in while
