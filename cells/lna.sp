@@ -37,8 +37,8 @@ xpark_p plate_p gainhi vcm vss sg13_lv_nmos w=10u l=0.13u ; about 1 kohm at VCM
 xpark_n plate_n gainhi vcm vss sg13_lv_nmos w=10u l=0.13u ; about 1 kohm at VCM
 
 * Reset switches across the feedback capacitors
-xshort_p sp reset outn vss sg13_lv_nmos w=10u l=0.13u ; keeps the reset loop pole above its crossover
-xshort_n sn reset outp vss sg13_lv_nmos w=10u l=0.13u ; keeps the reset loop pole above its crossover
+xshort_p sp reset outn vss sg13_lv_nmos w=20u l=0.13u ng=2 ; keeps the reset loop pole above its crossover at slow_cold
+xshort_n sn reset outp vss sg13_lv_nmos w=20u l=0.13u ng=2 ; keeps the reset loop pole above its crossover at slow_cold
 
 * DC path across each feedback capacitor
 * A long PMOS joins each summing node to a quarter of the opposite output's swing, taken from

@@ -102,10 +102,14 @@ Operating point at the slow corners (open)
    common-mode pair or the replica in the VDD well were each tried on `cin` at slow_cold, and
    none converged in every code.
 
-Reset damping keeps the DC gain
+Reset damping keeps the DC gain (open at slow_cold and fast_hot)
    A 4 kohm resistor in series with 10 pF across the first-stage outputs, switched in while
-   RST_N is low, damps the reset loop and leaves the first stage's full gain at DC. The reset
-   loop's margin is 49 deg at tt in the 40 dB range at code 0 (`stability`).
+   RST_N is low, damps the reset loop and leaves the first stage's full gain at DC. Its margin
+   at tt is 49 deg in the 40 dB range at code 0 (`stability`), but with 13 pF of extra Miller
+   capacitance it was 37 deg at fast_hot (code 0) and 34 deg at slow_cold (20 dB range,
+   code 8). 20 pF of extra Miller capacitance and reset switches of twice the width raised
+   fast_hot to 43.7 deg. Slow_cold at code 8 stays at 35 deg (20 dB) and 43 deg (40 dB), and
+   2 kohm with 20 pF made fast_hot worse (34 deg). This is open.
 
 Modulator
 ---------
