@@ -111,6 +111,13 @@ Reset damping keeps the DC gain (open at slow_cold and fast_hot)
    fast_hot to 43.7 deg. Slow_cold at code 8 stays at 35 deg (20 dB) and 43 deg (40 dB), and
    2 kohm with 20 pF made fast_hot worse (34 deg). This is open.
 
+Common-mode loop at slow_cold (open)
+   At slow_cold the `stability` cases of the 40 dB range at code 0 read a common-mode loop
+   gain of -218 at 1 Hz, and the differential loop of the 20 dB range at code 0 starts at
+   -165 deg, so the operating point found there may be unstable in common mode. The 7/6 copy
+   in the fold sinks holds at tt and fast_hot (+540 and +502 at 1 Hz), and the follower's sink,
+   in triode at slow_cold, is the first suspect. This is open.
+
 Modulator
 ---------
 
