@@ -7,7 +7,7 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CTRL := build/ctrl
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl sim test check clean
+.PHONY: all ctrl sim startup-mismatch test check clean
 
 all: ctrl
 
@@ -27,15 +27,37 @@ $(CTRL)/coblin_ctrl.spice: $(CTRL)/coblin_ctrl.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(CELL_SPICE) $@
 
 # main job: the 2 mV whole-circuit bench at the typical corner
-sim: ctrl
+sim: ctrl layout
 	signoff sim signoff/coblin.toml small --corner tt
+
+# start-up offset under mismatch, too long for CI; its result is kept in the design notes
+startup-mismatch: ctrl
+	signoff sim signoff/coblin.toml startup --corner tt --samples 20
 
 test:
 	$(PYTHON) -m pytest -v tests
 
 # everything that CI runs
-check: test ctrl
-	signoff run signoff/coblin.toml
+check: test ctrl layout
+	@for config in coblin atten; do \
+	    start=$$(date +%s); \
+	    signoff run signoff/$$config.toml; status=$$?; \
+	    echo "== sign-off of signoff/$$config.toml took $$(( $$(date +%s) - start )) s"; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
 
 clean:
 	rm -rf build spec
+
+# attenuator layout from the kit's PCells, and its picture
+KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+
+.PHONY: layout layout-png
+
+layout: build/layout/atten.gds
+
+build/layout/atten.gds: layout/atten.py
+	$(KLAYOUT) -r layout/atten.py
+
+layout-png: build/layout/atten.gds layout/plot.py
+	$(KLAYOUT) -r layout/plot.py
