@@ -44,7 +44,7 @@ xsource_b tb vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=4 ; 4 units, 20 uA
 
 * Cascode bias
 xcasn_source vbnc vbp vdd vdd sg13_lv_pmos w=20u l=1u ; PMOS unit, 5 uA
-xcasn_ref vbnc vbnc vss vss sg13_lv_nmos w=1u l=4u ; cascode Vgs plus 0.3 V for the fold sinks
+xcasn_ref vbnc vbnc vss vss sg13_lv_nmos w=1u l=6u ; cascode Vgs plus 0.32 V at slow_cold, so the fold sinks keep the 7/6 copy
 xcasp_sink vbpc ibn vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit, 5 uA
 xcasp_ref vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=4u ; cascode Vsg plus 0.15 V for the sources
 
