@@ -71,10 +71,9 @@ xsample_nn outn vdd held_n 0 sg13_lv_nmos w=2u l=0.13u
 xsample_pn outn 0 held_n vdd sg13_lv_pmos w=4u l=0.13u
 xsample_cn held_n vcm cap_cmim w=18.3u l=18.3u
 
-* Skip the plain Newton start and begin gmin stepping from the LNA's levels at tt. From the
-* all-zero start a Newton iterate runs away, the kit's junction model then returns NaN, and
-* every later method fails.
-.option noopiter
+* Start Newton from the LNA's levels at tt. When the first Newton run fails, gmin stepping
+* continues from its last iterate, which reached the operating point at the slow corners where
+* gmin stepping from the node sets alone did not.
 .nodeset v(sp)=0.414 v(sn)=0.414 v(outp)=0.421 v(outn)=0.421
 .nodeset v(xota.o1a)=0.78 v(xota.o1b)=0.78 v(xota.fa)=0.309 v(xota.fb)=0.309
 .nodeset v(xota.tail)=0.786 v(xota.cmg)=0.355 v(xota.cmd)=0.355
