@@ -63,8 +63,8 @@ xmiller_b zb outn cap_cmim w=31.6u l=31.6u ; 1.5 pF, loop crossover near 1 MHz a
 * Extra compensation for the 20 dB range and for reset
 xwide_a za widen_b wa vdd sg13_lv_pmos w=8u l=0.13u ; the first-stage level sits near VDD - 0.4 V
 xwide_b zb widen_b wb vdd sg13_lv_pmos w=8u l=0.13u ; the first-stage level sits near VDD - 0.4 V
-xmillerlow_a wa outp cap_cmim w=115u l=115u ; 20 pF, margin of the reset loop at code 8 and of the 20 dB range
-xmillerlow_b wb outn cap_cmim w=115u l=115u ; 20 pF, margin of the reset loop at code 8 and of the 20 dB range
+xmillerlow_a wa outp cap_cmim w=141u l=141u ; 30 pF, margin of the reset loop at fast_hot and of the 20 dB range
+xmillerlow_b wb outn cap_cmim w=141u l=141u ; 30 pF, margin of the reset loop at fast_hot and of the 20 dB range
 * Short each idle capacitor to its output, so that no node floats on leakage alone. A floating
 * plate leaves the operating point to femtoamps, where Newton does not converge.
 xwide_park_a wa widen_b outp vss sg13_lv_nmos w=1u l=0.13u ; only sets the idle plate

@@ -33,10 +33,10 @@ The table gives the `lna_gain` operating point. The summing nodes stay within 50
 =========  ==========  ==========  ===========  =========  =========
 corner     SP (V)      OUT CM (V)  tail VSD (V) Ig (nA)    g40 (dB)
 =========  ==========  ==========  ===========  =========  =========
-tt         0.438       0.441       0.389        0.22       39.94
-slow_cold  0.426       0.389       0.211        0.077      39.95
-slow_hot   0.426       0.436       0.269        0.088      39.93
-fast_hot   0.463       0.486       0.560        0.64       39.84
+tt         0.444       0.468       0.383        0.23       39.97
+slow_cold  0.433       0.415       0.205        0.078      39.98
+slow_hot   0.434       0.466       0.261        0.096      39.95
+fast_hot   0.470       0.520       0.552        0.79       39.86
 =========  ==========  ==========  ===========  =========  =========
 
 PMOS pair headroom at slow_cold
@@ -89,18 +89,17 @@ NaN in the operating-point search
    `set ngdebug` the solver reported NaN from the first gmin step on. The device where it
    starts was not found. With the DC path and its follower in the VDD well instead of a well
    on the tap, the failures of one sample went away, so they sit in the VDD well, and the AC
-   benches start with gmin stepping (``noopiter``) from node sets at the tt levels. The
+   benches started with gmin stepping (``noopiter``) from node sets at the tt levels. The
    follower's gate then sits at 0.01 to 0.08 V, so its sink runs in triode at 0.2 to 0.5 uA.
 
-Operating point at the slow corners (open)
-   With the node sets at the tt levels, `lna_gain` converges at all four corners and `atten`
-   at tt converged in every code of 18 of 20 mismatch samples. The `noise` and `cin` benches
-   still fall back to a transient operating point at slow_cold and slow_hot, in some codes of
-   `cin` and in the first operating point of `noise`, which leaves the summing nodes near
-   0.50 V. Their figures at those corners do not come from the true operating point. Node sets
-   without the tail and follower levels, no node sets at all, plain Newton first, and the
-   common-mode pair or the replica in the VDD well were each tried on `cin` at slow_cold, and
-   none converged in every code.
+Operating point at the slow corners
+   Gmin stepping that starts straight from the node sets (``noopiter``) failed in the first
+   operating point of `noise` and `cin` at slow_cold and slow_hot and fell back to a transient
+   one. When the plain Newton run goes first, gmin stepping continues from its last iterate and
+   converges. `noise` at slow_cold and slow_hot and `lna_gain` at all four corners now find the
+   operating point without the transient fallback. `cin` still falls back at code 3 at
+   slow_cold and in its first operating point at slow_hot, where the summing nodes land near
+   0.48 V and the bench stops on its dead-LNA check. This is open.
 
 Reset damping keeps the DC gain (open at slow_cold and fast_hot)
    A 4 kohm resistor in series with 10 pF across the first-stage outputs, switched in while
@@ -108,15 +107,21 @@ Reset damping keeps the DC gain (open at slow_cold and fast_hot)
    at tt is 49 deg in the 40 dB range at code 0 (`stability`), but with 13 pF of extra Miller
    capacitance it was 37 deg at fast_hot (code 0) and 34 deg at slow_cold (20 dB range,
    code 8). 20 pF of extra Miller capacitance and reset switches of twice the width raised
-   fast_hot to 43.7 deg. Slow_cold at code 8 stays at 35 deg (20 dB) and 43 deg (40 dB), and
-   2 kohm with 20 pF made fast_hot worse (34 deg). This is open.
+   fast_hot to 43.7 deg. 2 kohm with 20 pF made fast_hot worse (34 deg). 30 pF of extra Miller
+   capacitance gives 51.1 deg at fast_hot in reset (40 dB range, code 0), where the same case
+   read 43.7 deg with 20 pF, and a PMOS switch of four times the width in series with the extra
+   capacitors made it worse (41.9 deg). Slow_cold is open (see below).
 
-Common-mode loop at slow_cold (open)
-   At slow_cold the `stability` cases of the 40 dB range at code 0 read a common-mode loop
-   gain of -218 at 1 Hz, and the differential loop of the 20 dB range at code 0 starts at
-   -165 deg, so the operating point found there may be unstable in common mode. The 7/6 copy
-   in the fold sinks holds at tt and fast_hot (+540 and +502 at 1 Hz), and the follower's sink,
-   in triode at slow_cold, is the first suspect. This is open.
+Fold sinks near triode at slow_cold
+   With a 1u/4u NMOS cascode reference the fold nodes sat at 0.25 V at slow_cold, where the fold
+   sinks (0.13 V of saturation voltage) copied only 13.0 of their 14 replica units, so they
+   carried 1.09 of the pair current instead of 7/6. The trim had to carry 14.6 uA, the
+   common-mode amplifier sat off balance with the outputs 56 mV below VCM, and the `stability`
+   cases of the 40 dB range at code 0 read a common-mode loop gain of -218 at 1 Hz. The
+   follower's sink, also in triode, was not the cause. A 1u/6u reference lifts the fold nodes to
+   0.30 V at slow_cold, and the same case reads +914 at 1 Hz with 70.7 deg of common-mode
+   margin. A 1u/8u reference overshoots at fast_hot, where the outputs rise to 0.55 V and
+   `lna_gain` stops on its dead-LNA check.
 
 Modulator
 ---------
