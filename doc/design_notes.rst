@@ -12,7 +12,7 @@ takes 120 uA from a 480u/1u tail and folds into NMOS sinks, with NMOS and PMOS c
 20 uA a side. A PMOS common-source stage with NMOS loads (35 uA a side) gives the output swing,
 and its Miller capacitors are switched with the range and in reset. A single folded cascode is
 not enough, because on this kit it stops near 62 dB of DC gain and the port capacitance spread
-needs at least 80 dB. The `stability` bench gives 91.3 dB at tt.
+needs at least 80 dB. The `stability` bench gives 91.1 dB at tt.
 
 The fold sinks copy 7/6 of a 1/24 replica of the pair, and a trim driven by the common-mode
 loop supplies the rest. When the summing nodes are carried up in reset, the pair and its
@@ -46,7 +46,7 @@ PMOS pair headroom at slow_cold
    wide device in moderate inversion. `lna_gain` prints its source-drain voltage
    (``tail_sd_v``, table above). Probe circuits on the kit's models gave 3.5 nV/rtHz at 60 kHz
    for one 400u/1u NMOS at 60 uA, against 6.1 for the PMOS, so the PMOS pair has twice the
-   area of the first cut's NMOS pair. The `noise` bench gives 14.0 nV/rtHz at tt and 15.8 at
+   area of the first cut's NMOS pair. The `noise` bench gives 14.4 nV/rtHz at tt and 16.2 at
    fast_hot.
 
 Pseudo-resistor cannot carry the gate current
@@ -99,9 +99,13 @@ Operating point at the slow corners
    converges. `noise` at slow_cold and slow_hot and `lna_gain` at all four corners now find the
    operating point without the transient fallback. `cin` still falls back at code 3 at
    slow_cold and in its first operating point at slow_hot, where the summing nodes land near
-   0.48 V and the bench stops on its dead-LNA check. This is open.
+   0.48 V and the bench stops on its dead-LNA check. With ``noopiter`` `cin` at tt falls back
+   at code 3 as well. `stability` falls back in several of its LNA cases at slow_cold and
+   slow_hot and in the first operating point of the integrator sweep at tt and fast_hot. It
+   prints no DC levels, so its margins from those cases are not known to come from the true
+   operating point. This is open.
 
-Reset damping keeps the DC gain (open at slow_cold and fast_hot)
+Reset damping keeps the DC gain (open at slow_cold)
    A 4 kohm resistor in series with 10 pF across the first-stage outputs, switched in while
    RST_N is low, damps the reset loop and leaves the first stage's full gain at DC. Its margin
    at tt is 49 deg in the 40 dB range at code 0 (`stability`), but with 13 pF of extra Miller
