@@ -99,8 +99,9 @@ Operating point at the slow corners
    converges. `noise` at slow_cold and slow_hot and `lna_gain` at all four corners now find the
    operating point without the transient fallback. `cin` still falls back at code 3 at
    slow_cold and in its first operating point at slow_hot, where the summing nodes land near
-   0.48 V and the bench stops on its dead-LNA check. With ``noopiter`` `cin` at tt falls back
-   at code 3 as well. `stability` falls back in several of its LNA cases at slow_cold and
+   0.48 V and the bench stops on its dead-LNA check. At tt `cin` falls back at code 3 with and
+   without ``noopiter``, and without it the transient operating point fails, so the row gives
+   no value. `stability` falls back in several of its LNA cases at slow_cold and
    slow_hot and in the first operating point of the integrator sweep at tt and fast_hot. It
    prints no DC levels, so its margins from those cases are not known to come from the true
    operating point. This is open.
