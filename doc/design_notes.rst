@@ -115,7 +115,10 @@ Reset damping keeps the DC gain (open at slow_cold)
    fast_hot to 43.7 deg. 2 kohm with 20 pF made fast_hot worse (34 deg). 30 pF of extra Miller
    capacitance gives 51.1 deg at fast_hot in reset (40 dB range, code 0), where the same case
    read 43.7 deg with 20 pF, and a PMOS switch of four times the width in series with the extra
-   capacitors made it worse (41.9 deg). Slow_cold is open (see below).
+   capacitors made it worse (41.9 deg). At slow_cold the 30 pF leave 34.6 deg in reset (20 dB
+   range, code 8, crossover near 32 MHz) and 42.2 deg in reset (40 dB range, code 8), so
+   slow_cold is open. Note that the extra capacitors' PMOS switch sees only about 0.59 V of
+   gate drive at slow_cold, which is the next suspect.
 
 Fold sinks near triode at slow_cold
    With a 1u/4u NMOS cascode reference the fold nodes sat at 0.25 V at slow_cold, where the fold
