@@ -7,73 +7,129 @@ figures come from ngspice runs of the named bench or of a probe circuit on the k
 LNA
 ---
 
-PMOS input pair does not fit at slow_cold
-   The plan asked for a large PMOS input pair. On this kit a PMOS of 400u/1u needs about 0.67 V of
-   source-gate voltage for 60 uA at tt, and at slow_cold a 100u/1u PMOS passes only 16 uA at
-   0.6 V. With its gate at VCM = 0.45 V the pair's source would sit above VDD = 1.08 V. An NMOS
-   400u/1u pair with its gates at VCM passes 60 uA with its source at 0.235 V at slow_cold, which
-   leaves room for its tail. Probe circuits on the kit's models also gave the NMOS the lower flicker
-   noise: 5.2 nV/rtHz at 20 kHz and 3.3 at 100 kHz for one 400u/1u NMOS at 60 uA, against 9.8 and
-   6.3 for the PMOS. The LNA therefore has an NMOS input pair.
+The LNA OTA has two stages. An 800u/1u PMOS pair in its own well (body on the common source)
+takes 120 uA from a 480u/1u tail and folds into NMOS sinks, with NMOS and PMOS cascodes at
+20 uA a side. A PMOS common-source stage with NMOS loads (35 uA a side) gives the output swing,
+and its Miller capacitors are switched with the range and in reset. A single folded cascode is
+not enough, because on this kit it stops near 62 dB of DC gain and the port capacitance spread
+needs at least 80 dB. The `stability` bench gives 91.1 dB at tt.
+
+The fold sinks copy 7/6 of a 1/24 replica of the pair, and a trim driven by the common-mode
+loop supplies the rest. When the summing nodes are carried up in reset, the pair and its
+replica turn off together, the fold sinks lose their current and the common-mode loop can pull
+both outputs off VDD.
+
+The DC path across each Cf is a long PMOS (1u/18u) from the summing node to a tap that carries
+a quarter of the opposite output's swing (300 kohm and 100 kohm of rppd to VCM). A PMOS
+follower (144u/4u, up to 0.5 uA) holds its gate one source-gate voltage below the tap, so its
+conductance at zero bias is 1/650 of the follower's current over kT/q. The input pair's gate
+current and the attenuator switches' lift the summing node, which makes the summing-node side
+the path's source, so the current it carries grows exponentially with the drop. The circuit
+holds no loop and no nanoamp mirror, and every current in it is a ratio of the bias current.
+
+The table gives the `lna_gain` operating point. The summing nodes stay within 50 mV of VCM
+(0.445 V at tt) at every corner.
+
+=========  ==========  ==========  ===========  =========  =========
+corner     SP (V)      OUT CM (V)  tail VSD (V) Ig (nA)    g40 (dB)
+=========  ==========  ==========  ===========  =========  =========
+tt         0.444       0.468       0.383        0.23       39.97
+slow_cold  0.433       0.415       0.205        0.078      39.98
+slow_hot   0.434       0.466       0.261        0.096      39.95
+fast_hot   0.470       0.520       0.552        0.79       39.86
+=========  ==========  ==========  ===========  =========  =========
+
+PMOS pair headroom at slow_cold
+   With its gates at VCM, one 800u/1u device at 60 uA needs 0.365 V of source-gate voltage at
+   tt, 0.441 V at slow_cold and 0.284 V at fast_hot (probe circuit, body at source). The common
+   source then sits near 0.89 V at slow_cold and leaves about 0.2 V for the tail, which is a
+   wide device in moderate inversion. `lna_gain` prints its source-drain voltage
+   (``tail_sd_v``, table above). Probe circuits on the kit's models gave 3.5 nV/rtHz at 60 kHz
+   for one 400u/1u NMOS at 60 uA, against 6.1 for the PMOS, so the PMOS pair has twice the
+   area of the first cut's NMOS pair. The `noise` bench gives 14.4 nV/rtHz at tt and 16.2 at
+   fast_hot.
 
 Pseudo-resistor cannot carry the gate current
-   A subthreshold PMOS pseudo-resistor would need its gate below 0 V at slow_cold, and a single
-   NMOS with a fixed gate conducts without limit once the output swings below the summing node.
-   The DC path across each Cf is therefore a small degenerated transconductor that pulls the summing
-   node towards the opposite output. It acts as about 60 Mohm and never carries more than its tail
-   current, so large swings cannot rectify through it.
+   A subthreshold MOS pseudo-resistor with a fixed gate carries at most its forward current,
+   about G kT/q, in one direction: 0.5 nA at 20 nS, against 0.08 to 0.64 nA of pair gate
+   current and more with the attenuator switches. The path's gate therefore follows its
+   output-side terminal, so the gate current flows in the direction in which the path's
+   current grows exponentially.
 
-Hidden common-mode loop in the keep-alive bias
-   The keep-alive bias of the fold sources first sensed the outputs, and its sink's output
-   resistance formed a second common-mode loop with only about 6 dB of gain. Its gates now sit on
-   the summing nodes.
+Path conductance rises with the gate current
+   An exponential path has a conductance of its current over kT/q, about 55 nS at 2 nA, which
+   cut the 40 dB gain to 38.8 dB at fast_hot (`lna_gain`). The path now ends on a tap that
+   carries a quarter of the output swing, so its feedback is cut by four.
 
-Common-mode feedback on the summing nodes
-   Sensing the common mode at the summing nodes held them within 15 mV of VCM, but the output common
-   mode then recovered only through the nanoamp DC path, in milliseconds, and the operating point
-   did not converge at the slow corners. The common-mode feedback senses the outputs.
+First stage too low at slow_cold
+   With a 40u/0.5u output device the first stage sat at 0.38 V at slow_cold, its NMOS cascode
+   left saturation and the common-mode loop ran out of range, so the outputs sat at 0.375 V
+   (`lna_gain`). A 120u/0.5u output device raises the first stage to about 0.64 V.
 
-Servo without degeneration saturates
-   Without degeneration the DC-path transconductor saturated and the operating point did not
-   converge at slow_cold. Diode-connected devices under its pair widen its linear range to about
-   0.15 V.
+Common-mode loop too fast
+   With the whole cascode current on the trim devices, the common-mode loop crossed at 8.7 MHz
+   with 36 deg of margin at tt (`stability`). The trim now carries half of the cascode current.
 
-Ringing in reset
-   With Cf shorted the output carries up to 40 pF and the Miller loop rang. A damping resistor
-   across the first-stage outputs and the 13 pF of the 20 dB range, both switched in while RST_N is
-   low, hold the reset loop's margin at 59 deg or more at tt.
+Positive common-mode loop through the summing nodes
+   With the fold sinks copying only 5/6 of the pair current, a rise of the summing nodes' common
+   mode raised the first stage's output current, and the DC path closed that loop back onto the
+   summing nodes. The common-mode loop gain read -409 at 1 Hz at tt (`stability`), so the
+   operating point that Newton found was unstable. With a full copy the two paths cancel and
+   Newton did not converge. The fold sinks now copy 7/6, and the common-mode margin is 66 deg
+   at tt.
 
-Latch states through the summing-node common mode
-   The summing-node common mode followed the output common mode, directly through the reset
-   switches and through the DC path out of reset, and the pair's common-mode current fed back
-   positively. A fold source fixed at 77.5 uA with a 0 to 10 uA trim could not cover the pair
-   being off or its tail surging, so the LNA latched with both outputs at VDD at slow_cold and the
-   operating point failed in reset. The fold sources are now biased from a replica of the pair
-   with a 0 to 20 uA trim, the DC path is split into a differential servo that carries no common
-   mode and a common-mode servo that holds the summing nodes at VCM, and both outputs recover from
-   either rail at every corner.
+Floating plates stop Newton
+   While the extra Miller capacitors and the reset damping were switched out, their inner
+   plates were held only by switch leakage. Newton did not converge at tt in `lna_gain`, and
+   ngspice fell back to a transient operating point with the summing nodes about 50 mV high.
+   Each idle plate is now shorted to its output by a small switch.
 
-Nanoamp mirrors at fast_hot
-   At fast_hot a 1u/2u NMOS leaks 3.4 nA at zero gate voltage, so a single nanoamp mirror moved the
-   high-pass corner to 12.8 kHz. The servo currents are now made from stacks of unit devices, and
-   the servo's mirrors run at 5 nA with the division only at its outputs, which also cured the
-   failing operating point at slow_cold for codes 1 to 7.
+NaN in the operating-point search
+   Under mismatch the search still failed in some codes of `atten` at tt, and with
+   `set ngdebug` the solver reported NaN from the first gmin step on. The device where it
+   starts was not found. With the DC path and its follower in the VDD well instead of a well
+   on the tap, the failures of one sample went away, so they sit in the VDD well, and the AC
+   benches started with gmin stepping (``noopiter``) from node sets at the tt levels. The
+   follower's gate then sits at 0.01 to 0.08 V, so its sink runs in triode at 0.2 to 0.5 uA.
 
-Rectifying common-mode sense
-   The weak-inversion sense pairs of the common-mode loop regulated the peak of the outputs rather
-   than their mean, so at 0.6 V differential the output common mode fell to 0.31 V. Two 1 Mohm
-   rppd resistors now average the outputs into one sense node, and each side then stays within
-   0.215 V to 0.714 V at 0.5 V differential at slow_cold.
+Operating point at the slow corners
+   Gmin stepping that starts straight from the node sets (``noopiter``) failed in the first
+   operating point of `noise` and `cin` at slow_cold and slow_hot and fell back to a transient
+   one. When the plain Newton run goes first, gmin stepping continues from its last iterate and
+   converges. `noise` at slow_cold and slow_hot and `lna_gain` at all four corners now find the
+   operating point without the transient fallback. `cin` still falls back at code 3 at
+   slow_cold and in its first operating point at slow_hot, where the summing nodes land near
+   0.48 V and the bench stops on its dead-LNA check. At tt `cin` falls back at code 3 with and
+   without ``noopiter``, and without it the transient operating point fails, so the row gives
+   no value. `stability` falls back in several of its LNA cases at slow_cold and
+   slow_hot and in the first operating point of the integrator sweep at tt and fast_hot. It
+   prints no DC levels, so its margins from those cases are not known to come from the true
+   operating point. This is open.
 
-Output drive in triode at fast_hot
-   At fast_hot the first stage sat at 0.29 V and left its NMOS cascode in triode, which held the
-   DC gain to 80.2 dB. A 8u/1u output drive device raises that level and gives 86.9 dB. The nulling
-   resistor grew to keep the 20 dB range's margin.
+Reset damping keeps the DC gain (open at slow_cold)
+   A 4 kohm resistor in series with 10 pF across the first-stage outputs, switched in while
+   RST_N is low, damps the reset loop and leaves the first stage's full gain at DC. Its margin
+   at tt is 49 deg in the 40 dB range at code 0 (`stability`), but with 13 pF of extra Miller
+   capacitance it was 37 deg at fast_hot (code 0) and 34 deg at slow_cold (20 dB range,
+   code 8). 20 pF of extra Miller capacitance and reset switches of twice the width raised
+   fast_hot to 43.7 deg. 2 kohm with 20 pF made fast_hot worse (34 deg). 30 pF of extra Miller
+   capacitance gives 51.1 deg at fast_hot in reset (40 dB range, code 0), where the same case
+   read 43.7 deg with 20 pF, and a PMOS switch of four times the width in series with the extra
+   capacitors made it worse (41.9 deg). At slow_cold the 30 pF leave 34.6 deg in reset (20 dB
+   range, code 8, crossover near 32 MHz) and 42.2 deg in reset (40 dB range, code 8), so
+   slow_cold is open. Note that the extra capacitors' PMOS switch sees only about 0.59 V of
+   gate drive at slow_cold, which is the next suspect.
 
-Operating point under mismatch
-   With the kit's mismatch models the LNA's operating point still fails in many samples of the
-   attenuator bench at tt, slow_cold and slow_hot, and ngspice's fallback leaves the LNA dead. This
-   is open and listed in the pending list.
+Fold sinks near triode at slow_cold
+   With a 1u/4u NMOS cascode reference the fold nodes sat at 0.25 V at slow_cold, where the fold
+   sinks (0.13 V of saturation voltage) copied only 13.0 of their 14 replica units, so they
+   carried 1.09 of the pair current instead of 7/6. The trim had to carry 14.6 uA, the
+   common-mode amplifier sat off balance with the outputs 56 mV below VCM, and the `stability`
+   cases of the 40 dB range at code 0 read a common-mode loop gain of -218 at 1 Hz. The
+   follower's sink, also in triode, was not the cause. A 1u/6u reference lifts the fold nodes to
+   0.30 V at slow_cold, and the same case reads +914 at 1 Hz with 70.7 deg of common-mode
+   margin. A 1u/8u reference overshoots at fast_hot, where the outputs rise to 0.55 V and
+   `lna_gain` stops on its dead-LNA check.
 
 Modulator
 ---------
