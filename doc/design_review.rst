@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and
 the plan and worked concrete cases through it. A second review of the plan added R13 and R14. The
+first cut was then reviewed from its netlists, its sign-off logs and new runs (R15 to R20), and the
+revised plan once more (R21 to R24). The
 table keeps each failing case, how serious it is, the fix, and the bench or test that covers it.
 The state column gives the figures of the sign-off run named in the README, except the margins and
 bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` bench at each corner.
@@ -132,3 +134,80 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        case from both LNA outputs at VDD. Its figure is the worse of the two.
      - ``startup``.
      - open: the tt, slow_cold and fast_hot start-up runs stop with a time step too small, and slow_hot does not settle
+   * - R15
+     - Whole-circuit transients stop on a NaN, not on an accuracy limit. A Newton iterate runs away
+       in the comparator during a CLK edge that the integrator reached in one long step, and the
+       kit's junction model then returns a NaN that every retry restarts from. 7 of 13 runs of the
+       first sign-off stopped.
+     - Breaks every whole-circuit row
+     - Estimated wire loads on every block. The bench clock carries breakpoints before, along and
+       after each edge, so that no step strides across an edge. Trapezoidal integration at
+       ``reltol=2e-3`` and ``vntol=1e-4``, chosen on modulator probes at three corners and whole runs.
+     - ``small`` and ``large`` print ``bit_errors`` (bits that disagree with the second
+       integrator's sign by more than 10 mV) and must complete at every corner.
+     - STATE_R15
+   * - R16
+     - A whole-circuit run costs 16 minutes of CPU idle and 27 loaded, so the rows need about 70
+       minutes of CI on 8 cores before the other checks.
+     - Slow CI blocks every landing
+     - Fewer points a clock, fewer devices in the front half, and the kit-cell controller kept out of
+       the long runs (``supply`` simulates it on its own, fed with the run's bitstream).
+     - Each long bench prints ``cpu_s`` and ``points_per_clock``. CI prints the sign-off time.
+     - STATE_R16
+   * - R17
+     - The modulator kept sampling the LNA while the LNA was reset, about 4 uA differential, which
+       left 0.35 V at the LNA output at release.
+     - Breaks ``small`` and ``startup``
+     - The first integrator's input switches open while the integrators are reset, and the
+       integrators are reset straight from RST_N.
+     - ``startup`` prints ``out_offset_mv`` 1 us after release at every corner.
+       ``make startup-mismatch`` runs it at 20 samples.
+     - STATE_R17
+   * - R18
+     - Newton misses the LNA's operating point under mismatch, and the transient fallback leaves
+       the LNA railed, because its DC loop settles in milliseconds.
+     - Breaks the attenuator rows and every AC row under mismatch
+     - A DC path without a nanoamp loop (a long PMOS biased by a follower from a tap of the
+       opposite output). Every AC bench prints the summing-node and output DC and stops on a dead
+       LNA.
+     - ``atten`` at 20 samples at every corner; ``cin``, ``noise``, ``lna_gain``.
+     - STATE_R18
+   * - R19
+     - The first cut had an NMOS input pair where a large PMOS pair is specified.
+     - The circuit is not the one specified
+     - PMOS pair of 2 x 800u/1u in its own well, gates at VCM, with a wide tail in moderate
+       inversion.
+     - ``noise``, ``stability``, ``lna_gain`` (prints ``tail_sd_v``), ``startup``.
+     - STATE_R19
+   * - R20
+     - Copies made with ``m`` share one mismatch draw, so matched arrays spread like one unit.
+     - Misleading mismatch runs
+     - Matched devices are separate instances or one device with fingers.
+     - ``atten`` under mismatch.
+     - STATE_R20
+   * - R21
+     - Summing nodes below VCM do not survive the reset, which puts them on the outputs.
+     - High, had it been chosen
+     - Gates at VCM with a tail that saturates within 0.14 V at slow_cold.
+     - ``lna_gain`` prints ``tail_sd_v`` at every corner.
+     - STATE_R21
+   * - R22
+     - A planted fault caught only by ``model_agree`` would add a 12-minute transistor run at every
+       corner to CI.
+     - Medium
+     - Aim the model-moving circuit fault at a short test of the project's own.
+     - Not built yet: the planted faults come with the model. Listed in ``signoff/pending``.
+     - open
+   * - R23
+     - A reset loop damped by a bare resistor keeps the second stage's offset over the first
+       stage's gain on the summing nodes, which release multiplies by Cin/Cf.
+     - Medium
+     - Damping by a series R and C across the first-stage outputs, which keeps the DC gain.
+     - ``startup`` at 20 samples at tt (``make startup-mismatch``).
+     - STATE_R23
+   * - R24
+     - Outputs carried to VDD in reset pull the PMOS pair's gates up and turn the pair off.
+     - High
+     - Fold sinks that copy a replica of the pair.
+     - The pulled case of ``startup`` at every corner.
+     - STATE_R24
