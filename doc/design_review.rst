@@ -145,7 +145,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        ``reltol=2e-3`` and ``vntol=1e-4``, chosen on modulator probes at three corners and whole runs.
      - ``small`` and ``large`` print ``bit_errors`` (bits that disagree with the second
        integrator's sign by more than 10 mV) and must complete at every corner.
-     - STATE_R15
+     - open: ``small``, ``large`` and ``supply`` complete at tt with no bit error; the other corners were run only as slices before the sign-off run
    * - R16
      - A whole-circuit run costs 16 minutes of CPU idle and 27 loaded, so the rows need about 70
        minutes of CI on 8 cores before the other checks.
@@ -153,7 +153,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - Fewer points a clock, fewer devices in the front half, and the kit-cell controller kept out of
        the long runs (``supply`` simulates it on its own, fed with the run's bitstream).
      - Each long bench prints ``cpu_s`` and ``points_per_clock``. CI prints the sign-off time.
-     - STATE_R16
+     - open: a 44.8 us run takes about 40 minutes of CPU at tt under load; listed in ``signoff/pending``
    * - R17
      - The modulator kept sampling the LNA while the LNA was reset, about 4 uA differential, which
        left 0.35 V at the LNA output at release.
@@ -162,7 +162,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        integrators are reset straight from RST_N.
      - ``startup`` prints ``out_offset_mv`` 1 us after release at every corner.
        ``make startup-mismatch`` runs it at 20 samples.
-     - STATE_R17
+     - met at tt: 0.0 mV in reset and 11.5 mV 1 us after release in a slice of the 2 mV bench
    * - R18
      - Newton misses the LNA's operating point under mismatch, and the transient fallback leaves
        the LNA railed, because its DC loop settles in milliseconds.
@@ -171,26 +171,26 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        opposite output). Every AC bench prints the summing-node and output DC and stops on a dead
        LNA.
      - ``atten`` at 20 samples at every corner; ``cin``, ``noise``, ``lna_gain``.
-     - STATE_R18
+     - partly met: ``noise`` and ``lna_gain`` at every corner and ``atten`` in 20 samples at tt find the operating point directly; ``cin`` at tt and slow_hot and ``stability`` at the slow corners still fall back
    * - R19
      - The first cut had an NMOS input pair where a large PMOS pair is specified.
      - The circuit is not the one specified
      - PMOS pair of 2 x 800u/1u in its own well, gates at VCM, with a wide tail in moderate
        inversion.
      - ``noise``, ``stability``, ``lna_gain`` (prints ``tail_sd_v``), ``startup``.
-     - STATE_R19
+     - built: 13.2 to 16.3 nV/rtHz, ``tail_sd_v`` 0.205 V at slow_cold; the 20 dB range at code 8 has 34.6 deg at slow_cold, which is open
    * - R20
      - Copies made with ``m`` share one mismatch draw, so matched arrays spread like one unit.
      - Misleading mismatch runs
      - Matched devices are separate instances or one device with fingers.
      - ``atten`` under mismatch.
-     - STATE_R20
+     - met in every cell
    * - R21
      - Summing nodes below VCM do not survive the reset, which puts them on the outputs.
      - High, had it been chosen
      - Gates at VCM with a tail that saturates within 0.14 V at slow_cold.
      - ``lna_gain`` prints ``tail_sd_v`` at every corner.
-     - STATE_R21
+     - met: ``tail_sd_v`` 0.205 to 0.552 V over the corners
    * - R22
      - A planted fault caught only by ``model_agree`` would add a 12-minute transistor run at every
        corner to CI.
@@ -204,10 +204,10 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - Medium
      - Damping by a series R and C across the first-stage outputs, which keeps the DC gain.
      - ``startup`` at 20 samples at tt (``make startup-mismatch``).
-     - STATE_R23
+     - built; the mismatch run of ``startup`` has not been made (about 7 hours of CPU)
    * - R24
      - Outputs carried to VDD in reset pull the PMOS pair's gates up and turn the pair off.
      - High
      - Fold sinks that copy a replica of the pair.
      - The pulled case of ``startup`` at every corner.
-     - STATE_R24
+     - met at every corner in a probe deck (output common mode recovered before release); the pulled case of ``startup`` runs in the sign-off
