@@ -131,6 +131,61 @@ Fold sinks near triode at slow_cold
    margin. A 1u/8u reference overshoots at fast_hot, where the outputs rise to 0.55 V and
    `lna_gain` stops on its dead-LNA check.
 
+First cut with an NMOS input pair
+   The first cut had an NMOS input pair and a nanoamp DC servo (a differential transconductor
+   and a common-mode servo, about 70 MOS) as the DC path. It met the noise, gain, port
+   capacitance and margin rows at every corner, but Newton missed its operating point in 18 to 29
+   of 80 mismatch samples of ``atten``, and the specification asks for a PMOS pair. It was
+   replaced by the circuit above. The failures met while it was built follow, each with the fix
+   that the first cut carried.
+
+Hidden common-mode loop in the keep-alive bias
+   The keep-alive bias of the fold sources first sensed the outputs, and its sink's output
+   resistance formed a second common-mode loop with only about 6 dB of gain. Its gates now sit on
+   the summing nodes.
+
+Common-mode feedback on the summing nodes
+   Sensing the common mode at the summing nodes held them within 15 mV of VCM, but the output common
+   mode then recovered only through the nanoamp DC path, in milliseconds, and the operating point
+   did not converge at the slow corners. The common-mode feedback senses the outputs.
+
+Servo without degeneration saturates
+   Without degeneration the DC-path transconductor saturated and the operating point did not
+   converge at slow_cold. Diode-connected devices under its pair widen its linear range to about
+   0.15 V.
+
+Ringing in reset
+   With Cf shorted the output carries up to 40 pF and the Miller loop rang. A damping resistor
+   across the first-stage outputs and the 13 pF of the 20 dB range, both switched in while RST_N is
+   low, hold the reset loop's margin at 59 deg or more at tt.
+
+Latch states through the summing-node common mode
+   The summing-node common mode followed the output common mode, directly through the reset
+   switches and through the DC path out of reset, and the pair's common-mode current fed back
+   positively. A fold source fixed at 77.5 uA with a 0 to 10 uA trim could not cover the pair
+   being off or its tail surging, so the LNA latched with both outputs at VDD at slow_cold and the
+   operating point failed in reset. The fold sources are now biased from a replica of the pair
+   with a 0 to 20 uA trim, the DC path is split into a differential servo that carries no common
+   mode and a common-mode servo that holds the summing nodes at VCM, and both outputs recover from
+   either rail at every corner.
+
+Nanoamp mirrors at fast_hot
+   At fast_hot a 1u/2u NMOS leaks 3.4 nA at zero gate voltage, so a single nanoamp mirror moved the
+   high-pass corner to 12.8 kHz. The servo currents are now made from stacks of unit devices, and
+   the servo's mirrors run at 5 nA with the division only at its outputs, which also cured the
+   failing operating point at slow_cold for codes 1 to 7.
+
+Rectifying common-mode sense
+   The weak-inversion sense pairs of the common-mode loop regulated the peak of the outputs rather
+   than their mean, so at 0.6 V differential the output common mode fell to 0.31 V. Two 1 Mohm
+   rppd resistors now average the outputs into one sense node, and each side then stays within
+   0.215 V to 0.714 V at 0.5 V differential at slow_cold.
+
+Output drive in triode at fast_hot
+   At fast_hot the first stage sat at 0.29 V and left its NMOS cascode in triode, which held the
+   DC gain to 80.2 dB. A 8u/1u output drive device raises that level and gives 86.9 dB. The nulling
+   resistor grew to keep the 20 dB range's margin.
+
 Modulator
 ---------
 
