@@ -65,3 +65,11 @@ build/layout/atten.gds: layout/atten.py
 
 layout-png: build/layout/atten.gds layout/plot.py
 	$(KLAYOUT) -r layout/plot.py
+
+# shortest benches of the front end at the crossed corners, outside CI
+CROSSED := fast_hot_low,fast_cold,slow_cold_high,slow_hot_bcs,fast_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot
+
+.PHONY: crossed
+
+crossed: ctrl layout
+	signoff sim sweeps/crossed.toml lna_gain noise --corner $(CROSSED) -j 3

@@ -106,6 +106,15 @@ Operating point at the slow corners
    prints no DC levels, so its margins from those cases are not known to come from the true
    operating point. This is open.
 
+Operating points in the sign-off run (open)
+   In the sign-off run of commit 448a28a the ``stability`` bench stopped at slow_cold and slow_hot
+   on an operating point that neither Newton nor the transient fallback found, so it printed no
+   margin there, for the LNA or the integrators. ``cin`` gave no value at tt (code 3) and at
+   slow_hot (a dead LNA at code 0). The ``atten`` bench lost 12 of 20 samples at slow_cold, 7 at
+   slow_hot and 2 at fast_hot in the main configuration, and 23 of 80 in the array's own, where
+   one slow_hot sample passed the dead-LNA check after a transient operating point and read a
+   step error of 3.01 dB. Every sample at tt found its operating point directly.
+
 Reset damping keeps the DC gain (open at slow_cold)
    A 4 kohm resistor in series with 10 pF across the first-stage outputs, switched in while
    RST_N is low, damps the reset loop and leaves the first stage's full gain at DC. Its margin
@@ -364,6 +373,14 @@ Time step too small in the whole circuit
         - 5.1 us twice
         - complete
 
+Time step too small again at slow_cold and fast_hot (open)
+   In the sign-off run of commit 448a28a, with the PMOS-pair LNA and the extracted attenuator,
+   the 2 mV bench stopped on a NaN at slow_cold at 3.07 us, 40 ns after RST_N rose, and at
+   fast_hot at 22.25 us, 1.6 ns after a CLK rise, inside the breakpoints that follow the edge.
+   The 0.15 V bench completed at all four corners and ``small`` at tt and slow_hot, each with no
+   bit error. The breakpoints therefore make a stop rarer but are no cure, and the NaN's first
+   device has not been found with a floating-point trap in these runs yet.
+
 Supply bench stopped while the kit-cell flip-flops resolved
    With the controller's 4,188 kit-cell MOS in the whole circuit, the ``supply`` bench stopped at
    0.40 us, as VDD ramped through 0.48 V, and every iteration cost about 15 times as much. The
@@ -392,7 +409,7 @@ Second start-up case with a dead controller
 Start-up under mismatch (not run)
    ``make startup-mismatch`` runs the ``startup`` bench at tt with 20 mismatch samples and prints
    ``out_offset_mv`` for each. It has not been run yet. Each sample simulates 20.4 us, which took
-   about 22 minutes of CPU at tt, so the 20 samples need about 7 hours of CPU.
+   915 to 963 s of CPU in the sign-off run, so the 20 samples need about 5 hours of CPU.
 
 Simulation time
    The kit's MOS models make device evaluation about 87 % of the CPU time. ngspice cuts the
@@ -531,3 +548,31 @@ Steps at tt read the LNA's operating point (open)
    code 0 was below 1 in 13 of them, and only one sample kept every step within 0.36 dB of 3 dB.
    The steps on the extraction are therefore not a figure of the array until the LNA's operating
    point converges at every code.
+
+Crossed corners
+---------------
+
+``make crossed`` runs the front end's shortest benches (``lna_gain`` and ``noise``) at nine
+corners that the specification's ranges allow beside the four of the sign-off, defined in
+``sweeps/crossed.toml``. A run of commit 448a28a's cells gave the figures below (``vn_nv`` in
+nV/rtHz, gains in dB). The integrator, comparator and clock blocks have not been run at these
+corners.
+
+==============  =========================  ======  ======  ======
+corner          process, supply, temp      vn_nv   g40     g20
+==============  =========================  ======  ======  ======
+fast_hot_low    ff, 1.08 V, 70 C           16.20   39.89   19.97
+fast_cold       ff, 1.32 V, -20 C          13.08   39.92   20.00
+slow_cold_high  ss, 1.32 V, -20 C          12.67   40.00   19.97
+slow_hot_bcs    ss, 1.08 V, 70 C, bcs      dead    39.95   19.95
+fast_hot_wcs    ff, 1.32 V, 70 C, wcs      15.84   39.91   19.95
+sf_cold         sf, 1.08 V, -20 C          dead    39.96   19.97
+fs_cold         fs, 1.08 V, -20 C          12.91   failed  failed
+sf_hot          sf, 1.32 V, 70 C           15.74   39.95   19.97
+fs_hot          fs, 1.32 V, 70 C           15.79   39.96   19.96
+==============  =========================  ======  ======  ======
+
+Every figure that was measured meets its row. Where the table says "dead", the operating point
+of the ``noise`` bench fell back and left the LNA dead, and where it says "failed" no operating
+point was found. These are the same open operating-point failures as at the locked slow corners.
+

@@ -145,7 +145,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        ``reltol=2e-3`` and ``vntol=1e-4``, chosen on modulator probes at three corners and whole runs.
      - ``small`` and ``large`` print ``bit_errors`` (bits that disagree with the second
        integrator's sign by more than 10 mV) and must complete at every corner.
-     - open: ``small``, ``large`` and ``supply`` complete at tt with no bit error; the other corners were run only as slices before the sign-off run
+     - open: ``large`` completes at every corner and ``small`` at tt and slow_hot with no bit error; ``small`` stops on a NaN at slow_cold (3.07 us) and fast_hot (22.25 us)
    * - R16
      - A whole-circuit run costs 16 minutes of CPU idle and 27 loaded, so the rows need about 70
        minutes of CI on 8 cores before the other checks.
@@ -153,7 +153,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - Fewer points a clock, fewer devices in the front half, and the kit-cell controller kept out of
        the long runs (``supply`` simulates it on its own, fed with the run's bitstream).
      - Each long bench prints ``cpu_s`` and ``points_per_clock``. CI prints the sign-off time.
-     - open: a 44.8 us run takes about 40 minutes of CPU at tt under load; listed in ``signoff/pending``
+     - open: a 44.8 us run takes 2,349 to 2,523 s of CPU in the sign-off run (8 jobs on 8 cores); the sign-off of both configurations took 73 minutes
    * - R17
      - The modulator kept sampling the LNA while the LNA was reset, about 4 uA differential, which
        left 0.35 V at the LNA output at release.
@@ -162,7 +162,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        integrators are reset straight from RST_N.
      - ``startup`` prints ``out_offset_mv`` 1 us after release at every corner.
        ``make startup-mismatch`` runs it at 20 samples.
-     - met at tt: 0.0 mV in reset and 11.5 mV 1 us after release in a slice of the 2 mV bench
+     - met: ``out_offset_mv`` 9.1 to 16.7 mV at tt, slow_cold and slow_hot in ``startup``; the row is open for the settling at tt and fast_hot
    * - R18
      - Newton misses the LNA's operating point under mismatch, and the transient fallback leaves
        the LNA railed, because its DC loop settles in milliseconds.
@@ -171,7 +171,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        opposite output). Every AC bench prints the summing-node and output DC and stops on a dead
        LNA.
      - ``atten`` at 20 samples at every corner; ``cin``, ``noise``, ``lna_gain``.
-     - partly met: ``noise`` and ``lna_gain`` at every corner and ``atten`` in 20 samples at tt find the operating point directly; ``cin`` at tt and slow_hot and ``stability`` at the slow corners still fall back
+     - partly met: ``noise`` and ``lna_gain`` at every corner and ``atten`` in 20 samples at tt find the operating point directly; 21 of 80 ``atten`` samples, ``cin`` at tt and slow_hot and ``stability`` at the slow corners fail
    * - R19
      - The first cut had an NMOS input pair where a large PMOS pair is specified.
      - The circuit is not the one specified
@@ -204,10 +204,10 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - Medium
      - Damping by a series R and C across the first-stage outputs, which keeps the DC gain.
      - ``startup`` at 20 samples at tt (``make startup-mismatch``).
-     - built; the mismatch run of ``startup`` has not been made (about 7 hours of CPU)
+     - built; the mismatch run of ``startup`` has not been made (about 5 hours of CPU)
    * - R24
      - Outputs carried to VDD in reset pull the PMOS pair's gates up and turn the pair off.
      - High
      - Fold sinks that copy a replica of the pair.
      - The pulled case of ``startup`` at every corner.
-     - met at every corner in a probe deck (output common mode recovered before release); the pulled case of ``startup`` runs in the sign-off
+     - partly met: the pulled case of ``startup`` settles at slow_cold (7.39 us) and slow_hot (7.96 us); at tt its error against the port stays outside 60 mV to the end of the record, and at fast_hot the output common mode sits at 0.52 V

@@ -21,35 +21,47 @@ hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim capacitors and rpp
 
 ## Results
 
-The figures below come from the sign-off run of commit ee31e82 (`make check` in a fresh clone),
-on the schematic with estimated wire loads. The stability figures come from `signoff sim` runs of
-the corrected `stability` bench of commit e12321a at each corner. "stopped" means that ngspice
-ended the run with a time step too small before the bench's window ended. That sign-off run took
-62 minutes on 8 cores, and each whole-circuit transient took 23 to 26 minutes of CPU.
+The figures below come from the sign-off run of commit 448a28a (`.ci/run` in a fresh clone, both
+configurations side by side on 8 cores). The attenuator is its extracted layout in every bench,
+and every other block is its schematic with estimated wire loads. "stopped" means that ngspice
+ended the run with a time step too small (a NaN) before the bench's window ended, and "no value"
+that the run stopped on a failed operating point, so the row has no figure there.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
-| input noise, nV/rtHz | at most 22 (stretch 17) | 12.93 | 11.57 | 14.64 | 14.76 | met |
-| LNA gain, 40 dB range, dB | 39 to 41 | 40.20 | 40.20 | 40.05 | 40.21 | met |
-| LNA gain, 20 dB range, dB | 19 to 21 | 20.01 | 20.01 | 19.99 | 20.02 | met |
-| port capacitance spread, pF | at most 1.0 | 0.157 | 0.126 | 0.321 | 0.153 | met |
-| attenuator steps, dB (20 mismatch samples) | 2.7 to 3.3 | | | | | open: the LNA's operating point fails in 18 to 29 of 80 samples |
-| 2 mV case, amplitude error, dB | -1.5 to 1.5 | stopped | +0.39 | -5.60 | -2.52 | open |
-| 2 mV case, phase error, deg | -15 to 15 | stopped | -5.3 | -19.4 | -17.8 | open |
-| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | -0.05 | stopped | -0.03 | stopped | open |
-| 0.15 V case, phase error, deg | -15 to 15 | -4.5 | stopped | -4.3 | stopped | open |
-| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.304 | stopped | 0.311 | stopped | open |
-| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.381 | stopped | 0.383 | stopped | open |
-| supply current, mA | at most 1.0 at tt | stopped | | | | open |
-| LNA phase margin, deg | at least 45 | 54.8 | 58.9 | 57.0 | 49.7 | met |
-| first integrator phase margin, deg | at least 45 | 56.8 | 56.4 | 61.4 | 51.2 | met |
-| second integrator phase margin, deg | at least 45 | 61.8 | 64.3 | 65.3 | 56.9 | met |
-| start-up settling, us | at most 20 | stopped | stopped | not settled | stopped | open |
+| input noise, nV/rtHz | at most 22 (stretch 17) | 14.39 | 13.21 | 16.32 | 16.20 | met, stretch met |
+| LNA gain, 40 dB range, dB | 39 to 41 | 39.96 | 39.98 | 39.95 | 39.86 | met |
+| LNA gain, 20 dB range, dB | 19 to 21 | 19.97 | 19.87 | 19.91 | 19.98 | met |
+| port capacitance spread, pF | at most 1.0 | no value | 0.116 | no value | 0.010 | open |
+| attenuator steps, largest deviation from 3 dB over 20 mismatch samples, dB | 0.3 (steps 2.7 to 3.3) | 0.027 | 0.088 in 8 samples, 12 no value | 0.026 in 13 samples, 7 no value | 0.025 in 18 samples, 2 no value | open |
+| the same on the array's own configuration (`array_steps`), dB | at most 0.3 | 0.027 | 0.071 in 6 samples | 3.01 in 13 samples | 0.025 in 18 samples | open |
+| 2 mV case, amplitude error, dB | -1.5 to 1.5 | +0.063 | stopped at 3.07 us | +0.015 | stopped at 22.25 us | met at tt, open |
+| 2 mV case, phase error, deg | -15 to 15 | -1.4 | stopped | -3.0 | stopped | met at tt, open |
+| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | -0.014 | -0.036 | -0.006 | -0.025 | met |
+| 0.15 V case, phase error, deg | -15 to 15 | -1.3 | -3.4 | -3.8 | -0.3 | met |
+| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.297 | 0.315 | 0.306 | 0.278 | met |
+| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.374 | 0.384 | 0.381 | 0.364 | met |
+| supply current, mA | at most 1.0 at tt | 0.614 | | | | met |
+| LNA phase margin, deg | at least 45 | 64.2 | no value | no value | 51.1 | open |
+| first integrator phase margin, deg | at least 45 | 57.6 | no value | no value | 52.0 | open |
+| second integrator phase margin, deg | at least 45 | 62.2 | no value | no value | 57.3 | open |
+| start-up settling, us | at most 20 | not settled in the pulled case (ramp case 5.2) | 7.39 | 7.96 | not settled (output common mode 0.52 V) | open |
 | model agreement, SNDR, controller bench, flow | | | | | | not built |
 
-The LNA's open-loop DC gain is 88.1, 88.0, 83.1 and 86.9 dB and its closed-loop bandwidth at 40 dB
-and code 0 is 1219, 1146, 917 and 1267 kHz at the four corners. The summing nodes sit at 0.446 to
-0.455 V with at most 0.031 nA of input-pair gate current.
+The attenuator's own configuration passes DRC (0 errors), LVS and the capacitance-only
+extraction (5.03 pF of wiring, 166,172 um2). The supply current is 0.580 mA of analog circuit
+and 0.033 mA of controller on kit cells. The LNA's open-loop DC gain is 91.1, 89.7, 88.1 and
+89.9 dB and its closed-loop bandwidth at 40 dB and code 0 is 1257, 1138, 932 and 1368 kHz at
+tt, slow_cold, slow_hot and fast_hot (the slow-corner figures were printed before those runs
+stopped). The summing nodes sit at 0.433 to 0.470 V with at most 0.79 nA of input-pair gate
+current, and the PMOS tail keeps 0.205 V of source-drain voltage at slow_cold.
+
+Every complete whole-circuit run reports `bit_errors = 0`: no clock in the fit window has a bit
+that disagrees with the sign of the second integrator's output by more than the comparator's
+3-sigma offset of 10 mV. A non-zero count would mean that the simulator stepped across a
+comparator decision, so the fitted figures could not be trusted. The 44.8 us runs took 2,349 to
+2,523 s of CPU at 133 to 140 accepted points a clock, with 8 jobs on 8 cores. The sign-off of
+both configurations took 4,383 s (73 minutes), and the start-up runs 915 to 963 s of CPU.
 
 ## Pins
 
@@ -98,7 +110,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the attenuator from the kit's PCells into `build/layout/atten.gds` |
 | `make layout-png` | renders `doc/atten_layout.png` from that GDS |
-| `make startup-mismatch` | runs `startup` at tt with 20 mismatch samples (about 7 hours of CPU) |
+| `make startup-mismatch` | runs `startup` at tt with 20 mismatch samples (about 5 hours of CPU) |
 
 ## Files
 
