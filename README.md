@@ -110,6 +110,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the attenuator from the kit's PCells into `build/layout/atten.gds` |
 | `make layout-png` | renders `doc/atten_layout.png` from that GDS |
+| `make crossed` | runs `lna_gain` and `noise` at nine crossed corners outside CI (`sweeps/crossed.toml`) |
 | `make startup-mismatch` | runs `startup` at tt with 20 mismatch samples (about 5 hours of CPU) |
 
 ## Files
@@ -123,6 +124,7 @@ Other targets:
 | `coblin/` | measurement code called by the benches' post steps (bitstream fit, bit check, phase margin, settling, headroom, attenuator steps, the controller's supply run) |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | the crossed corners that `make crossed` runs outside CI |
 | `doc/` | design notes, the design review and the layout picture |
 
 ## Open items
