@@ -29,6 +29,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Power up with reset held, release, reset again with the outputs pulled, release, and watch 8 us
+* The first case is watched for 5.5 us and the second for 8 us to save CPU time. A case that has
+* not settled by then fails the bench, although the specification allows 20 us.
 tran 10n 20.363u
 let port = v(ant0p) - v(ant0n)
 let rstn = v(rst_n)
