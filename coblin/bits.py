@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from coblin.fit import bits_to_signs
+
 # Three sigma of the comparator's input-pair threshold mismatch: the kit's 2.2 mV um for the
 # 4u/0.2u PMOS gives 2.5 mV a device and 3.5 mV for the pair.
 COMPARATOR_OFFSET_V = 10e-3
@@ -33,15 +35,10 @@ def bit_errors(bits, integrator, offset=COMPARATOR_OFFSET_V):
         raise ValueError("no bits to check")
     if bits.shape != integrator.shape:
         raise ValueError(f"{bits.size} bits against {integrator.size} integrator samples")
-    if not (np.all(np.isfinite(bits)) and np.all(np.isfinite(integrator))):
-        raise ValueError("NaN or infinite value in the bits or the integrator record")
+    if not np.all(np.isfinite(integrator)):
+        raise ValueError("NaN or infinite value in the integrator record")
     if not offset >= 0:
         raise ValueError("offset must not be negative")
-    if np.all(np.isin(bits, (0.0, 1.0))):
-        signs = 2 * bits - 1
-    elif np.all(np.isin(bits, (-1.0, 1.0))):
-        signs = bits
-    else:
-        raise ValueError("bitstream holds values other than 0/1 or -1/+1")
+    signs = bits_to_signs(bits)
     wrong = (signs * integrator < 0) & (np.abs(integrator) > offset)
     return int(np.count_nonzero(wrong))
