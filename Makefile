@@ -30,9 +30,9 @@ $(CTRL)/coblin_ctrl.spice: $(CTRL)/coblin_ctrl.json rtl/spice_netlist.py
 sim: ctrl layout
 	signoff sim signoff/coblin.toml small --corner tt
 
-# start-up offset under mismatch, too long for CI; its result is kept in the design notes
+# LNA offset after reset release under mismatch, too long for CI; its result is kept in the design notes
 startup-mismatch: ctrl layout
-	signoff sim signoff/coblin.toml startup --corner tt --samples 20
+	signoff sim sweeps/mismatch.toml release --corner tt --samples 20 -j 2
 
 test:
 	$(PYTHON) -m pytest -v tests

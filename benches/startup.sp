@@ -20,7 +20,7 @@ irst_again rst_n 0 pwl(0 0 {t_again} 0 {t_again+1n} {vdd/1k} {t_again_start} {vd
 * Pull the LNA outputs towards VDD in the second reset
 ipullp vdd xdut.outp pwl(0 0 {t_pull} 0 {t_pull+10n} 200u {t_again_start-1.5u} 200u {t_again_start-1.49u} 0)
 ipulln vdd xdut.outn pwl(0 0 {t_pull} 0 {t_pull+10n} 200u {t_again_start-1.5u} 200u {t_again_start-1.49u} 0)
-.save v(ant0p) v(ant0n) v(rst_n) v(xdut.outp) v(xdut.outn)
+.save v(ant0p) v(ant0n) v(rst_n) v(xdut.outp) v(xdut.outn) v(xdut.p1)
 + v(xdut.xmod.out1p) v(xdut.xmod.out1n) v(xdut.xmod.out2p) v(xdut.xmod.out2n)
 
 .control
@@ -34,13 +34,14 @@ set wr_vecnames
 tran 10n 20.363u
 let port = v(ant0p) - v(ant0n)
 let rstn = v(rst_n)
+let p1 = v(xdut.p1)
 let lnap = v(xdut.outp)
 let lnan = v(xdut.outn)
 let int1p = v(xdut.xmod.out1p)
 let int1n = v(xdut.xmod.out1n)
 let int2p = v(xdut.xmod.out2p)
 let int2n = v(xdut.xmod.out2n)
-wrdata wave.txt port rstn lnap lnan int1p int1n int2p int2n
+wrdata wave.txt port rstn p1 lnap lnan int1p int1n int2p int2n
 rusage all
 .endc
 .end

@@ -112,40 +112,73 @@ def whole_circuit(bench, folder):
             say(f"{stage}_headroom_v", settle.headroom(outputs, vdd))
 
 
+def release_time(wave, vdd):
+    release = rising_edges(wave["time"], wave["rstn"], vdd / 2)
+    if release.size != 1:
+        raise ValueError(f"a start-up case needs one release of RST_N, found {release.size}")
+    return float(release[0])
+
+
+def sampling_instants(wave, release, vdd):
+    """Falls of phase 1 after the release, where the modulator samples the LNA.
+
+    Between those instants the sampling and DAC charge kicks the LNA outputs by up to 0.1 V, and
+    that kick has settled before the sampling capacitor lets go.
+    """
+    if "p1" not in wave:
+        raise ValueError("no phase 1 record (p1) to find the LNA's sampling instants")
+    instants = rising_edges(wave["time"], -wave["p1"], -vdd / 2)
+    instants = instants[instants > release]
+    if instants.size < 2:
+        raise ValueError("phase 1 does not fall after the release")
+    return instants
+
+
+def offset_after_release(times, error, instants, release):
+    """LNA error at the first sampling instant at least 1 us after the release."""
+    later = instants[instants >= release + 1e-6]
+    if later.size == 0:
+        raise ValueError("the record ends within 1 us of the release")
+    return float(sample(times, error, later[0]))
+
+
 def startup_case(wave, vdd):
     """Settling time, LNA offset and reset ripple of one start-up case: one release of RST_N."""
     times = wave["time"]
-    release = rising_edges(times, wave["rstn"], vdd / 2)
-    if release.size != 1:
-        raise ValueError(f"a start-up case needs one release of RST_N, found {release.size}")
-    release = float(release[0])
-
+    release = release_time(wave, vdd)
+    instants = sampling_instants(wave, release, vdd)
     lna_difference = wave["lnap"] - wave["lnan"]
     error = lna_difference - LNA_GAIN_40 * wave["port"]
-    signals = {
+    lna_signals = {
         "lnap": wave["lnap"],
         "lnan": wave["lnan"],
         "lna_cm": (wave["lnap"] + wave["lnan"]) / 2,
         "lna_error": error,
     }
-    windows = {
+    lna_windows = {
         "lnap": (0.20, 0.70),
         "lnan": (0.20, 0.70),
         "lna_cm": (0.40, 0.50),
         "lna_error": (-0.06, 0.06),
     }
+    sampled = {name: sample(times, values, instants) for name, values in lna_signals.items()}
+    lna_settled = settle.settle_time(instants, sampled, lna_windows, instants[0])
+    lna_settled += instants[0] - release
+
+    # integrators over the whole record
+    signals, windows = {}, {}
     for stage in ("int1", "int2"):
         for side in ("p", "n"):
             signals[f"{stage}{side}"] = wave[f"{stage}{side}"]
             windows[f"{stage}{side}"] = (0.15, vdd - 0.15)
+    settled = max(lna_settled, settle.settle_time(times, signals, windows, release))
 
     # ripple of the LNA in reset over the last microsecond before release
     held = (times >= release - 1e-6) & (times < release)
     if not np.any(held):
         raise ValueError("no samples in reset before release")
     ripple = float(np.ptp(lna_difference[held]))
-    settled = settle.settle_time(times, signals, windows, release)
-    return settled, float(sample(times, error, release + 1e-6)), ripple
+    return settled, offset_after_release(times, error, instants, release), ripple
 
 
 def startup(folder):
@@ -181,6 +214,18 @@ def startup(folder):
     say("points_per_clock", points_per_clock(times))
 
 
+def release(folder):
+    """LNA offset 1 us after the first release of RST_N, for the start-up runs under mismatch."""
+    wave = read_wrdata(os.path.join(folder, "wave.txt"))
+    vdd = supply_volts()
+    times = wave["time"]
+    released = release_time(wave, vdd)
+    error = wave["lnap"] - wave["lnan"] - LNA_GAIN_40 * wave["port"]
+    offset = offset_after_release(times, error, sampling_instants(wave, released, vdd), released)
+    say("out_offset_mv", 1e3 * offset)
+    say("cpu_s", cpu_seconds(folder))
+
+
 def stability(folder):
     """Worst phase margin of each block's loops."""
     files = sorted(glob.glob(os.path.join(folder, "loop_*.txt")))
@@ -203,7 +248,7 @@ def stability(folder):
 
 def main(arguments):
     if len(arguments) != 1:
-        raise SystemExit("usage: python3 -m coblin.post small|large|startup|stability")
+        raise SystemExit("usage: python3 -m coblin.post small|large|startup|release|stability")
     bench = arguments[0]
     folder = run_folder()
     try:
@@ -211,6 +256,8 @@ def main(arguments):
             whole_circuit(bench, folder)
         elif bench == "startup":
             startup(folder)
+        elif bench == "release":
+            release(folder)
         elif bench == "stability":
             stability(folder)
         else:

@@ -147,6 +147,9 @@ def test_stability_fails_without_files(tmp_path):
     assert code != 0 and "loop_" in error
 
 
+OFFSET_DECAY = np.exp(-(1e-6 + 0.25 / fit.CLOCK_HZ) / 0.5e-6)
+
+
 def startup_part(times, release, offset, settle_s):
     """LNA difference after one release: the port times 100, plus an offset decaying from `offset`,
     held outside its window until settle_s after release."""
@@ -157,23 +160,28 @@ def startup_part(times, release, offset, settle_s):
     return port, 100 * port + error
 
 
-def startup_record(folder, ramp=(0.02, 0.0), pulled=(-0.01, 0.8e-6), glitch=False):
+def startup_record(folder, ramp=(0.02, 0.0), pulled=(-0.01, 0.8e-6), glitch=False, kick=0.0):
     """Start-up record: release at 4 us, RST_N low again from 9.5 us, release at 12 us, end at 20 us.
 
     Each case is (offset, settle_s). The integrators sit at mid-rail. A glitch puts RST_N high
-    from 10.0 to 10.5 us.
+    from 10.0 to 10.5 us. Phase 1 falls a quarter clock after each whole clock. A kick
+    adds to the LNA difference from 0.4 to 0.9 of every clock, so it is gone at each fall.
     """
     falls = (9.5e-6,)
-    times = np.arange(0, 20e-6, 1 / (4 * fit.CLOCK_HZ))
+    steps = np.arange(int(round(20e-6 * 16 * fit.CLOCK_HZ)))
+    times = steps / (16 * fit.CLOCK_HZ)
     rstn = np.where((times >= 4e-6) & (times < falls[0]), VDD, 0.0)
     if glitch:
         rstn = np.where((times >= 10e-6) & (times < 10.5e-6), VDD, rstn)
     rstn = np.where(times >= 12e-6, VDD, rstn)
+    phase = (steps % 16) / 16
+    p1 = np.where((phase >= 0.75) | (phase < 0.25), VDD, 0.0)
     first = startup_part(times, 4e-6, *ramp)
     second = startup_part(times, 12e-6, *pulled)
     port = np.where(times < falls[0], first[0], second[0])
     difference = np.where(times < falls[0], first[1], second[1])
-    columns = {"time": times, "port": port, "rstn": rstn,
+    difference = difference + np.where((phase > 0.4) & (phase < 0.9), kick, 0.0)
+    columns = {"time": times, "port": port, "rstn": rstn, "p1": p1,
                "lnap": 0.45 + difference / 2, "lnan": 0.45 - difference / 2}
     for stage in ("int1", "int2"):
         columns[f"{stage}p"] = np.full_like(times, VDD / 2)
@@ -183,26 +191,35 @@ def startup_record(folder, ramp=(0.02, 0.0), pulled=(-0.01, 0.8e-6), glitch=Fals
 
 
 def test_startup_known_answer(tmp_path):
+    # settling is judged at the sampling instants, so it resolves one clock (62.5 ns)
     startup_record(tmp_path)
     code, figures, error = run_post("startup", tmp_path)
     assert code == 0, error
-    assert figures["settle_pulled_us"] == pytest.approx(0.8, abs=0.03)
-    assert figures["settle_ramp_us"] < 0.05
-    assert figures["settle_us"] == pytest.approx(0.8, abs=0.03)
-    # 1 us after release the offset has decayed by exp(-2) in both cases
-    assert figures["out_offset_ramp_mv"] == pytest.approx(20 * np.exp(-2), rel=0.05)
-    assert figures["out_offset_pulled_mv"] == pytest.approx(-10 * np.exp(-2), rel=0.05)
-    assert figures["out_offset_mv"] == pytest.approx(20 * np.exp(-2), rel=0.05)
-    assert figures["points_per_clock"] == pytest.approx(4.0, rel=0.01)
+    assert figures["settle_pulled_us"] == pytest.approx(0.8, abs=0.07)
+    assert figures["settle_ramp_us"] < 0.07
+    assert figures["settle_us"] == pytest.approx(0.8, abs=0.07)
+    # the offset is read at the fall of phase 1 a quarter clock after 1 us
+    assert figures["out_offset_ramp_mv"] == pytest.approx(20 * OFFSET_DECAY, rel=0.02)
+    assert figures["out_offset_pulled_mv"] == pytest.approx(-10 * OFFSET_DECAY, rel=0.02)
+    assert figures["out_offset_mv"] == pytest.approx(20 * OFFSET_DECAY, rel=0.02)
+    assert figures["points_per_clock"] == pytest.approx(16.0, rel=0.01)
     assert figures["cpu_s"] == 65
+
+
+def test_startup_ignores_kicks_between_sampling_instants(tmp_path):
+    startup_record(tmp_path, kick=0.2)
+    code, figures, error = run_post("startup", tmp_path)
+    assert code == 0, error
+    assert figures["settle_us"] == pytest.approx(0.8, abs=0.07)
+    assert figures["out_offset_pulled_mv"] == pytest.approx(-10 * OFFSET_DECAY, rel=0.02)
 
 
 def test_startup_worst_case_in_either_order(tmp_path):
     startup_record(tmp_path, ramp=(0.01, 0.9e-6), pulled=(-0.03, 0.2e-6))
     code, figures, error = run_post("startup", tmp_path)
     assert code == 0, error
-    assert figures["settle_us"] == pytest.approx(0.9, abs=0.03)
-    assert figures["out_offset_mv"] == pytest.approx(30 * np.exp(-2), rel=0.05)
+    assert figures["settle_us"] == pytest.approx(0.9, abs=0.07)
+    assert figures["out_offset_mv"] == pytest.approx(30 * OFFSET_DECAY, rel=0.02)
 
 
 def test_startup_fails_when_not_settled(tmp_path):
@@ -216,6 +233,38 @@ def test_startup_fails_without_a_second_reset(tmp_path):
     startup_record(tmp_path, glitch=True)
     code, _, error = run_post("startup", tmp_path)
     assert code != 0 and "fall once" in error
+
+
+def test_startup_fails_without_phase_one(tmp_path):
+    startup_record(tmp_path)
+    lines = (tmp_path / "wave.txt").read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if name != "p1"]
+    (tmp_path / "wave.txt").write_text(
+        "\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    code, _, error = run_post("startup", tmp_path)
+    assert code != 0 and "phase 1" in error
+
+
+def first_case_only(folder):
+    """Cut a start-up record before RST_N falls, leaving the release after the supply ramp."""
+    lines = (folder / "wave.txt").read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < 9e-6]
+    (folder / "wave.txt").write_text("\n".join(kept) + "\n")
+
+
+def test_release_known_answer(tmp_path):
+    startup_record(tmp_path, ramp=(-0.02, 0.0))
+    first_case_only(tmp_path)
+    code, figures, error = run_post("release", tmp_path)
+    assert code == 0, error
+    assert figures["out_offset_mv"] == pytest.approx(-20 * OFFSET_DECAY, rel=0.02)
+
+
+def test_release_fails_on_a_record_with_two_releases(tmp_path):
+    startup_record(tmp_path)
+    code, _, error = run_post("release", tmp_path)
+    assert code != 0 and "one release" in error
 
 
 def test_startup_fails_without_records(tmp_path):
