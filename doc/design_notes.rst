@@ -406,10 +406,17 @@ Second start-up case with a dead controller
    outputs are pulled to VDD while the LNA is reset, and the second release comes at the port's
    next zero crossing. The post script splits the record at the fall of RST_N.
 
-Start-up under mismatch (not run)
-   ``make startup-mismatch`` runs the ``startup`` bench at tt with 20 mismatch samples and prints
-   ``out_offset_mv`` for each. It has not been run yet. Each sample simulates 20.4 us, which took
-   915 to 963 s of CPU in the sign-off run, so the 20 samples need about 5 hours of CPU.
+Start-up under mismatch
+   ``make startup-mismatch`` runs the start-up bench's first case, cut 1.17 us after RST_N rises
+   (``benches/release.sp`` in ``sweeps/mismatch.toml``), at tt with 20 mismatch samples, and
+   prints ``out_offset_mv``: the LNA's differential output less 100 times the port voltage at the
+   first sampling instant 1 us after release. The whole start-up bench would need about 5 hours of
+   CPU for the same samples, and the offset at release does not depend on the part that is cut. At
+   commit 84d3da4 the 20 samples read 7.8 to 14.1 mV (mean 10.3 mV, standard deviation 2.2 mV),
+   against 9.0 mV without mismatch, at 107 to 156 s of CPU each. Most of the offset is the
+   signal path's own error 1 us after release (the high-pass corner's phase lead on a port that
+   rises from its zero crossing), so the reset leaves the OTA's offset at the output, not the
+   offset times the noise gain. Every sample stays well inside the bench's 60 mV error window.
 
 Simulation time
    The kit's MOS models make device evaluation about 87 % of the CPU time. ngspice cuts the

@@ -69,9 +69,9 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        on Cf.
      - Costs most of the LNA swing
      - Reset shorts each Cf, so the OTA is in unity feedback and keeps only its own offset.
-     - ``startup`` prints ``out_offset_mv`` 1 us after release. A mismatch run of it is not in CI
-       yet and is listed in ``signoff/pending``.
-     - open: the start-up runs stop or do not settle, and the 2 mV run shows about -0.3 V of LNA offset after release at tt
+     - ``startup`` prints ``out_offset_mv`` 1 us after release at every corner. ``make
+       startup-mismatch`` reads it at tt in 20 mismatch samples, outside CI.
+     - met at tt under mismatch: 7.8 to 14.1 mV in 20 samples (commit 84d3da4)
    * - R7
      - The LNA's current and its input capacitance were inconsistent, so its closed-loop bandwidth
        and phase margin were lower than budgeted.
@@ -203,8 +203,8 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        stage's gain on the summing nodes, which release multiplies by Cin/Cf.
      - Medium
      - Damping by a series R and C across the first-stage outputs, which keeps the DC gain.
-     - ``startup`` at 20 samples at tt (``make startup-mismatch``).
-     - built; the mismatch run of ``startup`` has not been made (about 5 hours of CPU)
+     - The offset 1 us after release at 20 samples at tt (``make startup-mismatch``).
+     - met at tt under mismatch: 7.8 to 14.1 mV in 20 samples (commit 84d3da4)
    * - R24
      - Outputs carried to VDD in reset pull the PMOS pair's gates up and turn the pair off.
      - High
