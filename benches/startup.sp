@@ -17,9 +17,12 @@
 * Take RST_N low again by sinking VDD/1k through its 1 kohm source
 irst_again rst_n 0 pwl(0 0 {t_again} 0 {t_again+1n} {vdd/1k} {t_again_start} {vdd/1k} {t_again_start+1n} 0)
 
-* Pull the LNA outputs towards VDD in the second reset
-ipullp vdd xdut.outp pwl(0 0 {t_pull} 0 {t_pull+10n} 200u {t_again_start-1.5u} 200u {t_again_start-1.49u} 0)
-ipulln vdd xdut.outn pwl(0 0 {t_pull} 0 {t_pull+10n} 200u {t_again_start-1.5u} 200u {t_again_start-1.49u} 0)
+* Carry the LNA outputs to VDD through 1 kohm in the second reset. A current source would push
+* them past the rail, which no fault in the product can do.
+vpull pull 0 pwl(0 0 {t_pull} 0 {t_pull+10n} 1 {t_again_start-1.5u} 1 {t_again_start-1.49u} 0)
+spullp vdd xdut.outp pull 0 rail_switch
+spulln vdd xdut.outn pull 0 rail_switch
+.model rail_switch sw vt=0.5 vh=0.1 ron=1k roff=1t
 .save v(ant0p) v(ant0n) v(rst_n) v(xdut.outp) v(xdut.outn) v(xdut.p1)
 + v(xdut.xmod.out1p) v(xdut.xmod.out1n) v(xdut.xmod.out2p) v(xdut.xmod.out2n)
 

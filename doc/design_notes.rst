@@ -406,6 +406,25 @@ Second start-up case with a dead controller
    outputs are pulled to VDD while the LNA is reset, and the second release comes at the port's
    next zero crossing. The post script splits the record at the fall of RST_N.
 
+Pulled start-up case carried past the rail
+   The pulled case drove 200 uA from VDD into each LNA output. The PMOS-pair LNA's output stage
+   sinks less than that in reset, so the ideal current sources carried both outputs to 1.6 V,
+   0.4 V above VDD, and forward-biased the output devices' drain junctions. After release the
+   LNA then ran at about half its gain for several microseconds (an error of -95 mV against 100
+   times the port 7 us after release at tt), which no fault in the product can cause. The bench
+   now closes a 1 kohm switch from VDD to each output for the pull, which carries them to 1.15 V.
+   The LNA returns to 0.453 V within 1.2 us, still in reset, and the pulled case at tt settles
+   within one clock of release with -11.9 mV of error 1 us after it (commit 84d3da4 with the
+   new pull, 767 s of CPU).
+
+Start-up error judged at the sampling instants
+   The start-up bench compared the LNA's continuous differential output with 100 times the port.
+   Between sampling instants the sampling capacitors and the DAC kick the outputs by up to 0.1 V,
+   which settles before phase 1 falls, so the error crossed the 60 mV window on every clock and
+   the settling time depended on where a kick landed. The post script now reads the LNA's
+   outputs, common mode and error at each fall of phase 1, where the modulator takes its sample,
+   and the integrators over the whole record.
+
 Start-up under mismatch
    ``make startup-mismatch`` runs the start-up bench's first case, cut 1.17 us after RST_N rises
    (``benches/release.sp`` in ``sweeps/mismatch.toml``), at tt with 20 mismatch samples, and
