@@ -414,8 +414,8 @@ Pulled start-up case carried past the rail
    times the port 7 us after release at tt), which no fault in the product can cause. The bench
    now closes a 1 kohm switch from VDD to each output for the pull, which carries them to 1.15 V.
    The LNA returns to 0.453 V within 1.2 us, still in reset, and the pulled case at tt settles
-   within one clock of release with -11.9 mV of error 1 us after it (commit 84d3da4 with the
-   new pull, 767 s of CPU).
+   within one clock of release with -11.9 mV of error 1 us after it (``signoff sim`` of ``startup`` at tt, commit ecc5a11,
+   767 s of CPU).
 
 Start-up error judged at the sampling instants
    The start-up bench compared the LNA's continuous differential output with 100 times the port.
