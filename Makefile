@@ -32,7 +32,7 @@ sim: ctrl layout
 
 # LNA offset after reset release under mismatch, too long for CI; its result is kept in the design notes
 startup-mismatch: ctrl layout
-	signoff sim sweeps/mismatch.toml release --corner tt --samples 20 -j 2
+	signoff sim sweeps/release.toml release --corner tt --samples 20 -j 2
 
 test:
 	$(PYTHON) -m pytest -v tests
@@ -66,10 +66,11 @@ build/layout/atten.gds: layout/atten.py
 layout-png: build/layout/atten.gds layout/plot.py
 	$(KLAYOUT) -r layout/plot.py
 
-# shortest benches of the front end at the crossed corners, outside CI
+# shortest benches of the front end and of the whole modulator at the crossed corners, outside CI
 CROSSED := fast_hot_low,fast_cold,slow_cold_high,slow_hot_bcs,fast_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot
 
 .PHONY: crossed
 
 crossed: ctrl layout
 	signoff sim sweeps/crossed.toml lna_gain noise --corner $(CROSSED) -j 3
+	signoff sim sweeps/crossed.toml release --corner $(CROSSED) -j 2

@@ -427,7 +427,7 @@ Start-up error judged at the sampling instants
 
 Start-up under mismatch
    ``make startup-mismatch`` runs the start-up bench's first case, cut 1.17 us after RST_N rises
-   (``benches/release.sp`` in ``sweeps/mismatch.toml``), at tt with 20 mismatch samples, and
+   (``benches/release.sp`` in ``sweeps/release.toml``), at tt with 20 mismatch samples, and
    prints ``out_offset_mv``: the LNA's differential output less 100 times the port voltage at the
    first sampling instant 1 us after release. The whole start-up bench would need about 5 hours of
    CPU for the same samples, and the offset at release does not depend on the part that is cut. At
