@@ -124,7 +124,7 @@ Other targets:
 | `coblin/` | measurement code called by the benches' post steps (bitstream fit, bit check, phase margin, settling, headroom, attenuator steps, the controller's supply run) |
 | `tests/` | pytest tests of the measurement code |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | the crossed corners that `make crossed` runs outside CI |
+| `sweeps/` | runs outside CI: the crossed corners (`make crossed`) and the reset-release deck (`make startup-mismatch`) |
 | `doc/` | design notes, the design review and the layout picture |
 
 ## Open items
