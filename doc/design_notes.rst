@@ -602,3 +602,10 @@ Every figure that was measured meets its row. Where the table says "dead", the o
 of the ``noise`` bench fell back and left the LNA dead, and where it says "failed" no operating
 point was found. These are the same open operating-point failures as at the locked slow corners.
 
+
+The reset-release deck (``benches/release.sp``, the start-up bench's first case cut 1.17 us after
+release) runs the whole circuit, comparator and clock generator included, at the same nine
+corners. At commit f2ac32b it completed at eight of them, with 6.8 mV (fast_cold) to 12.8 mV
+(fast_hot_wcs) of LNA error 1 us after release and 124 to 130 s of CPU each. At slow_hot_bcs it
+stopped with a time step too small at 2.004 us, as the supply ramp ends, which is the same kind
+of stop as those of the 2 mV bench at slow_cold and fast_hot.
