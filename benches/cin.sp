@@ -6,41 +6,26 @@
 * The source floats, so the selector's own pin bias sets the common mode and nothing else loads the port.
 vport ant0p ant0n dc 0 ac 1
 
-* LNA in its two halves, exactly as in cells/lna.sp, so that the node sets reach it
-xota sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_ota
+* LNA in its two halves
+* The halves are placed exactly as in cells/lna.sp. The 0 V sources on the OTA inputs only read
+* the gate current, and with them Newton found every operating point that it missed without them.
+vgate_p sp gate_p 0
+vgate_n sn gate_n 0
+xota gate_p gate_n outp outn vcm ib_lna gainhi rstn vdd 0 lna_ota
 xnetwork sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_network
 
 .control
 set num_threads=1
 
-* Measure the operating point
-echo "cin: operating point"
-op
-let sp_dc = v(sp)
-let sn_dc = v(sn)
-let outp_dc = v(outp)
-let outn_dc = v(outn)
-let vcm_dc = v(vcm)
-let out_cm = (outp_dc + outn_dc)/2
-echo "sp_dc_v = $&sp_dc"
-echo "sn_dc_v = $&sn_dc"
-echo "outp_dc_v = $&outp_dc"
-echo "outn_dc_v = $&outn_dc"
-echo "vcm_dc_v = $&vcm_dc"
+* Cut the transient fallback to 10 ps
+* A missed operating point then reads as a dead LNA rather than as a half-settled one.
+optran 1 1 1 1e-12 1e-11 0
 
-* Stop on a dead LNA
-* A railed output or a summing node far from VCM means that the operating point was missed.
-let dead = abs(outp_dc - outn_dc) gt 0.1
-let dead = dead or (abs(sp_dc - vcm_dc) gt 0.1) or (abs(sn_dc - vcm_dc) gt 0.1)
-let dead = dead or (abs(out_cm - vcm_dc) gt 0.1)
-if dead
-  echo "Error: the LNA is dead at its operating point"
-  quit 1
-end
-
-* Step through the codes
 setplot const
 let cpf = vector(9)
+let levels = vector(5)
+let worst_sum = 0
+let worst_out = 0
 let code = 0
 while code < 9
   * Clear one more line for each code, t8 first
@@ -49,13 +34,70 @@ while code < 9
     alter vt$&group dc = 0
   end
 
+  * Find the operating point, with gmin stepping first if plain Newton misses it
+  let attempt = 0
+  let dead = 1
+  while dead
+    if attempt = 1
+      echo "cin: code $&code, operating point missed, retrying with gmin stepping first"
+      optran 0 1 1 1e-12 1e-11 0
+    end
+    if attempt = 2
+      echo "Error: the LNA is dead at its operating point, code $&code"
+      quit 1
+    end
+    setplot const
+    let levels = vector(5)
+    op
+    let levels[0] = v(sp)
+    let levels[1] = v(sn)
+    let levels[2] = v(outp)
+    let levels[3] = v(outn)
+    let levels[4] = v(vcm)
+    setplot const
+    let out_cm = (levels[2] + levels[3])/2
+    let dead = abs(levels[2] - levels[3]) gt 0.1
+    let dead = dead or (abs(levels[0] - levels[4]) gt 0.1) or (abs(levels[1] - levels[4]) gt 0.1)
+    let dead = dead or (abs(out_cm - levels[4]) gt 0.1)
+    let attempt = attempt + 1
+  end
+  let sum_off = abs(levels[0] - levels[4])
+  if abs(levels[1] - levels[4]) > sum_off
+    let sum_off = abs(levels[1] - levels[4])
+  end
+  let out_off = abs(out_cm - levels[4])
+  if sum_off > worst_sum
+    let worst_sum = sum_off
+  end
+  if out_off > worst_out
+    let worst_out = out_off
+  end
+  if code = 0
+    let sp_dc = levels[0]
+    let sn_dc = levels[1]
+    let outp_dc = levels[2]
+    let outn_dc = levels[3]
+    let vcm_dc = levels[4]
+    echo "sp_dc_v = $&sp_dc"
+    echo "sn_dc_v = $&sn_dc"
+    echo "outp_dc_v = $&outp_dc"
+    echo "outn_dc_v = $&outn_dc"
+    echo "vcm_dc_v = $&vcm_dc"
+  end
+
   * Read the capacitance from the source current
   ac lin 1 60k 60k
   let cpf[code] = 1e12 * imag(-i(vport)) / (2*3.14159265*60k)
+  setplot const
   let this = cpf[code]
   echo "cin: code $&code, $&this pF"
+  optran 1 1 1 1e-12 1e-11 0
   let code = code + 1
 end
+let sum_mv = worst_sum*1e3
+let out_mv = worst_out*1e3
+echo "sum_offset_mv = $&sum_mv"
+echo "out_cm_offset_mv = $&out_mv"
 
 * Report every code and the spread
 let c0_pf = cpf[0]

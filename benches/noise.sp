@@ -9,37 +9,62 @@ rrod0 loss0 ant0n {rloss} noisy=0
 ctune0 ant0p ant0n {ctune}
 iport ant0n ant0p dc 0 ac 1
 
-* LNA in its two halves, exactly as in cells/lna.sp, so that the node sets reach it
-xota sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_ota
+* LNA in its two halves
+* The halves are placed exactly as in cells/lna.sp, so that the node sets reach it. The 0 V
+* sources on the OTA inputs only read the gate current, and with them Newton found every
+* operating point that it missed without them.
+vgate_p sp gate_p 0
+vgate_n sn gate_n 0
+xota gate_p gate_n outp outn vcm ib_lna gainhi rstn vdd 0 lna_ota
 xnetwork sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_network
 
 .control
 set num_threads=1
 
-* Measure the operating point
+* Cut the transient fallback to 10 ps
+* A missed operating point then reads as a dead LNA rather than as a half-settled one.
+optran 1 1 1 1e-12 1e-11 0
+
+* Find the operating point, with gmin stepping first if plain Newton misses it
 echo "noise: operating point"
-op
-let sp_dc = v(sp)
-let sn_dc = v(sn)
-let outp_dc = v(outp)
-let outn_dc = v(outn)
-let vcm_dc = v(vcm)
-let out_cm = (outp_dc + outn_dc)/2
+setplot const
+let levels = vector(5)
+let attempt = 0
+let dead = 1
+while dead
+  if attempt = 1
+    echo "noise: operating point missed, retrying with gmin stepping first"
+    optran 0 1 1 1e-12 1e-11 0
+  end
+  if attempt = 2
+    echo "Error: the LNA is dead at its operating point"
+    quit 1
+  end
+  setplot const
+  let levels = vector(5)
+  op
+  let levels[0] = v(sp)
+  let levels[1] = v(sn)
+  let levels[2] = v(outp)
+  let levels[3] = v(outn)
+  let levels[4] = v(vcm)
+  setplot const
+  let out_cm = (levels[2] + levels[3])/2
+  let dead = abs(levels[2] - levels[3]) gt 0.1
+  let dead = dead or (abs(levels[0] - levels[4]) gt 0.1) or (abs(levels[1] - levels[4]) gt 0.1)
+  let dead = dead or (abs(out_cm - levels[4]) gt 0.1)
+  let attempt = attempt + 1
+end
+let sp_dc = levels[0]
+let sn_dc = levels[1]
+let outp_dc = levels[2]
+let outn_dc = levels[3]
+let vcm_dc = levels[4]
 echo "sp_dc_v = $&sp_dc"
 echo "sn_dc_v = $&sn_dc"
 echo "outp_dc_v = $&outp_dc"
 echo "outn_dc_v = $&outn_dc"
 echo "vcm_dc_v = $&vcm_dc"
-
-* Stop on a dead LNA
-* A railed output or a summing node far from VCM means that the operating point was missed.
-let dead = abs(outp_dc - outn_dc) gt 0.1
-let dead = dead or (abs(sp_dc - vcm_dc) gt 0.1) or (abs(sn_dc - vcm_dc) gt 0.1)
-let dead = dead or (abs(out_cm - vcm_dc) gt 0.1)
-if dead
-  echo "Error: the LNA is dead at its operating point"
-  quit 1
-end
 setplot const
 let w0 = 2*pi*60e3
 
