@@ -7,7 +7,9 @@ def phase_margin(frequency, loop_gain):
     """Worst phase margin in degrees over every downward unity crossing of |T|.
 
     loop_gain is the complex return ratio, positive real at low frequency for a negative-feedback
-    loop. A loop whose gain never exceeds unity has no crossing and gives 180 degrees.
+    loop. A loop whose gain never exceeds unity has no crossing and gives 180 degrees. A lagging
+    crossing gives 180 degrees plus its phase, and a leading one its distance from the nearest
+    odd multiple of 180 degrees.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -31,7 +33,13 @@ def phase_margin(frequency, loop_gain):
         low, high = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
         share = low / (low - high)
         crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
-        margins.append(180.0 + crossing_phase)
+        if crossing_phase > 0:
+            # A loop that leads at its crossing is as near the critical point as its angle
+            # from the nearest odd multiple of 180 degrees.
+            wrapped = (crossing_phase + 180.0) % 360.0 - 180.0
+            margins.append(180.0 - abs(wrapped))
+        else:
+            margins.append(180.0 + crossing_phase)
     if magnitude[-1] >= 1:
         raise ValueError("loop gain is still above unity at the highest frequency")
     return min(margins) if margins else 180.0

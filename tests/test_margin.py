@@ -56,3 +56,21 @@ def test_refuses_garbled_records():
         margin.phase_margin([], [])
     with pytest.raises(ValueError, match="still above unity"):
         margin.phase_margin(FREQUENCY, np.full(FREQUENCY.size, 10.0, dtype=complex))
+
+
+def leading_loop(crossing_phase):
+    """A loop whose phase rises from 0 to crossing_phase and crosses unity near 1 MHz."""
+    log_f = np.log10(FREQUENCY)
+    magnitude = 10 ** np.interp(log_f, [0, 6, 9], [3, 0, -3])
+    phase = np.interp(log_f, [0, 6, 9], [0, crossing_phase, crossing_phase])
+    return magnitude * np.exp(1j * np.radians(phase))
+
+
+def test_leading_crossing_counts_its_distance_from_the_critical_point():
+    assert margin.phase_margin(FREQUENCY, leading_loop(311)) == pytest.approx(131, abs=1)
+    assert margin.phase_margin(FREQUENCY, leading_loop(131)) == pytest.approx(49, abs=1)
+    assert margin.phase_margin(FREQUENCY, leading_loop(10)) == pytest.approx(170, abs=1)
+
+
+def test_lagging_crossing_past_the_critical_point_stays_negative():
+    assert margin.phase_margin(FREQUENCY, leading_loop(-220)) == pytest.approx(-40, abs=1)
