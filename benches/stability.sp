@@ -11,8 +11,11 @@ iport ant0n ant0p dc 0 ac 0
 * LNA with the loop broken at its outputs
 * The LNA is placed as its two halves, exactly as in cells/lna.sp, with the differential
 * probe between the OTA outputs (y) and the feedback network, whose side carries the
-* sampling load (outp, outn).
-xota sp sn yp yn vcm ib_lna gainhi rstn vdd 0 lna_ota
+* sampling load (outp, outn). The 0 V sources on the OTA inputs only read the gate current,
+* and with them Newton finds the operating points that it missed without them.
+vgate_p sp gate_p 0
+vgate_n sn gate_n 0
+xota gate_p gate_n yp yn vcm ib_lna gainhi rstn vdd 0 lna_ota
 vprobe_p outp yp dc 0 ac 0
 vprobe_n outn yn dc 0 ac 0
 iprobe_p 0 outp dc 0 ac 0
@@ -170,28 +173,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let vsup = vsupply_value
-let worst = 360
 
-* Measure the line resistor
-op
-set oplot = $curplot
+* Cut the transient fallback to 10 ps
+* A missed operating point then reads as dead levels rather than as half-settled ones.
+optran 1 1 1 1e-12 1e-11 0
+
 setplot const
-let rline = {$oplot}.v(line_copy)/10e-6
-echo "cm_line_ohm = $&rline"
-
-* Measure the closed-loop bandwidth at 40 dB, code 0
-echo "stability: closed-loop bandwidth"
-alter iport acmag = 1
-ac dec 20 10k 100meg
-let gain = db((v(outp) - v(outn))/(v(ant0p) - v(ant0n)))
-meas ac g60 find gain at=60k
-meas ac fbw when gain=g60-3 fall=last
-let bw_khz = fbw/1e3
-echo "lna_bw_khz = $&bw_khz"
-alter iport acmag = 0
-
-* Sweep the cases
-setplot const
+let failed = 0
+let rline = 5e3
+let levels = vector(6)
 compose gains values 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 1 1 0 0
 compose resets values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1
 compose codes values 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 8 0 8
@@ -212,129 +202,195 @@ foreach case 40_c0 40_c1 40_c2 40_c3 40_c4 40_c5 40_c6 40_c7 40_c8 20_c0 20_c1 2
     let g = g + 1
   end
 
-  * Inject voltage, differential at the outputs and common-mode at the line
-  alter vprobe_p acmag = 1
-  alter vprobe_n acmag = 1
-  alter vprobe_n acphase = 180
-  alter iprobe_p acmag = 0
-  alter iprobe_n acmag = 0
-  alter iline_series acmag = 1/rline
-  alter iline_shunt acmag = 0
-  ac dec 10 1 1g
-  set vplot = $curplot
-
-  * Inject current at the same places
-  alter vprobe_p acmag = 0
-  alter vprobe_n acmag = 0
-  alter iprobe_p acmag = 1
-  alter iprobe_n acmag = 1
-  alter iprobe_n acphase = 180
-  alter iline_series acmag = 0
-  alter iline_shunt acmag = 1
-  ac dec 10 1 1g
-
-  * Combine the two injections
-  let r = const.rline
-  let a = ({$vplot}.v(outp) - {$vplot}.v(outn))/2
-  let b = ({$vplot}.i(vprobe_p) - {$vplot}.i(vprobe_n))/2
-  let cc = (v(outp) - v(outn))/2
-  let d = (i(vprobe_p) - i(vprobe_n))/2
-  let t_dm = -1/(1 - 1/(2*(b*cc - a*d) + a + d))
-  let a = {$vplot}.v(xota.cmg)
-  let b = -(({$vplot}.v(xota.cmd) - {$vplot}.v(xota.cmg))/r + 1/r)
-  let cc = v(xota.cmg)
-  let d = -((v(xota.cmd) - v(xota.cmg))/r)
-  let t_cm = -1/(1 - 1/(2*(b*cc - a*d) + a + d))
-  if k = 0
-    let a0 = mag(({$vplot}.v(yp) - {$vplot}.v(yn))/({$vplot}.v(sp) - {$vplot}.v(sn)))
-    let a0_db = db(a0[0])
-    echo "lna_a0_db = $&a0_db"
+  * Find the operating point, with gmin stepping first if plain Newton misses it
+  let attempt = 0
+  let dead = 1
+  while dead
+    if attempt = 1
+      echo "stability: $case, operating point missed, retrying with gmin stepping first"
+      optran 0 1 1 1e-12 1e-11 0
+    end
+    if attempt = 2
+      break
+    end
+    setplot const
+    let levels = vector(6)
+    op
+    let levels[0] = v(sp)
+    let levels[1] = v(sn)
+    let levels[2] = v(outp)
+    let levels[3] = v(outn)
+    let levels[4] = v(vcm)
+    let levels[5] = v(line_copy)
+    setplot const
+    let out_cm = (levels[2] + levels[3])/2
+    let dead = abs(levels[2] - levels[3]) gt 0.1
+    let dead = dead or (abs(levels[0] - levels[4]) gt 0.1) or (abs(levels[1] - levels[4]) gt 0.1)
+    let dead = dead or (abs(out_cm - levels[4]) gt 0.1)
+    let attempt = attempt + 1
   end
+  let sp_mv = (levels[0] - levels[4])*1e3
+  let out_mv = (out_cm - levels[4])*1e3
+  echo "stability: $case, SP $&sp_mv mV and OUT common mode $&out_mv mV from VCM"
 
-  * Measure the phase margins
-  let t = t_dm
-  wrdata loop_lna_dm_{$case}.txt t
-  let tm = db(t_dm)
-  let tp = 180/pi*cph(t_dm)
-  meas ac fc_dm when tm=0 fall=last
-  meas ac ph_dm find tp at=fc_dm
-  let pm_dm = 180 + ph_dm
-  let t = t_cm
-  wrdata loop_lna_cm_{$case}.txt t
-  let tm = db(t_cm)
-  let tp = 180/pi*cph(t_cm)
-  meas ac fc_cm when tm=0 fall=last
-  meas ac ph_cm find tp at=fc_cm
-  let pm_cm = 180 + ph_cm
-  let fdm = fc_dm/1e6
-  let fcm = fc_cm/1e6
-  echo "stability: $case differential crossover $&fdm MHz, common-mode crossover $&fcm MHz"
-  echo "pm_dm_{$case} = $&pm_dm"
-  echo "pm_cm_{$case} = $&pm_cm"
-  let pm_low = pm_dm
-  if pm_cm < pm_dm
-    let pm_low = pm_cm
+  * Count a case without an operating point as a failed one and go on
+  if dead
+    echo "stability: $case has no operating point, so its margin counts as 0 deg"
+    let failed = failed + 1
+  else
+    let rline = levels[5]/10e-6
+    if k = 0
+      echo "cm_line_ohm = $&rline"
+
+      * Measure the closed-loop bandwidth at 40 dB, code 0
+      echo "stability: closed-loop bandwidth"
+      alter iport acmag = 1
+      ac dec 20 10k 100meg
+      let gain = db((v(outp) - v(outn))/(v(ant0p) - v(ant0n)))
+      meas ac g60 find gain at=60k
+      meas ac fbw when gain=g60-3 fall=last
+      let bw_khz = fbw/1e3
+      echo "lna_bw_khz = $&bw_khz"
+      alter iport acmag = 0
+      setplot const
+    end
+
+    * Inject voltage, differential at the outputs and common-mode at the line
+    alter vprobe_p acmag = 1
+    alter vprobe_n acmag = 1
+    alter vprobe_n acphase = 180
+    alter iprobe_p acmag = 0
+    alter iprobe_n acmag = 0
+    alter iline_series acmag = 1/rline
+    alter iline_shunt acmag = 0
+    ac dec 10 1 1g
+    set vplot = $curplot
+
+    * Inject current at the same places
+    alter vprobe_p acmag = 0
+    alter vprobe_n acmag = 0
+    alter iprobe_p acmag = 1
+    alter iprobe_n acmag = 1
+    alter iprobe_n acphase = 180
+    alter iline_series acmag = 0
+    alter iline_shunt acmag = 1
+    ac dec 10 1 1g
+
+    * Combine the two injections
+    let r = const.rline
+    let a = ({$vplot}.v(outp) - {$vplot}.v(outn))/2
+    let b = ({$vplot}.i(vprobe_p) - {$vplot}.i(vprobe_n))/2
+    let cc = (v(outp) - v(outn))/2
+    let d = (i(vprobe_p) - i(vprobe_n))/2
+    let t_dm = -1/(1 - 1/(2*(b*cc - a*d) + a + d))
+    let a = {$vplot}.v(xota.cmg)
+    let b = -(({$vplot}.v(xota.cmd) - {$vplot}.v(xota.cmg))/r + 1/r)
+    let cc = v(xota.cmg)
+    let d = -((v(xota.cmd) - v(xota.cmg))/r)
+    let t_cm = -1/(1 - 1/(2*(b*cc - a*d) + a + d))
+    if k = 0
+      let a0 = mag(({$vplot}.v(yp) - {$vplot}.v(yn))/({$vplot}.v(sp) - {$vplot}.v(sn)))
+      let a0_db = db(a0[0])
+      echo "lna_a0_db = $&a0_db"
+    end
+
+    * Leave both loop gains for the post step
+    let t = t_dm
+    wrdata loop_lna_dm_{$case}.txt t
+    let t = t_cm
+    wrdata loop_lna_cm_{$case}.txt t
   end
-  set pm_case = "$&pm_low"
   setplot const
-  if $pm_case < worst
-    let worst = $pm_case
-  end
+  optran 1 1 1 1e-12 1e-11 0
 end
+
+* Fail the LNA's rows when a case had no operating point
 setplot const
-echo "lna_pm_deck_deg = $&worst"
+if failed > 0
+  echo "stability: $&failed LNA cases without an operating point"
+  echo "lna_pm_deg = 0"
+end
 
-* integrator loops
-alter vloop_supply dc = $&vsupply_value
-ac dec 20 1 1g
-let loop_int1_dm_a = (v(int1_dm_v_ap)-v(int1_dm_v_an))/2
-let loop_int1_dm_b = (i(vint1_dm_v_injectp)-i(vint1_dm_v_injectn))/2
-let loop_int1_dm_c = (v(int1_dm_i_ap)-v(int1_dm_i_an))/2
-let loop_int1_dm_d = (i(vint1_dm_i_injectp)-i(vint1_dm_i_injectn))/2
-let loop_int1_dm = -1/(1-1/(2*(loop_int1_dm_b*loop_int1_dm_c-loop_int1_dm_a*loop_int1_dm_d)+loop_int1_dm_a+loop_int1_dm_d))
-wrdata loop_int1_dm.txt loop_int1_dm
-let loop_int1_dm_db = db(loop_int1_dm)
-let loop_int1_dm_deg = 180/pi*cph(loop_int1_dm)
-meas ac loop_int1_dm_cross when loop_int1_dm_db=0 fall=1
-meas ac loop_int1_dm_phase find loop_int1_dm_deg when loop_int1_dm_db=0 fall=1
-let loop_int1_dm_pm = loop_int1_dm_phase - 360*floor((loop_int1_dm_phase+180)/360) + 180
-echo stability: int1 differential margin $&loop_int1_dm_pm deg at $&loop_int1_dm_cross Hz
-let loop_int1_cm_a = (v(int1_cm_v_outp)+v(int1_cm_v_outn))/2
-let loop_int1_cm_b = (i(vint1_cm_v_injectp)+i(vint1_cm_v_injectn))/2
-let loop_int1_cm_c = (v(int1_cm_i_outp)+v(int1_cm_i_outn))/2
-let loop_int1_cm_d = (i(vint1_cm_i_injectp)+i(vint1_cm_i_injectn))/2
-let loop_int1_cm = -1/(1-1/(2*(loop_int1_cm_b*loop_int1_cm_c-loop_int1_cm_a*loop_int1_cm_d)+loop_int1_cm_a+loop_int1_cm_d))
-wrdata loop_int1_cm.txt loop_int1_cm
-let loop_int1_cm_db = db(loop_int1_cm)
-let loop_int1_cm_deg = 180/pi*cph(loop_int1_cm)
-meas ac loop_int1_cm_cross when loop_int1_cm_db=0 fall=1
-meas ac loop_int1_cm_phase find loop_int1_cm_deg when loop_int1_cm_db=0 fall=1
-let loop_int1_cm_pm = loop_int1_cm_phase - 360*floor((loop_int1_cm_phase+180)/360) + 180
-echo stability: int1 common-mode margin $&loop_int1_cm_pm deg at $&loop_int1_cm_cross Hz
-let loop_int2_dm_a = (v(int2_dm_v_ap)-v(int2_dm_v_an))/2
-let loop_int2_dm_b = (i(vint2_dm_v_injectp)-i(vint2_dm_v_injectn))/2
-let loop_int2_dm_c = (v(int2_dm_i_ap)-v(int2_dm_i_an))/2
-let loop_int2_dm_d = (i(vint2_dm_i_injectp)-i(vint2_dm_i_injectn))/2
-let loop_int2_dm = -1/(1-1/(2*(loop_int2_dm_b*loop_int2_dm_c-loop_int2_dm_a*loop_int2_dm_d)+loop_int2_dm_a+loop_int2_dm_d))
-wrdata loop_int2_dm.txt loop_int2_dm
-let loop_int2_dm_db = db(loop_int2_dm)
-let loop_int2_dm_deg = 180/pi*cph(loop_int2_dm)
-meas ac loop_int2_dm_cross when loop_int2_dm_db=0 fall=1
-meas ac loop_int2_dm_phase find loop_int2_dm_deg when loop_int2_dm_db=0 fall=1
-let loop_int2_dm_pm = loop_int2_dm_phase - 360*floor((loop_int2_dm_phase+180)/360) + 180
-echo stability: int2 differential margin $&loop_int2_dm_pm deg at $&loop_int2_dm_cross Hz
-let loop_int2_cm_a = (v(int2_cm_v_outp)+v(int2_cm_v_outn))/2
-let loop_int2_cm_b = (i(vint2_cm_v_injectp)+i(vint2_cm_v_injectn))/2
-let loop_int2_cm_c = (v(int2_cm_i_outp)+v(int2_cm_i_outn))/2
-let loop_int2_cm_d = (i(vint2_cm_i_injectp)+i(vint2_cm_i_injectn))/2
-let loop_int2_cm = -1/(1-1/(2*(loop_int2_cm_b*loop_int2_cm_c-loop_int2_cm_a*loop_int2_cm_d)+loop_int2_cm_a+loop_int2_cm_d))
-wrdata loop_int2_cm.txt loop_int2_cm
-let loop_int2_cm_db = db(loop_int2_cm)
-let loop_int2_cm_deg = 180/pi*cph(loop_int2_cm)
-meas ac loop_int2_cm_cross when loop_int2_cm_db=0 fall=1
-meas ac loop_int2_cm_phase find loop_int2_cm_deg when loop_int2_cm_db=0 fall=1
-let loop_int2_cm_pm = loop_int2_cm_phase - 360*floor((loop_int2_cm_phase+180)/360) + 180
-echo stability: int2 common-mode margin $&loop_int2_cm_pm deg at $&loop_int2_cm_cross Hz
+* Power the integrator loops, with the LNA in its 40 dB range at code 0
+echo "stability: integrator loops"
+alter vgainhi dc = vsup
+alter vrstn dc = vsup
+let g = 1
+while g <= 8
+  alter vt$&g dc = vsup
+  let g = g + 1
+end
+alter vloop_supply dc = vsup
 
+* Find the operating point of every integrator loop
+let outs = vector(16)
+let attempt = 0
+let dead = 1
+while dead
+  if attempt = 1
+    echo "stability: integrator loops, operating point missed, retrying with gmin stepping first"
+    optran 0 1 1 1e-12 1e-11 0
+  end
+  if attempt = 2
+    break
+  end
+  setplot const
+  let outs = vector(16)
+  op
+  let outs[0] = v(int1_dm_v_outp)
+  let outs[1] = v(int1_dm_v_outn)
+  let outs[2] = v(int1_cm_v_outp)
+  let outs[3] = v(int1_cm_v_outn)
+  let outs[4] = v(int1_dm_i_outp)
+  let outs[5] = v(int1_dm_i_outn)
+  let outs[6] = v(int1_cm_i_outp)
+  let outs[7] = v(int1_cm_i_outn)
+  let outs[8] = v(int2_dm_v_outp)
+  let outs[9] = v(int2_dm_v_outn)
+  let outs[10] = v(int2_cm_v_outp)
+  let outs[11] = v(int2_cm_v_outn)
+  let outs[12] = v(int2_dm_i_outp)
+  let outs[13] = v(int2_dm_i_outn)
+  let outs[14] = v(int2_cm_i_outp)
+  let outs[15] = v(int2_cm_i_outn)
+  setplot const
+  let dead = (vecmax(abs(outs - 0.45)) gt 0.15)
+  let attempt = attempt + 1
+end
+let int_low = vecmin(outs)
+let int_high = vecmax(outs)
+echo "stability: integrator outputs from $&int_low V to $&int_high V"
+
+if dead
+  echo "stability: the integrator loops have no operating point, so their margins count as 0 deg"
+  echo "int1_pm_deg = 0"
+  echo "int2_pm_deg = 0"
+else
+  ac dec 20 1 1g
+  let loop_int1_dm_a = (v(int1_dm_v_ap)-v(int1_dm_v_an))/2
+  let loop_int1_dm_b = (i(vint1_dm_v_injectp)-i(vint1_dm_v_injectn))/2
+  let loop_int1_dm_c = (v(int1_dm_i_ap)-v(int1_dm_i_an))/2
+  let loop_int1_dm_d = (i(vint1_dm_i_injectp)-i(vint1_dm_i_injectn))/2
+  let loop_int1_dm = -1/(1-1/(2*(loop_int1_dm_b*loop_int1_dm_c-loop_int1_dm_a*loop_int1_dm_d)+loop_int1_dm_a+loop_int1_dm_d))
+  wrdata loop_int1_dm.txt loop_int1_dm
+  let loop_int1_cm_a = (v(int1_cm_v_outp)+v(int1_cm_v_outn))/2
+  let loop_int1_cm_b = (i(vint1_cm_v_injectp)+i(vint1_cm_v_injectn))/2
+  let loop_int1_cm_c = (v(int1_cm_i_outp)+v(int1_cm_i_outn))/2
+  let loop_int1_cm_d = (i(vint1_cm_i_injectp)+i(vint1_cm_i_injectn))/2
+  let loop_int1_cm = -1/(1-1/(2*(loop_int1_cm_b*loop_int1_cm_c-loop_int1_cm_a*loop_int1_cm_d)+loop_int1_cm_a+loop_int1_cm_d))
+  wrdata loop_int1_cm.txt loop_int1_cm
+  let loop_int2_dm_a = (v(int2_dm_v_ap)-v(int2_dm_v_an))/2
+  let loop_int2_dm_b = (i(vint2_dm_v_injectp)-i(vint2_dm_v_injectn))/2
+  let loop_int2_dm_c = (v(int2_dm_i_ap)-v(int2_dm_i_an))/2
+  let loop_int2_dm_d = (i(vint2_dm_i_injectp)-i(vint2_dm_i_injectn))/2
+  let loop_int2_dm = -1/(1-1/(2*(loop_int2_dm_b*loop_int2_dm_c-loop_int2_dm_a*loop_int2_dm_d)+loop_int2_dm_a+loop_int2_dm_d))
+  wrdata loop_int2_dm.txt loop_int2_dm
+  let loop_int2_cm_a = (v(int2_cm_v_outp)+v(int2_cm_v_outn))/2
+  let loop_int2_cm_b = (i(vint2_cm_v_injectp)+i(vint2_cm_v_injectn))/2
+  let loop_int2_cm_c = (v(int2_cm_i_outp)+v(int2_cm_i_outn))/2
+  let loop_int2_cm_d = (i(vint2_cm_i_injectp)+i(vint2_cm_i_injectn))/2
+  let loop_int2_cm = -1/(1-1/(2*(loop_int2_cm_b*loop_int2_cm_c-loop_int2_cm_a*loop_int2_cm_d)+loop_int2_cm_a+loop_int2_cm_d))
+  wrdata loop_int2_cm.txt loop_int2_cm
+end
 .endc
 .end
