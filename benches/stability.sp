@@ -354,7 +354,7 @@ while dead
   let outs[14] = v(int2_cm_i_outp)
   let outs[15] = v(int2_cm_i_outn)
   setplot const
-  let dead = (vecmax(abs(outs - 0.45)) gt 0.15)
+  let dead = (vecmin(outs) lt 0.1) or (vecmax(outs) gt vsup - 0.1)
   let attempt = attempt + 1
 end
 let int_low = vecmin(outs)

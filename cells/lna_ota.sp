@@ -44,7 +44,12 @@ xsource_b tb vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=4 ; 4 units, 20 uA
 
 * Cascode bias
 xcasn_source vbnc vbp vdd vdd sg13_lv_pmos w=20u l=1u ; PMOS unit, 5 uA
-xcasn_ref vbnc vbnc vss vss sg13_lv_nmos w=1u l=6u ; cascode Vgs plus 0.32 V at slow_cold, so the fold sinks keep the 7/6 copy
+* The reference stacks a cascode-density diode on an NMOS unit, so that the fold nodes sit
+* at the replica diode's own level and the fold sinks copy it at equal drain voltage. A fixed
+* 1u/6u reference held them at 0.45 V against the replica's 0.30 V at fast_hot, where the
+* copy ran 6 % strong and the common-mode loop sat near the end of its range.
+xcasn_ref vbnc vbnc casn_base vss sg13_lv_nmos w=5u l=0.5u ; 1 uA/um like the cascodes, so its Vgs matches theirs
+xcasn_base casn_base casn_base vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit, the replica diode's level
 xcasp_sink vbpc ibn vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit, 5 uA
 xcasp_ref vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=4u ; cascode Vsg plus 0.15 V for the sources
 
