@@ -66,8 +66,12 @@ xmiller_a za outp cap_cmim w=31.6u l=31.6u ; 1.5 pF, loop crossover near 1 MHz a
 xmiller_b zb outn cap_cmim w=31.6u l=31.6u ; 1.5 pF, loop crossover near 1 MHz at code 0
 
 * Extra compensation for the 20 dB range and for reset
-xwide_a za widen_b wa vdd sg13_lv_pmos w=8u l=0.13u ; the first-stage level sits near VDD - 0.4 V
-xwide_b zb widen_b wb vdd sg13_lv_pmos w=8u l=0.13u ; the first-stage level sits near VDD - 0.4 V
+* The switches see only VDD - 0.4 V of gate drive, which leaves an 8 um device nearly off at
+* slow_cold, so they are wide and a fixed resistor sets the branch's series resistance.
+xwide_a za widen_b wide_r_a vdd sg13_lv_pmos w=64u l=0.13u ng=8 ; well under 1 kohm at slow_cold
+xwide_b zb widen_b wide_r_b vdd sg13_lv_pmos w=64u l=0.13u ng=8 ; well under 1 kohm at slow_cold
+xwide_series_a wide_r_a wa vss rppd w=2u l=7u ; about 0.9 kohm, the margin at fast_hot in reset
+xwide_series_b wide_r_b wb vss rppd w=2u l=7u ; about 0.9 kohm, the margin at fast_hot in reset
 xmillerlow_a wa outp cap_cmim w=141u l=141u ; 30 pF, margin of the reset loop at fast_hot and of the 20 dB range
 xmillerlow_b wb outn cap_cmim w=141u l=141u ; 30 pF, margin of the reset loop at fast_hot and of the 20 dB range
 * Short each idle capacitor to its output, so that no node floats on leakage alone. A floating
