@@ -38,12 +38,14 @@ iline_copy 0 line_copy dc 10u
 * disturb the LNA's, and is raised for the integrator sweep alone.
 vloop_supply vdd_loop 0 0
 * Each integrator is held in its transfer phase, where its loops are weakest. The switches are the modulator's,
-* held on or off. The 10 Gohm resistors only set the operating point of the summing nodes.
+* held on or off. The 1 Mohm resistors only set the operating point of the summing nodes. With the
+* hold capacitors they act below 300 kHz, two decades under the crossovers, and they let the
+* summing nodes settle within the power-up transient that finds the operating point.
 .subckt int1_transfer sump sumn outp outn vcm refn vdd vss
 xholdp sumn outp cap_cmim w=36.5u l=36.5u
 xholdn sump outn cap_cmim w=36.5u l=36.5u
-rdcp sumn outp 1e10
-rdcn sump outn 1e10
+rdcp sumn outp 1e6
+rdcn sump outn 1e6
 xresetpn sumn vss outp vss sg13_lv_nmos w=4u l=0.13u
 xresetpp sumn vdd outp vdd sg13_lv_pmos w=8u l=0.13u
 xresetnn sump vss outn vss sg13_lv_nmos w=4u l=0.13u
@@ -69,8 +71,8 @@ cwireoutn outn vss 15f
 .subckt int2_transfer sump sumn outp outn vcm refn vdd vss
 xholdp sumn outp cap_cmim w=23u l=23u
 xholdn sump outn cap_cmim w=23u l=23u
-rdcp sumn outp 1e10
-rdcn sump outn 1e10
+rdcp sumn outp 1e6
+rdcn sump outn 1e6
 xresetpn sumn vss outp vss sg13_lv_nmos w=2u l=0.13u
 xresetpp sumn vdd outp vdd sg13_lv_pmos w=4u l=0.13u
 xresetnn sump vss outn vss sg13_lv_nmos w=2u l=0.13u
@@ -322,44 +324,42 @@ while g <= 8
 end
 alter vloop_supply dc = vsup
 
-* Find the operating point of every integrator loop
-let outs = vector(16)
-let attempt = 0
-let dead = 1
-while dead
-  if attempt = 1
-    echo "stability: integrator loops, operating point missed, retrying with gmin stepping first"
-    optran 0 1 1 1e-12 1e-11 0
-  end
-  if attempt = 2
-    break
-  end
-  setplot const
-  let outs = vector(16)
-  op
-  let outs[0] = v(int1_dm_v_outp)
-  let outs[1] = v(int1_dm_v_outn)
-  let outs[2] = v(int1_cm_v_outp)
-  let outs[3] = v(int1_cm_v_outn)
-  let outs[4] = v(int1_dm_i_outp)
-  let outs[5] = v(int1_dm_i_outn)
-  let outs[6] = v(int1_cm_i_outp)
-  let outs[7] = v(int1_cm_i_outn)
-  let outs[8] = v(int2_dm_v_outp)
-  let outs[9] = v(int2_dm_v_outn)
-  let outs[10] = v(int2_cm_v_outp)
-  let outs[11] = v(int2_cm_v_outn)
-  let outs[12] = v(int2_dm_i_outp)
-  let outs[13] = v(int2_dm_i_outn)
-  let outs[14] = v(int2_cm_i_outp)
-  let outs[15] = v(int2_cm_i_outn)
-  setplot const
-  let dead = (vecmin(outs) lt 0.1) or (vecmax(outs) gt vsup - 0.1)
-  let attempt = attempt + 1
-end
+* Find the operating point of every integrator loop by a 20 us power-up
+* Newton misses it at every corner, even with the front end unpowered, so the loops are settled
+* by a transient from zero and their levels are checked instead.
+optran 0 0 0 10n 20u 0
+setplot const
+let outs = vector(24)
+op
+let outs[0] = v(int1_dm_v_outp)
+let outs[1] = v(int1_dm_v_outn)
+let outs[2] = v(int1_cm_v_outp)
+let outs[3] = v(int1_cm_v_outn)
+let outs[4] = v(int1_dm_i_outp)
+let outs[5] = v(int1_dm_i_outn)
+let outs[6] = v(int1_cm_i_outp)
+let outs[7] = v(int1_cm_i_outn)
+let outs[8] = v(int2_dm_v_outp)
+let outs[9] = v(int2_dm_v_outn)
+let outs[10] = v(int2_cm_v_outp)
+let outs[11] = v(int2_cm_v_outn)
+let outs[12] = v(int2_dm_i_outp)
+let outs[13] = v(int2_dm_i_outn)
+let outs[14] = v(int2_cm_i_outp)
+let outs[15] = v(int2_cm_i_outn)
+let outs[16] = v(int1_dm_v_sump)
+let outs[17] = v(int1_dm_v_sumn)
+let outs[18] = v(int1_cm_v_sump)
+let outs[19] = v(int1_cm_v_sumn)
+let outs[20] = v(int2_dm_v_sump)
+let outs[21] = v(int2_dm_v_sumn)
+let outs[22] = v(int2_cm_v_sump)
+let outs[23] = v(int2_cm_v_sumn)
+setplot const
+let dead = vecmax(abs(outs - 0.45)) gt 0.1
 let int_low = vecmin(outs)
 let int_high = vecmax(outs)
-echo "stability: integrator outputs from $&int_low V to $&int_high V"
+echo "stability: integrator outputs and summing nodes from $&int_low V to $&int_high V"
 
 if dead
   echo "stability: the integrator loops have no operating point, so their margins count as 0 deg"
