@@ -106,7 +106,7 @@ Operating point at the slow corners
    prints no DC levels, so its margins from those cases are not known to come from the true
    operating point. This is open.
 
-Operating points in the sign-off run (open)
+Operating points in the sign-off run
    In the sign-off run of commit 448a28a the ``stability`` bench stopped at slow_cold and slow_hot
    on an operating point that neither Newton nor the transient fallback found, so it printed no
    margin there, for the LNA or the integrators. ``cin`` gave no value at tt (code 3) and at
@@ -115,7 +115,65 @@ Operating points in the sign-off run (open)
    one slow_hot sample passed the dead-LNA check after a transient operating point and read a
    step error of 3.01 dB. Every sample at tt found its operating point directly.
 
-Reset damping keeps the DC gain (open at slow_cold)
+Newton loses a true operating point
+   The lost operating points are a Newton problem, not a second state of the circuit. In the
+   failing runs the iterate turned to NaN during gmin stepping, and the transient fallback then
+   failed or stopped after 10 us with the DC path unsettled. Sample 19 of ``atten`` at slow_cold
+   missed its operating point at code 1 by every method (plain Newton, gmin stepping first,
+   source stepping, a gentler gmin factor, the KLU solver), yet a 1.5 ms transient from its
+   code-0 operating point through the code change ended at SP 0.441 V and OUT 0.439 and 0.441 V,
+   a healthy LNA. The same bench netlist found every operating point that it missed at tt and
+   slow_hot once 0 V sources were placed between the summing nodes and the OTA inputs, as
+   ``lna_gain`` already had them; they only read the gate current. The AC benches now place the
+   LNA that way, cut the transient fallback to 10 ps so that a missed operating point reads as
+   a dead LNA, check the levels of every operating point (every code in ``atten`` and ``cin``,
+   both ranges in ``lna_gain``, every case in ``stability``) and retry once with gmin stepping
+   first. A dead LNA still stops the bench.
+
+Transient fallback passed as an operating point
+   ``cin`` at slow_cold fell back to a transient operating point at code 3 and still printed a
+   spread of 0.116 pF, because it checked the levels at code 0 only. Each code's operating
+   point is now found and checked before its AC run, which follows the same path.
+
+Fold copy at unequal drain voltage
+   At fast_hot the output common mode sat at 0.520 V in ``lna_gain`` (0.52 V in ``startup``,
+   outside its 0.40 to 0.50 V window). The 1u/6u cascode reference held the fold nodes at
+   0.45 V while the replica diode sat at 0.30 V, so the fold sinks copied 5.6 % above their
+   ratio (96.8 uA against 14 times 6.55 uA). The trim had to fall to 6.9 uA against 13 uA at
+   balance and the common-mode amplifier ran near the end of its range (3.1 against 9.9 uA).
+   At slow_cold the error had the other sign and the outputs sat at 0.415 V. A cascode on the
+   replica diode could not help, because the diode's gate sits below the fold level. The
+   cascode reference is now a cascode-density diode stacked on an NMOS unit, so the fold nodes
+   follow the replica diode's own level at every corner, and the output common mode sits 15 to
+   32 mV above VCM at all four corners.
+
+Miller branch switch nearly off at slow_cold
+   The 30 pF branch for the 20 dB range and reset hangs on the first-stage level, near
+   VDD - 0.4 V, so its 8u/0.13u PMOS switch had about 0.6 V of source-gate voltage against a
+   threshold near 0.55 V at slow_cold and barely conducted. The 30 pF then acted through a large
+   resistance, the loop crossed near 30 MHz and the margin fell to 33.1 deg (reset, 20 dB range,
+   code 8) and 34.7 deg (20 dB range, code 8) in a reduced ``stability`` deck. A fixed 500 ohm
+   in place of the switch gave 79 deg at slow_cold and 53 deg at fast_hot in reset, and a 64 um
+   switch alone fell to 46.9 deg at fast_hot, where the branch needs some series resistance. The
+   switch is now 64u/0.13u in eight fingers in series with 2u/7u of rppd (about 0.9 kohm).
+
+Phase margin read past 180 degrees
+   Some loops lead by more than 180 degrees between 1 Hz and their crossover (the 20 dB range
+   at code 8 at tt, whose phase rises through 180 degrees near 3 kHz), and the margin was read
+   as 180 degrees plus that phase, 491 deg. A leading crossing now counts as its distance from
+   the nearest odd multiple of 180 degrees (131 deg in that case), while a lagging one keeps
+   180 degrees plus its phase.
+
+Integrator loops in the stability bench
+   The integrator loops of ``stability`` never reached their operating point by Newton, at any
+   corner and even with the front end unpowered, and their margins in the sign-off run came
+   from the 10 us transient fallback. With the fallback cut to 10 ps their outputs read 0.21 to
+   0.25 V and int2's common-mode loop started at -174 deg. They are now settled by a 20 us
+   power-up transient, with 1 Mohm instead of 10 Gohm across the hold capacitors so that the
+   summing nodes settle within it, and every output and summing node is checked to lie within
+   0.1 V of 0.45 V.
+
+Reset damping keeps the DC gain
    A 4 kohm resistor in series with 10 pF across the first-stage outputs, switched in while
    RST_N is low, damps the reset loop and leaves the first stage's full gain at DC. Its margin
    at tt is 49 deg in the 40 dB range at code 0 (`stability`), but with 13 pF of extra Miller
@@ -125,9 +183,8 @@ Reset damping keeps the DC gain (open at slow_cold)
    capacitance gives 51.1 deg at fast_hot in reset (40 dB range, code 0), where the same case
    read 43.7 deg with 20 pF, and a PMOS switch of four times the width in series with the extra
    capacitors made it worse (41.9 deg). At slow_cold the 30 pF leave 34.6 deg in reset (20 dB
-   range, code 8, crossover near 32 MHz) and 42.2 deg in reset (40 dB range, code 8), so
-   slow_cold is open. Note that the extra capacitors' PMOS switch sees only about 0.59 V of
-   gate drive at slow_cold, which is the next suspect.
+   range, code 8, crossover near 32 MHz) and 42.2 deg in reset (40 dB range, code 8). The cause
+   was the branch's switch (next entry).
 
 Fold sinks near triode at slow_cold
    With a 1u/4u NMOS cascode reference the fold nodes sat at 0.25 V at slow_cold, where the fold
