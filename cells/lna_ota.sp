@@ -44,7 +44,12 @@ xsource_b tb vbp vdd vdd sg13_lv_pmos w=80u l=1u ng=4 ; 4 units, 20 uA
 
 * Cascode bias
 xcasn_source vbnc vbp vdd vdd sg13_lv_pmos w=20u l=1u ; PMOS unit, 5 uA
-xcasn_ref vbnc vbnc vss vss sg13_lv_nmos w=1u l=6u ; cascode Vgs plus 0.32 V at slow_cold, so the fold sinks keep the 7/6 copy
+* The reference stacks a cascode-density diode on an NMOS unit, so that the fold nodes sit
+* at the replica diode's own level and the fold sinks copy it at equal drain voltage. A fixed
+* 1u/6u reference held them at 0.45 V against the replica's 0.30 V at fast_hot, where the
+* copy ran 6 % strong and the common-mode loop sat near the end of its range.
+xcasn_ref vbnc vbnc casn_base vss sg13_lv_nmos w=5u l=0.5u ; 1 uA/um like the cascodes, so its Vgs matches theirs
+xcasn_base casn_base casn_base vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit, the replica diode's level
 xcasp_sink vbpc ibn vss vss sg13_lv_nmos w=4u l=2u ; NMOS unit, 5 uA
 xcasp_ref vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=4u ; cascode Vsg plus 0.15 V for the sources
 
@@ -61,8 +66,12 @@ xmiller_a za outp cap_cmim w=31.6u l=31.6u ; 1.5 pF, loop crossover near 1 MHz a
 xmiller_b zb outn cap_cmim w=31.6u l=31.6u ; 1.5 pF, loop crossover near 1 MHz at code 0
 
 * Extra compensation for the 20 dB range and for reset
-xwide_a za widen_b wa vdd sg13_lv_pmos w=8u l=0.13u ; the first-stage level sits near VDD - 0.4 V
-xwide_b zb widen_b wb vdd sg13_lv_pmos w=8u l=0.13u ; the first-stage level sits near VDD - 0.4 V
+* The switches see only VDD - 0.4 V of gate drive, which leaves an 8 um device nearly off at
+* slow_cold, so they are wide and a fixed resistor sets the branch's series resistance.
+xwide_a za widen_b wide_r_a vdd sg13_lv_pmos w=64u l=0.13u ng=8 ; well under 1 kohm at slow_cold
+xwide_b zb widen_b wide_r_b vdd sg13_lv_pmos w=64u l=0.13u ng=8 ; well under 1 kohm at slow_cold
+xwide_series_a wide_r_a wa vss rppd w=2u l=7u ; about 0.9 kohm, the margin at fast_hot in reset
+xwide_series_b wide_r_b wb vss rppd w=2u l=7u ; about 0.9 kohm, the margin at fast_hot in reset
 xmillerlow_a wa outp cap_cmim w=141u l=141u ; 30 pF, margin of the reset loop at fast_hot and of the 20 dB range
 xmillerlow_b wb outn cap_cmim w=141u l=141u ; 30 pF, margin of the reset loop at fast_hot and of the 20 dB range
 * Short each idle capacitor to its output, so that no node floats on leakage alone. A floating
