@@ -16,11 +16,12 @@ rbias_source vdd ibias 10meg
 cbias_source vdd ibias 2p
 
 * Rod model
-* The tuning takes the port capacitance at code 0 and tt off, as the cin bench reports it.
+* The tuning takes the port capacitance at code 0 and tt off, as the cin bench reports it
+* (21.30 pF in the cin run at tt of commit b78d279).
 .param lrod = 1.5m
 .param omega = {2*3.14159265*60k}
 .param rloss = {omega*lrod/120}
-.param cport = 20.5p
+.param cport = 21.3p
 .param ctune = {1/(omega*omega*lrod) - cport}
 
 * Idle rod 1, its loss noiseless like rod 0 in the noise bench
