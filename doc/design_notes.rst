@@ -637,28 +637,28 @@ Crossed corners
 
 ``make crossed`` runs the front end's shortest benches (``lna_gain`` and ``noise``) at nine
 corners that the specification's ranges allow beside the four of the sign-off, defined in
-``sweeps/crossed.toml``. A run of commit 448a28a's cells gave the figures below (``vn_nv`` in
-nV/rtHz, gains in dB). The integrator, comparator and clock blocks have not been run at these
-corners.
+``sweeps/crossed.toml``. A run at commit 378a1a5, with the AC benches that read the gate current
+through 0 V sources and check every operating point, gave the figures below (``vn_nv`` in
+nV/rtHz, gains in dB, ``tail_sd_v`` in V).
 
-==============  =========================  ======  ======  ======
-corner          process, supply, temp      vn_nv   g40     g20
-==============  =========================  ======  ======  ======
-fast_hot_low    ff, 1.08 V, 70 C           16.20   39.89   19.97
-fast_cold       ff, 1.32 V, -20 C          13.08   39.92   20.00
-slow_cold_high  ss, 1.32 V, -20 C          12.67   40.00   19.97
-slow_hot_bcs    ss, 1.08 V, 70 C, bcs      dead    39.95   19.95
-fast_hot_wcs    ff, 1.32 V, 70 C, wcs      15.84   39.91   19.95
-sf_cold         sf, 1.08 V, -20 C          dead    39.96   19.97
-fs_cold         fs, 1.08 V, -20 C          12.91   failed  failed
-sf_hot          sf, 1.32 V, 70 C           15.74   39.95   19.97
-fs_hot          fs, 1.32 V, 70 C           15.79   39.96   19.96
-==============  =========================  ======  ======  ======
+==============  =========================  ======  ======  ======  =========
+corner          process, supply, temp      vn_nv   g40     g20     tail_sd_v
+==============  =========================  ======  ======  ======  =========
+fast_hot_low    ff, 1.08 V, 70 C           16.13   39.90   19.97   0.353
+fast_cold       ff, 1.32 V, -20 C          13.09   39.92   20.00   0.505
+slow_cold_high  ss, 1.32 V, -20 C          12.72   39.99   19.97   0.412
+slow_hot_bcs    ss, 1.08 V, 70 C, bcs      16.42   39.95   19.96   0.259
+fast_hot_wcs    ff, 1.32 V, 70 C, wcs      15.78   39.92   19.94   0.568
+sf_cold         sf, 1.08 V, -20 C          13.14   39.95   19.97   0.264
+fs_cold         fs, 1.08 V, -20 C          12.95   39.98   19.97   0.213
+sf_hot          sf, 1.32 V, 70 C           15.71   39.95   19.96   0.553
+fs_hot          fs, 1.32 V, 70 C           15.75   39.96   19.96   0.489
+==============  =========================  ======  ======  ======  =========
 
-Every figure that was measured meets its row. Where the table says "dead", the operating point
-of the ``noise`` bench fell back and left the LNA dead, and where it says "failed" no operating
-point was found. These are the same open operating-point failures as at the locked slow corners.
-
+Every figure meets its row, and the 17 nV/rtHz goal too. Every operating point was found by
+Newton, with the summing nodes within 17 mV of VCM. An earlier run of commit 448a28a's benches,
+whose operating point fell back to a transient, left the LNA dead in ``noise`` at slow_hot_bcs and
+sf_cold and found no operating point in ``lna_gain`` at fs_cold.
 
 The reset-release deck (``benches/release.sp``, the start-up bench's first case cut 1.17 us after
 release) runs the whole circuit, comparator and clock generator included, at the same nine
