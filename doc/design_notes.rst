@@ -135,6 +135,18 @@ Transient fallback passed as an operating point
    spread of 0.116 pF, because it checked the levels at code 0 only. Each code's operating
    point is now found and checked before its AC run, which follows the same path.
 
+Operating point missed in one mismatch sample at slow_cold (open)
+   With the benches above, ``atten`` at 20 samples found every operating point at slow_hot and
+   fast_hot (commit 378a1a5) and lost one sample at slow_cold (commit b78d279): sample 14 at
+   code 0, by plain Newton, gmin stepping and source stepping. Four attempts on that sample's
+   deck did not mend it. More gmin and source steps (100 each) failed the same way. Nodesets of
+   0.44 V on the summing nodes and 0.45 V on the outputs failed. A DC sweep of RST_N from 0 V,
+   where the reset case converges by gmin stepping, to VDD in 20 mV steps ended at SP 0.438 V,
+   OUT 0.4385 V and 0.4377 V and VCM 0.447 V, so the sample has a healthy operating point that
+   continuation reaches; but ngspice's AC analysis starts its own operating-point search afresh
+   and misses it again. A 20 ms transient operating point in 10 us steps ended in NaN. The
+   sample stays a failed one, and the ``atten`` rows stay open at slow_cold.
+
 Fold copy at unequal drain voltage
    At fast_hot the output common mode sat at 0.520 V in ``lna_gain`` (0.52 V in ``startup``,
    outside its 0.40 to 0.50 V window). The 1u/6u cascode reference held the fold nodes at
