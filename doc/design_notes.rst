@@ -672,6 +672,25 @@ Newton, with the summing nodes within 17 mV of VCM. An earlier run of commit 448
 whose operating point fell back to a transient, left the LNA dead in ``noise`` at slow_hot_bcs and
 sf_cold and found no operating point in ``lna_gain`` at fs_cold.
 
+The ``stability`` bench, which holds the LNA and both integrator OTAs, ran at the same nine
+corners at commit 834d210 (``signoff sim sweeps/crossed.toml stability``). Every loop meets its
+45 deg row; the table gives each block's worst margin in degrees, with the LNA's closed-loop
+bandwidth at 40 dB and its open-loop DC gain.
+
+==============  =======  =======  =======  ==========  ===========
+corner          LNA      int1     int2     lna_bw_khz  lna_a0_db
+==============  =======  =======  =======  ==========  ===========
+fast_hot_low    56.5     52.7     57.6     1240        88.5
+fast_cold       63.8     53.8     59.0     1746        94.2
+slow_cold_high  68.3     63.7     67.9     1331        93.0
+slow_hot_bcs    62.3     52.5     57.3     1110        88.0
+fast_hot_wcs    65.8     62.0     66.2     1136        90.2
+sf_cold         65.9     59.3     63.6     1325        90.7
+fs_cold         65.9     60.1     64.3     1322        90.8
+sf_hot          60.7     57.0     61.6     1185        90.6
+fs_hot          61.9     57.5     62.1     1178        91.5
+==============  =======  =======  =======  ==========  ===========
+
 The reset-release deck (``benches/release.sp``, the start-up bench's first case cut 1.17 us after
 release) runs the whole circuit, comparator and clock generator included, at the same nine
 corners. At commit f2ac32b it completed at eight of them, with 6.8 mV (fast_cold) to 12.8 mV
