@@ -673,7 +673,7 @@ whose operating point fell back to a transient, left the LNA dead in ``noise`` a
 sf_cold and found no operating point in ``lna_gain`` at fs_cold.
 
 The ``stability`` bench, which holds the LNA and both integrator OTAs, ran at the same nine
-corners at commit 834d210 (``signoff sim sweeps/crossed.toml stability``). Every loop meets its
+corners at commit 378a1a5 (``signoff sim sweeps/crossed.toml stability``). Every loop meets its
 45 deg row; the table gives each block's worst margin in degrees, with the LNA's closed-loop
 bandwidth at 40 dB and its open-loop DC gain.
 
