@@ -442,13 +442,82 @@ Time step too small in the whole circuit
         - 5.1 us twice
         - complete
 
-Time step too small again at slow_cold and fast_hot (open)
-   In the sign-off run of commit 448a28a, with the PMOS-pair LNA and the extracted attenuator,
-   the 2 mV bench stopped on a NaN at slow_cold at 3.07 us, 40 ns after RST_N rose, and at
-   fast_hot at 22.25 us, 1.6 ns after a CLK rise, inside the breakpoints that follow the edge.
-   The 0.15 V bench completed at all four corners and ``small`` at tt and slow_hot, each with no
-   bit error. The breakpoints therefore make a stop rarer but are no cure, and the NaN's first
-   device has not been found with a floating-point trap in these runs yet.
+NaN in the comparator when its latch resolves late
+   In the sign-off run of commit 448a28a the 2 mV bench stopped on a NaN at slow_cold at
+   3.07 us, 40 ns after RST_N rose, and at fast_hot at 22.25 us, 1.6 ns after a CLK rise. The
+   sign-off deck, cut just after the failing time, reproduces each stop (about 90 s of CPU at
+   slow_cold). Run with floating-point traps enabled (``feenableexcept(FE_INVALID)`` from a small
+   library loaded before ngspice) and under a debugger, the first invalid operation of both runs
+   is a square root of a negative number in the kit's PSP103 junction model, in a device of the
+   comparator's inverter on ``latchp`` (``xmod.xcomp.xclearbar``), at 3.066783 us and
+   22.251633 us. The step fails at that time, so this is the operation that propagates.
+
+   The Newton iterates of the failing step were read from the model's inputs on every iteration.
+   At slow_cold the second integrator had just left reset and gave the StrongARM almost no input,
+   so 1.5 ns after its clock rose the latch still sat near its metastable point (``latchp``
+   0.52 V, ``latchn`` 0.55 V). The step that followed (0.30 ns) was accepted although the latch imbalance
+   grew from 36 mV to 454 mV over it. The next step (0.38 ns) started Newton from there, and its
+   first update moved ``latchp`` to -3860 V and ``latchn`` to +1427 V. An update that size means a
+   nearly singular Jacobian: with a step near twice the latch's regeneration time constant, the
+   trapezoidal rule's capacitive term cancels the latch's negative conductance. By the 19th
+   iteration ``clearbar`` stood at -1.6e8 V, and the junction model then returned NaN. The OSDI
+   devices start every retry from the last iterate rather than from a prediction, so no shorter
+   step could recover. The fast_hot stop is the same, in the same device, 0.2 ns after the
+   comparator's clock rose, with ``clearbar`` at -1.9e15 V in the NaN iterate. Wire loads do not
+   explain it, because the latch nodes already carry theirs.
+
+   The decks set ``xtrtol=7``, which kept ngspice's usual truncation tolerance although XSPICE
+   devices are present. With ``xtrtol=1``, the value ngspice itself takes when they are present,
+   the truncation test holds the step to a fraction of the latch's time constant once its
+   imbalance starts to grow, so Newton starts close to the answer. The attempts below were run on
+   decks cut just past a stop (CPU on a machine shared with other simulations), and then on whole
+   runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Deck, corner
+        - Result
+      * - ``xtrtol=7`` (the sign-off setting of commit 448a28a)
+        - ``small`` cut at 3.5 us, slow_cold
+        - stopped at 3.0664 us, as in the sign-off run
+      * - ``xtrtol=3``
+        - ``small`` cut at 3.5 us, slow_cold
+        - stopped at 2.754 us
+      * - ``xtrtol=2``
+        - ``small`` cut at 3.5 us, slow_cold
+        - complete, 106 s
+      * - ``xtrtol=7``, ``chgtol=1e-16``
+        - ``small`` cut at 3.5 us, slow_cold
+        - complete, 131 s
+      * - Gear, ``xtrtol=7``
+        - ``small`` cut at 3.5 us, slow_cold
+        - complete, 93 s
+      * - Gear, ``xtrtol=7``
+        - whole ``small`` at tt, slow_cold, fast_hot
+        - tt complete (1711 s, 173 points a clock), slow_cold complete (1789 s, 177 points a
+          clock), fast_hot stopped at 39.25 us
+      * - Bench clock with breakpoints every 0.5 ns up to 8 ns after each rise, ``xtrtol=7``
+        - ``small`` cut at 3.5 us, slow_cold; ``small`` cut at 22.4 us, fast_hot
+        - slow_cold complete (88 s); fast_hot stopped at 9.377 us, earlier than without them
+      * - ``xtrtol=1`` (chosen)
+        - whole ``small`` at slow_cold and fast_hot (commit b12524c)
+        - slow_cold complete, 2246 s, 239 points a clock, amp_err_db +0.068, phase_err_deg
+          -4.30, no bit error; fast_hot complete, 2153 s, 233 points a clock, +0.029 dB,
+          +7.73 deg, no bit error
+      * - ``xtrtol=1`` (chosen)
+        - whole ``startup`` at tt and fast_hot (commit 1596a2d)
+        - complete and met at both, 1012 s and 1054 s, 218 and 219 points a clock
+
+   Only the strict tolerance completed every whole run it was given, so the whole-circuit decks
+   use it. It is not proof against every step sequence: at the crossed corner slow_hot_bcs the
+   reset-release deck still stops, at 3.0038 us, 3.8 ns after a CLK rise while the integrators
+   are reset and the comparator's input is exactly zero, so its latch starts from its
+   metastable point (see the crossed corners). On that deck cut at 3.3 us, ``xtrtol=1`` with
+   breakpoints every 0.5 ns up to 8 ns after each rise, Gear at ``xtrtol=1`` and ``xtrtol=1``
+   with ``chgtol=1e-16`` each completed, but none of them has been run whole at the locked
+   corners yet.
 
 Supply bench stopped while the kit-cell flip-flops resolved
    With the controller's 4,188 kit-cell MOS in the whole circuit, the ``supply`` bench stopped at
@@ -506,17 +575,67 @@ Start-up under mismatch
    rises from its zero crossing), so the reset leaves the OTA's offset at the output, not the
    offset times the noise gain. Every sample stays well inside the bench's 60 mV error window.
 
-Simulation time
-   The kit's MOS models make device evaluation about 87 % of the CPU time. ngspice cuts the
-   truncation tolerance to 1 when XSPICE devices are present unless ``xtrtol`` is set, and limits
-   the step to the print step (10 ns). An 8 us slice of the 2 mV bench at tt took 142 accepted
-   points a clock at 4.1 Newton iterations a point and 7.4 ms an iteration, on a machine shared
-   with other simulations. The modulator probe alone took 1.7 to 2.5 ms an iteration on the same
-   machine, so the front half (selector, array, LNA, bias) is about two thirds of the cost of each
-   iteration. The whole ``small`` and ``large`` runs at tt took 2870 s and 2874 s of CPU at 139 and
-   140 points a clock, against the specification's CPU budget of 12 minutes on an idle core. The breakpoints add about 40 points a
-   clock to the 98 of the first cut; removing them brought back the stops, so the cost has to come
-   from fewer devices and fewer edges in the continuously simulated circuit.
+Simulation time (open)
+   A whole-circuit run must take at most 12 minutes of CPU on an idle core. The ``small`` and
+   ``large`` runs of the sign-off of commit 448a28a took 2346 to 2523 s at 140 accepted points a
+   clock (4.0 Newton iterations a point), with ``xtrtol=7`` and eight jobs on eight cores. The
+   figures below come from the same decks, cut to a few microseconds, on a machine shared with
+   other simulations, so only ratios between them mean much.
+
+   A profile of a 2 us slice at tt puts 57 % of the CPU time in the PSP103 evaluation and 15 % in
+   the math library it calls, and 24 % in ngspice itself (matrix, capacitors, bridges). The device
+   time splits by the number of MOS in each block:
+
+   =====================================  =====
+   block                                  MOS
+   =====================================  =====
+   modulator (switches, gating, OTAs,     131
+   comparator)
+   attenuator (extracted)                 80
+   LNA                                    63
+   clock generator                        50
+   kit buffers of the top level           76
+   selector                               28
+   bias                                   12
+   =====================================  =====
+
+   Most points fall at the clock edges. Over the last 525 clocks of the 0.15 V run at tt, the
+   rising edge took 20 points a clock on its 1 ns ramp and 44 in the 4 ns after it, and the
+   falling edge 20 and 38. The rest of each clock took about 21. With ``xtrtol=1`` the 1.6 ns
+   after each edge, where the clock generator, the switches and the comparator move, takes 70 and
+   63 points a clock instead of 36 and 32 (6 us slices at tt, clocks after reset release).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Bench, corner
+        - Result
+      * - Plain PWL clock (breakpoints only at the ends of each ramp), ``xtrtol=7``
+        - ``small`` cut at 6 us, tt
+        - stopped at 2.3125 us, at a CLK rise
+      * - Reference: bench clock, ``xtrtol=7``
+        - ``small`` cut at 6 us, tt
+        - 184 s, 121 points a clock (11618 accepted, 1121 rejected)
+      * - Bench clock, ``xtrtol=1`` (the NaN cure)
+        - ``small`` cut at 6 us, tt
+        - 383 s, 203 points a clock (19535 accepted, 4831 rejected)
+      * - Plain PWL clock, ``xtrtol=1``
+        - ``small`` cut at 6 us, tt
+        - complete, 401 s, 165 points a clock (15847 accepted, 6143 rejected), so the
+          breakpoints are kept
+      * - Whole runs, ``xtrtol=7`` against ``xtrtol=1``
+        - ``small``, six to eight simulations on eight cores
+        - tt at ``xtrtol=7``: 1325 s, 139 points a clock; slow_cold and fast_hot at
+          ``xtrtol=1``: 2246 s and 2153 s, 239 and 233 points a clock
+
+   No block of the modulator, clock generator, selector or bias holds parallel devices that could
+   be merged into fingers. The extracted attenuator lists each switch of codes 6 to 8 as two or
+   three parallel devices, 16 of its 80 MOS, which merged into fingers would save about 3 % of
+   the device time. The 12-minute budget stays out of reach: the strict truncation tolerance that
+   keeps the comparator's decisions finite costs about 1.7 times the points and the CPU of a run,
+   and the device count of the continuously simulated circuit leaves no large cut without a
+   change to the circuit.
 
 Attenuator and selector
 -----------------------
@@ -696,4 +815,8 @@ release) runs the whole circuit, comparator and clock generator included, at the
 corners. At commit f2ac32b it completed at eight of them, with 6.8 mV (fast_cold) to 12.8 mV
 (fast_hot_wcs) of LNA error 1 us after release and 124 to 130 s of CPU each. At slow_hot_bcs it
 stopped with a time step too small at 2.004 us, as the supply ramp ends, which is the same kind
-of stop as those of the 2 mV bench at slow_cold and fast_hot.
+of stop as those of the 2 mV bench at slow_cold and fast_hot. With the strict truncation tolerance of the whole-circuit
+decks (commit 1596a2d) it again completed at the same eight corners, with 6.5 mV (fast_cold) to
+11.3 mV (fast_hot_wcs) of LNA error 1 us after release and 144 to 263 s of CPU each, and stopped
+at slow_hot_bcs at 3.0038 us, in reset, 3.8 ns after a CLK rise (see the NaN entry under the
+whole circuit). That stop is open.
