@@ -145,7 +145,10 @@ Operating point missed in one mismatch sample at slow_cold (open)
    OUT 0.4385 V and 0.4377 V and VCM 0.447 V, so the sample has a healthy operating point that
    continuation reaches; but ngspice's AC analysis starts its own operating-point search afresh
    and misses it again. A 20 ms transient operating point in 10 us steps ended in NaN. The
-   sample stays a failed one, and the ``atten`` rows stay open at slow_cold.
+   sample stays a failed one, and the ``atten`` rows stay open at slow_cold. In the array's own
+   configuration, whose netlist order differs, the same sample misses its operating point at
+   code 1 instead (commit 378a1a5 benches, 19 of 20 at slow_cold and 20 of 20 at the other
+   three corners).
 
 Fold copy at unequal drain voltage
    At fast_hot the output common mode sat at 0.520 V in ``lna_gain`` (0.52 V in ``startup``,

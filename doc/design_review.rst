@@ -145,7 +145,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        ``reltol=2e-3`` and ``vntol=1e-4``, chosen on modulator probes at three corners and whole runs.
      - ``small`` and ``large`` print ``bit_errors`` (bits that disagree with the second
        integrator's sign by more than 10 mV) and must complete at every corner.
-     - open: ``large`` completes at every corner and ``small`` at tt and slow_hot with no bit error; ``small`` stops on a NaN at slow_cold (3.07 us) and fast_hot (22.25 us)
+     - met at the locked corners with ``xtrtol=1``: ``small`` completes at slow_cold and fast_hot (commit b12524c) with no bit error, where ``xtrtol=7`` stopped; the reset-release deck still stops at the crossed corner slow_hot_bcs (listed)
    * - R16
      - A whole-circuit run costs 16 minutes of CPU idle and 27 loaded, so the rows need about 70
        minutes of CI on 8 cores before the other checks.
@@ -153,7 +153,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - Fewer points a clock, fewer devices in the front half, and the kit-cell controller kept out of
        the long runs (``supply`` simulates it on its own, fed with the run's bitstream).
      - Each long bench prints ``cpu_s`` and ``points_per_clock``. CI prints the sign-off time.
-     - open: a 44.8 us run takes 2,349 to 2,523 s of CPU in the sign-off run (8 jobs on 8 cores); the sign-off of both configurations took 73 minutes
+     - open: a 44.8 us run takes 2,150 to 2,250 s of CPU with ``xtrtol=1`` (six to eight simulations on eight cores), against 12 minutes
    * - R17
      - The modulator kept sampling the LNA while the LNA was reset, about 4 uA differential, which
        left 0.35 V at the LNA output at release.
@@ -162,7 +162,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        integrators are reset straight from RST_N.
      - ``startup`` prints ``out_offset_mv`` 1 us after release at every corner.
        ``make startup-mismatch`` runs it at 20 samples.
-     - met: ``out_offset_mv`` 9.1 to 16.7 mV at tt, slow_cold and slow_hot in ``startup``; the row is open for the settling at tt and fast_hot
+     - met: ``out_offset_mv`` 12.2 mV at tt and 13.5 mV at fast_hot in ``startup`` (commit 1596a2d), 7.8 to 14.1 mV in 20 samples at tt
    * - R18
      - Newton misses the LNA's operating point under mismatch, and the transient fallback leaves
        the LNA railed, because its DC loop settles in milliseconds.
@@ -171,14 +171,14 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        opposite output). Every AC bench prints the summing-node and output DC and stops on a dead
        LNA.
      - ``atten`` at 20 samples at every corner; ``cin``, ``noise``, ``lna_gain``.
-     - partly met: ``noise`` and ``lna_gain`` at every corner and ``atten`` in 20 samples at tt find the operating point directly; 21 of 80 ``atten`` samples, ``cin`` at tt and slow_hot and ``stability`` at the slow corners fail
+     - partly met: ``noise``, ``lna_gain``, ``cin`` and ``stability`` find every operating point at the four corners and at nine crossed ones; ``atten`` finds all 20 samples at tt, slow_hot and fast_hot, and misses sample 14 at slow_cold (listed)
    * - R19
      - The first cut had an NMOS input pair where a large PMOS pair is specified.
      - The circuit is not the one specified
      - PMOS pair of 2 x 800u/1u in its own well, gates at VCM, with a wide tail in moderate
        inversion.
      - ``noise``, ``stability``, ``lna_gain`` (prints ``tail_sd_v``), ``startup``.
-     - built: 13.2 to 16.3 nV/rtHz, ``tail_sd_v`` 0.205 V at slow_cold; the 20 dB range at code 8 has 34.6 deg at slow_cold, which is open
+     - met: 13.3 to 16.3 nV/rtHz and at least 55.2 deg of LNA margin at the four corners (commits b78d279 and 378a1a5)
    * - R20
      - Copies made with ``m`` share one mismatch draw, so matched arrays spread like one unit.
      - Misleading mismatch runs
@@ -210,4 +210,4 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - High
      - Fold sinks that copy a replica of the pair.
      - The pulled case of ``startup`` at every corner.
-     - partly met: the pulled case of ``startup`` settles at slow_cold (7.39 us) and slow_hot (7.96 us); at tt its error against the port stays outside 60 mV to the end of the record, and at fast_hot the output common mode sits at 0.52 V
+     - met at tt and fast_hot: the pulled case settles in 0.044 us, with the output common mode inside its window (commit 1596a2d)

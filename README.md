@@ -110,7 +110,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the attenuator from the kit's PCells into `build/layout/atten.gds` |
 | `make layout-png` | renders `doc/atten_layout.png` from that GDS |
-| `make crossed` | runs `lna_gain`, `noise` and the reset-release run of the whole circuit at nine crossed corners outside CI (`sweeps/crossed.toml`) |
+| `make crossed` | runs `lna_gain`, `noise`, `stability` and the reset-release run of the whole circuit at nine crossed corners outside CI (`sweeps/crossed.toml`) |
 | `make startup-mismatch` | reads the LNA's offset 1 us after reset release at tt in 20 mismatch samples (`sweeps/release.toml`, the start-up bench's first case cut short, about 1.5 hours of CPU) |
 
 ## Files
