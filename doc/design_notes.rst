@@ -522,6 +522,16 @@ NaN in the comparator when its latch resolves late
    with ``chgtol=1e-16`` each completed, but none of them has been run whole at the locked
    corners yet.
 
+   The strict tolerance did not hold in the sign-off run of commit 927f429 either: there the
+   2 mV bench at slow_cold stopped at 1.566 us, in reset, 3.6 ns after a CLK rise, the same
+   zero-input case, although the same bench had completed at ``xtrtol=1`` before the LNA's fold
+   reference and Miller branch changed (commit b12524c). On that deck cut at 2.0 us, breakpoints
+   every 0.5 ns up to 8 ns after each rise (46 s) and Gear (59 s), each at ``xtrtol=1``, ran
+   through. The breakpoints would add about 15 % to each run's points, and the sign-off of both
+   configurations already took about 85 minutes, so they were not taken into the sign-off. The
+   stop is listed, and the row's best figures at slow_cold are the whole runs above
+   (+0.068 dB and -4.30 deg at ``xtrtol=1``, +0.059 dB and -4.29 deg with Gear).
+
 Supply bench stopped while the kit-cell flip-flops resolved
    With the controller's 4,188 kit-cell MOS in the whole circuit, the ``supply`` bench stopped at
    0.40 us, as VDD ramped through 0.48 V, and every iteration cost about 15 times as much. The
