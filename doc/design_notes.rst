@@ -528,7 +528,7 @@ NaN in the comparator when its latch resolves late
    reference and Miller branch changed (commit b12524c). On that deck cut at 2.0 us, breakpoints
    every 0.5 ns up to 8 ns after each rise (46 s) and Gear (59 s), each at ``xtrtol=1``, ran
    through. The breakpoints would add about 15 % to each run's points, and the sign-off of both
-   configurations already took about 85 minutes, so they were not taken into the sign-off. The
+   configurations already took 71 minutes (commit 927f429), so they were not taken into the sign-off. The
    stop is listed, and the row's best figures at slow_cold are the whole runs above
    (+0.068 dB and -4.30 deg at ``xtrtol=1``, +0.059 dB and -4.29 deg with Gear).
 
