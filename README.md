@@ -21,47 +21,59 @@ hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim capacitors and rpp
 
 ## Results
 
-The figures below come from the sign-off run of commit 448a28a (`.ci/run` in a fresh clone, both
-configurations side by side on 8 cores). The attenuator is its extracted layout in every bench,
-and every other block is its schematic with estimated wire loads. "stopped" means that ngspice
-ended the run with a time step too small (a NaN) before the bench's window ended, and "no value"
-that the run stopped on a failed operating point, so the row has no figure there.
+The figures below come from the sign-off run of commit 927f429 (`.ci/run` in a fresh clone, both
+configurations side by side on 8 cores); the later commits change only the pending list and the
+documents. The attenuator is its extracted layout in every bench, and every other block is its
+schematic with estimated wire loads. "stopped" means that ngspice ended the run with a time step
+too small (a NaN) before the bench's window ended, and "no value" that a mismatch sample's
+operating point was not found, so the row has no figure there.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
-| input noise, nV/rtHz | at most 22 (stretch 17) | 14.39 | 13.21 | 16.32 | 16.20 | met, stretch met |
-| LNA gain, 40 dB range, dB | 39 to 41 | 39.96 | 39.98 | 39.95 | 39.86 | met |
-| LNA gain, 20 dB range, dB | 19 to 21 | 19.97 | 19.87 | 19.91 | 19.98 | met |
-| port capacitance spread, pF | at most 1.0 | no value | 0.116 | no value | 0.010 | open |
-| attenuator steps, largest deviation from 3 dB over 20 mismatch samples, dB | 0.3 (steps 2.7 to 3.3) | 0.027 | 0.088 in 8 samples, 12 no value | 0.026 in 13 samples, 7 no value | 0.025 in 18 samples, 2 no value | open |
-| the same on the array's own configuration (`array_steps`), dB | at most 0.3 | 0.027 | 0.071 in 6 samples | 3.01 in 13 samples | 0.025 in 18 samples | open |
-| 2 mV case, amplitude error, dB | -1.5 to 1.5 | +0.063 | stopped at 3.07 us | +0.015 | stopped at 22.25 us | met at tt, open |
-| 2 mV case, phase error, deg | -15 to 15 | -1.4 | stopped | -3.0 | stopped | met at tt, open |
-| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | -0.014 | -0.036 | -0.006 | -0.025 | met |
-| 0.15 V case, phase error, deg | -15 to 15 | -1.3 | -3.4 | -3.8 | -0.3 | met |
-| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.297 | 0.315 | 0.306 | 0.278 | met |
-| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.374 | 0.384 | 0.381 | 0.364 | met |
-| supply current, mA | at most 1.0 at tt | 0.614 | | | | met |
-| LNA phase margin, deg | at least 45 | 64.2 | no value | no value | 51.1 | open |
-| first integrator phase margin, deg | at least 45 | 57.6 | no value | no value | 52.0 | open |
-| second integrator phase margin, deg | at least 45 | 62.2 | no value | no value | 57.3 | open |
-| start-up settling, us | at most 20 | not settled in the pulled case (ramp case 5.2) | 7.39 | 7.96 | not settled (output common mode 0.52 V) | open |
+| input noise, nV/rtHz | at most 22 (stretch 17) | 14.39 | 13.28 | 16.32 | 16.15 | met, stretch met |
+| LNA gain, 40 dB range, dB | 39 to 41 | 39.96 | 39.98 | 39.95 | 39.88 | met |
+| LNA gain, 20 dB range, dB | 19 to 21 | 19.97 | 19.94 | 19.92 | 19.98 | met |
+| port capacitance spread, pF | at most 1.0 | 0.071 | 0.116 | 0.152 | 0.013 | met |
+| attenuator steps, largest deviation from 3 dB over 20 mismatch samples, dB | 0.3 (steps 2.7 to 3.3) | 0.027 | 0.026 in 19 samples, sample 14 no value | 0.026 | 0.025 | open at slow_cold |
+| the same on the array's own configuration (`array_steps`), dB | at most 0.3 | 0.027 | 0.026 in 19 samples, sample 14 no value | 0.026 | 0.025 | open at slow_cold |
+| 2 mV case, amplitude error, dB | -1.5 to 1.5 | +0.059 | stopped at 1.566 us | +0.025 | -0.004 | met at tt, open at slow_cold |
+| 2 mV case, phase error, deg | -15 to 15 | -1.19 | stopped | -2.95 | +4.76 | met at tt, open at slow_cold |
+| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | +0.027 | -0.001 | +0.005 | -0.034 | met |
+| 0.15 V case, phase error, deg | -15 to 15 | -5.84 | -3.35 | -3.75 | -1.72 | met |
+| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.292 | 0.315 | 0.314 | 0.277 | met |
+| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.372 | 0.385 | 0.384 | 0.359 | met |
+| supply current, mA | at most 1.0 at tt | 0.613 | | | | met |
+| LNA phase margin, deg | at least 45 | 65.2 | 55.2 | 66.4 | 56.5 | met |
+| first integrator phase margin, deg | at least 45 | 58.2 | 64.1 | 62.0 | 52.2 | met |
+| second integrator phase margin, deg | at least 45 | 62.8 | 67.8 | 65.8 | 57.4 | met |
+| start-up settling, us | at most 20 | 0.044 | 0.044 | 0.044 | 0.044 | met |
 | model agreement, SNDR, controller bench, flow | | | | | | not built |
 
 The attenuator's own configuration passes DRC (0 errors), LVS and the capacitance-only
 extraction (5.03 pF of wiring, 166,172 um2). The supply current is 0.580 mA of analog circuit
-and 0.033 mA of controller on kit cells. The LNA's open-loop DC gain is 91.1, 89.7, 88.1 and
-89.9 dB and its closed-loop bandwidth at 40 dB and code 0 is 1257, 1138, 932 and 1368 kHz at
-tt, slow_cold, slow_hot and fast_hot (the slow-corner figures were printed before those runs
-stopped). The summing nodes sit at 0.433 to 0.470 V with at most 0.79 nA of input-pair gate
-current, and the PMOS tail keeps 0.205 V of source-drain voltage at slow_cold.
+and 0.033 mA of controller on kit cells. The LNA's open-loop DC gain is 91.0, 90.3, 88.1 and
+90.1 dB and its closed-loop bandwidth at 40 dB and code 0 is 1257, 1132, 932 and 1366 kHz at
+tt, slow_cold, slow_hot and fast_hot. The summing nodes sit at 0.433 to 0.460 V in `lna_gain`
+with at most 0.61 nA of input-pair gate current, and the PMOS tail keeps 0.193 V of
+source-drain voltage at slow_cold. The start-up bench leaves 12.2 to 13.8 mV of LNA error
+against 100 times the port 1 us after reset release, and 7.8 to 14.1 mV in 20 mismatch samples
+at tt (`make startup-mismatch`, commit 84d3da4).
 
 Every complete whole-circuit run reports `bit_errors = 0`: no clock in the fit window has a bit
 that disagrees with the sign of the second integrator's output by more than the comparator's
 3-sigma offset of 10 mV. A non-zero count would mean that the simulator stepped across a
-comparator decision, so the fitted figures could not be trusted. The 44.8 us runs took 2,349 to
-2,523 s of CPU at 133 to 140 accepted points a clock, with 8 jobs on 8 cores. The sign-off of
-both configurations took 4,383 s (73 minutes), and the start-up runs 915 to 963 s of CPU.
+comparator decision, so the fitted figures could not be trusted. The 44.8 us runs took 2,578 to
+2,754 s of CPU at 233 to 241 accepted points a clock, with 8 jobs on 8 cores, against the
+specification's 12 minutes. The sign-off of both configurations took 4,253 s (71 minutes), and
+the start-up runs 829 to 888 s of CPU.
+
+The sign-off prints a note that an operating point of `atten`, `cin` and `stability` converged
+only by ngspice's transient fallback. In `atten`, `cin` and the LNA cases of `stability` the
+fallback is cut to 10 ps, so that its result reads as a dead LNA; each such case was retried by
+Newton with gmin stepping first, and its figure comes from that retry, except sample 14 at
+slow_cold, which has no value. The integrator loops of `stability` are settled by a 20 us
+power-up transient instead, because Newton misses their operating point at every corner, and
+their outputs and summing nodes are checked to lie within 0.1 V of 0.45 V.
 
 ## Pins
 
