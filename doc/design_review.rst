@@ -145,7 +145,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        ``reltol=2e-3`` and ``vntol=1e-4``, chosen on modulator probes at three corners and whole runs.
      - ``small`` and ``large`` print ``bit_errors`` (bits that disagree with the second
        integrator's sign by more than 10 mV) and must complete at every corner.
-     - met at the locked corners with ``xtrtol=1``: ``small`` completes at slow_cold and fast_hot (commit b12524c) with no bit error, where ``xtrtol=7`` stopped; the reset-release deck still stops at the crossed corner slow_hot_bcs (listed)
+     - partly met: with ``xtrtol=1`` every whole-circuit run of the sign-off completes with no bit error except ``small`` at slow_cold, which stops at 1.566 us in reset where the comparator's input is exactly zero (listed); the reset-release deck also stops at the crossed corner slow_hot_bcs (listed)
    * - R16
      - A whole-circuit run costs 16 minutes of CPU idle and 27 loaded, so the rows need about 70
        minutes of CI on 8 cores before the other checks.
@@ -153,7 +153,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - Fewer points a clock, fewer devices in the front half, and the kit-cell controller kept out of
        the long runs (``supply`` simulates it on its own, fed with the run's bitstream).
      - Each long bench prints ``cpu_s`` and ``points_per_clock``. CI prints the sign-off time.
-     - open: a 44.8 us run takes 2,150 to 2,250 s of CPU with ``xtrtol=1`` (six to eight simulations on eight cores), against 12 minutes
+     - open: a 44.8 us run takes 2,578 to 2,754 s of CPU with ``xtrtol=1`` in the sign-off run (8 jobs on 8 cores), against 12 minutes; the sign-off of both configurations took 71 minutes
    * - R17
      - The modulator kept sampling the LNA while the LNA was reset, about 4 uA differential, which
        left 0.35 V at the LNA output at release.
@@ -162,7 +162,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        integrators are reset straight from RST_N.
      - ``startup`` prints ``out_offset_mv`` 1 us after release at every corner.
        ``make startup-mismatch`` runs it at 20 samples.
-     - met: ``out_offset_mv`` 12.2 mV at tt and 13.5 mV at fast_hot in ``startup`` (commit 1596a2d), 7.8 to 14.1 mV in 20 samples at tt
+     - met: ``out_offset_mv`` 12.2 to 13.8 mV at the four corners in ``startup``, 7.8 to 14.1 mV in 20 samples at tt
    * - R18
      - Newton misses the LNA's operating point under mismatch, and the transient fallback leaves
        the LNA railed, because its DC loop settles in milliseconds.
@@ -210,4 +210,4 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - High
      - Fold sinks that copy a replica of the pair.
      - The pulled case of ``startup`` at every corner.
-     - met at tt and fast_hot: the pulled case settles in 0.044 us, with the output common mode inside its window (commit 1596a2d)
+     - met: the pulled case of ``startup`` settles in 0.044 us at the four corners, with the output common mode inside its window
