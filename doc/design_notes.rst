@@ -642,6 +642,10 @@ Simulation time (open)
         - tt at ``xtrtol=7``: 1325 s, 139 points a clock; slow_cold and fast_hot at
           ``xtrtol=1``: 2246 s and 2153 s, 239 and 233 points a clock
 
+   In the sign-off run of commit 927f429, with ``xtrtol=1`` and eight jobs on eight cores, the
+   44.8 us runs took 2578 to 2754 s of CPU at 233 to 241 points a clock, the start-up runs 829
+   to 888 s, and the sign-off of both configurations 71 minutes.
+
    No block of the modulator, clock generator, selector or bias holds parallel devices that could
    be merged into fingers. The extracted attenuator lists each switch of codes 6 to 8 as two or
    three parallel devices, 16 of its 80 MOS, which merged into fingers would save about 3 % of
