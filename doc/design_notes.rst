@@ -498,14 +498,14 @@ NaN in the comparator when its latch resolves late
         - ``small`` cut at 3.5 us, slow_cold
         - complete, 93 s
       * - Gear, ``xtrtol=7``
-        - whole ``small`` at tt, slow_cold, fast_hot
+        - whole ``small`` at tt, slow_cold, fast_hot (commit 33b9b1e)
         - tt complete (1711 s, 173 points a clock), slow_cold complete (1789 s, 177 points a
           clock), fast_hot stopped at 39.25 us
       * - Bench clock with breakpoints every 0.5 ns up to 8 ns after each rise, ``xtrtol=7``
         - ``small`` cut at 3.5 us, slow_cold; ``small`` cut at 22.4 us, fast_hot
         - slow_cold complete (88 s); fast_hot stopped at 9.377 us, earlier than without them
       * - ``xtrtol=1`` (chosen)
-        - whole ``small`` at slow_cold and fast_hot (commit b12524c)
+        - whole ``small`` at slow_cold and fast_hot (commit 33b9b1e with ``xtrtol=1``)
         - slow_cold complete, 2246 s, 239 points a clock, amp_err_db +0.068, phase_err_deg
           -4.30, no bit error; fast_hot complete, 2153 s, 233 points a clock, +0.029 dB,
           +7.73 deg, no bit error
@@ -525,7 +525,7 @@ NaN in the comparator when its latch resolves late
    The strict tolerance did not hold in the sign-off run of commit 927f429 either: there the
    2 mV bench at slow_cold stopped at 1.566 us, in reset, 3.6 ns after a CLK rise, the same
    zero-input case, although the same bench had completed at ``xtrtol=1`` before the LNA's fold
-   reference and Miller branch changed (commit b12524c). On that deck cut at 2.0 us, breakpoints
+   reference and Miller branch changed (commit 33b9b1e with ``xtrtol=1``). On that deck cut at 2.0 us, breakpoints
    every 0.5 ns up to 8 ns after each rise (46 s) and Gear (59 s), each at ``xtrtol=1``, ran
    through. The breakpoints would add about 15 % to each run's points, and the sign-off of both
    configurations already took 71 minutes (commit 927f429), so they were not taken into the sign-off. The
@@ -639,8 +639,8 @@ Simulation time (open)
           breakpoints are kept
       * - Whole runs, ``xtrtol=7`` against ``xtrtol=1``
         - ``small``, six to eight simulations on eight cores
-        - tt at ``xtrtol=7``: 1325 s, 139 points a clock; slow_cold and fast_hot at
-          ``xtrtol=1``: 2246 s and 2153 s, 239 and 233 points a clock
+        - tt at ``xtrtol=7`` (commit 378a1a5): 1325 s, 139 points a clock; slow_cold and fast_hot at
+          ``xtrtol=1`` (commit 33b9b1e with it): 2246 s and 2153 s, 239 and 233 points a clock
 
    In the sign-off run of commit 927f429, with ``xtrtol=1`` and eight jobs on eight cores, the
    44.8 us runs took 2578 to 2754 s of CPU at 233 to 241 points a clock, the start-up runs 829
