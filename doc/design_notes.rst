@@ -27,17 +27,17 @@ current and the attenuator switches' lift the summing node, which makes the summ
 the path's source, so the current it carries grows exponentially with the drop. The circuit
 holds no loop and no nanoamp mirror, and every current in it is a ratio of the bias current.
 
-The table gives the `lna_gain` operating point. The summing nodes stay within 50 mV of VCM
-(0.445 V at tt) at every corner.
+The table gives the `lna_gain` operating point in the sign-off run of commit 927f429. The summing
+nodes stay within 50 mV of VCM (0.445 V at tt) at every corner.
 
-=========  ==========  ==========  ===========  =========  =========
-corner     SP (V)      OUT CM (V)  tail VSD (V) Ig (nA)    g40 (dB)
-=========  ==========  ==========  ===========  =========  =========
-tt         0.444       0.468       0.383        0.23       39.97
-slow_cold  0.433       0.415       0.205        0.078      39.98
-slow_hot   0.434       0.466       0.261        0.096      39.95
-fast_hot   0.470       0.520       0.552        0.79       39.86
-=========  ==========  ==========  ===========  =========  =========
+=========  ==========  ==========  ============  =========  =========
+corner     SP (V)      OUT CM (V)  tail VSD (V)  Ig (nA)    g40 (dB)
+=========  ==========  ==========  ============  =========  =========
+tt         0.445       0.471       0.383         0.24       39.96
+slow_cold  0.445       0.464       0.193         0.084      39.98
+slow_hot   0.433       0.463       0.262         0.095      39.95
+fast_hot   0.460       0.477       0.563         0.61       39.88
+=========  ==========  ==========  ============  =========  =========
 
 PMOS pair headroom at slow_cold
    With its gates at VCM, one 800u/1u device at 60 uA needs 0.365 V of source-gate voltage at

@@ -190,7 +190,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - High, had it been chosen
      - Gates at VCM with a tail that saturates within 0.14 V at slow_cold.
      - ``lna_gain`` prints ``tail_sd_v`` at every corner.
-     - met: ``tail_sd_v`` 0.205 to 0.552 V over the corners
+     - met: ``tail_sd_v`` 0.193 to 0.563 V over the corners
    * - R22
      - A planted fault caught only by ``model_agree`` would add a 12-minute transistor run at every
        corner to CI.
