@@ -528,7 +528,7 @@ NaN in the comparator when its latch resolves late
    reference and Miller branch changed (commit 33b9b1e with ``xtrtol=1``). On that deck cut at 2.0 us, breakpoints
    every 0.5 ns up to 8 ns after each rise (46 s) and Gear (59 s), each at ``xtrtol=1``, ran
    through. The breakpoints would add about 15 % to each run's points, and the sign-off of both
-   configurations already took 71 minutes (commit 927f429), so they were not taken into the sign-off. The
+   configurations already took 53 to 71 minutes (commits eace94b and 927f429), so they were not taken into the sign-off. The
    stop is listed, and the row's best figures at slow_cold are the whole runs above
    (+0.068 dB and -4.30 deg at ``xtrtol=1``, +0.059 dB and -4.29 deg with Gear).
 
@@ -642,9 +642,10 @@ Simulation time (open)
         - tt at ``xtrtol=7`` (commit 378a1a5): 1325 s, 139 points a clock; slow_cold and fast_hot at
           ``xtrtol=1`` (commit 33b9b1e with it): 2246 s and 2153 s, 239 and 233 points a clock
 
-   In the sign-off run of commit 927f429, with ``xtrtol=1`` and eight jobs on eight cores, the
-   44.8 us runs took 2578 to 2754 s of CPU at 233 to 241 points a clock, the start-up runs 829
-   to 888 s, and the sign-off of both configurations 71 minutes.
+   In the sign-off run of commit eace94b, with ``xtrtol=1`` and eight jobs on eight cores, the
+   44.8 us runs took 1911 to 2074 s of CPU at 233 to 241 points a clock, the start-up runs 749
+   to 808 s, and the sign-off of both configurations 53 minutes. The run of commit 927f429, on a
+   machine that also ran the cut decks of the NaN entry, gave the same figures in 71 minutes.
 
    No block of the modulator, clock generator, selector or bias holds parallel devices that could
    be merged into fingers. The extracted attenuator lists each switch of codes 6 to 8 as two or

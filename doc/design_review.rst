@@ -153,7 +153,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - Fewer points a clock, fewer devices in the front half, and the kit-cell controller kept out of
        the long runs (``supply`` simulates it on its own, fed with the run's bitstream).
      - Each long bench prints ``cpu_s`` and ``points_per_clock``. CI prints the sign-off time.
-     - open: a 44.8 us run takes 2,578 to 2,754 s of CPU with ``xtrtol=1`` in the sign-off run (8 jobs on 8 cores), against 12 minutes; the sign-off of both configurations took 71 minutes
+     - open: a 44.8 us run takes 1,911 to 2,074 s of CPU with ``xtrtol=1`` in the sign-off run of commit eace94b (8 jobs on 8 cores), against 12 minutes; the sign-off of both configurations took 53 minutes
    * - R17
      - The modulator kept sampling the LNA while the LNA was reset, about 4 uA differential, which
        left 0.35 V at the LNA output at release.
