@@ -532,6 +532,13 @@ NaN in the comparator when its latch resolves late
    stop is listed, and the row's best figures at slow_cold are the whole runs above
    (+0.068 dB and -4.30 deg at ``xtrtol=1``, +0.059 dB and -4.29 deg with Gear).
 
+   The zero-input case exists only because the comparator keeps deciding while the modulator is
+   reset. A trial on the same slow_cold deck cut at 3.6 us, with the comparator's clock gated by
+   reset (a kit NAND and inverter in front of its clock pin, so that it does not clock while RST
+   is high), ran through reset and release at ``xtrtol=1`` (108 s). The gate is not in the
+   circuit: it changes the modulator's behaviour in reset and at release, so it needs the whole
+   runs at every corner first.
+
 Supply bench stopped while the kit-cell flip-flops resolved
    With the controller's 4,188 kit-cell MOS in the whole circuit, the ``supply`` bench stopped at
    0.40 us, as VDD ramped through 0.48 V, and every iteration cost about 15 times as much. The
