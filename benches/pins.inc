@@ -4,7 +4,9 @@
 .param supply_start=0
 
 * rod and tank
-.param fc=60k lrod=1.5m qrod=120
+* The tuning takes the port capacitance at code 0 and tt off, as the cin bench reports it
+* (21.30 pF in the cin run at tt of commit b78d279), as front.inc does for the AC benches.
+.param fc=60k lrod=1.5m qrod=120 cport=21.3p
 .param omega={6.283185307179586*fc}
 .param rrod={omega*lrod/qrod}
 .param ctank={1/(omega*omega*lrod)}

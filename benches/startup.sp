@@ -1,6 +1,6 @@
 * COBLIN start-up from a supply ramp, then from LNA outputs carried to the rail
 
-.param port_amp=2m cport=21.3p gain_hi=1 att_ovr=1 att_code=0 t_start=4.03u t_ramp=2u
+.param port_amp=2m gain_hi=1 att_ovr=1 att_code=0 t_start=4.03u t_ramp=2u
 .param t_again=9.5u t_pull=9.6u t_again_start=12.363u
 .include benches/pins.inc
 .include benches/transient.inc
