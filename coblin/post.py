@@ -112,6 +112,11 @@ def whole_circuit(bench, folder):
             say(f"{stage}_headroom_v", settle.headroom(outputs, vdd))
 
 
+def lna_error(wave):
+    """LNA output difference against 100 times the port voltage."""
+    return wave["lnap"] - wave["lnan"] - LNA_GAIN_40 * wave["port"]
+
+
 def release_time(wave, vdd):
     release = rising_edges(wave["time"], wave["rstn"], vdd / 2)
     if release.size != 1:
@@ -148,7 +153,7 @@ def startup_case(wave, vdd):
     release = release_time(wave, vdd)
     instants = sampling_instants(wave, release, vdd)
     lna_difference = wave["lnap"] - wave["lnan"]
-    error = lna_difference - LNA_GAIN_40 * wave["port"]
+    error = lna_error(wave)
     lna_signals = {
         "lnap": wave["lnap"],
         "lnan": wave["lnan"],
@@ -220,8 +225,8 @@ def release(folder):
     vdd = supply_volts()
     times = wave["time"]
     released = release_time(wave, vdd)
-    error = wave["lnap"] - wave["lnan"] - LNA_GAIN_40 * wave["port"]
-    offset = offset_after_release(times, error, sampling_instants(wave, released, vdd), released)
+    offset = offset_after_release(times, lna_error(wave), sampling_instants(wave, released, vdd),
+                                  released)
     say("out_offset_mv", 1e3 * offset)
     say("cpu_s", cpu_seconds(folder))
 
