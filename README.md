@@ -21,10 +21,9 @@ hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim capacitors and rpp
 
 ## Results
 
-The figures below come from the sign-off run of commit eace94b (`.ci/run` in a fresh clone with an
+The figures below come from the sign-off run of commit bf38f88 (`.ci/run` in a fresh clone with an
 empty HOME, both configurations side by side on 8 cores), which ended SIGNOFF OPEN on both; the
-later commits change only the documents and the pending list's wording. The run of commit 927f429
-gave the same figures. The attenuator is its extracted layout in every bench, and every other block is its
+later commits change only documents. The runs of commits 927f429 and eace94b gave the same figures. The attenuator is its extracted layout in every bench, and every other block is its
 schematic with estimated wire loads. "stopped" means that ngspice ended the run with a time step
 too small (a NaN) before the bench's window ended, and "no value" that a mismatch sample's
 operating point was not found, so the row has no figure there.
@@ -63,10 +62,10 @@ at tt (`make startup-mismatch`, commit 84d3da4).
 Every complete whole-circuit run reports `bit_errors = 0`: no clock in the fit window has a bit
 that disagrees with the sign of the second integrator's output by more than the comparator's
 3-sigma offset of 10 mV. A non-zero count would mean that the simulator stepped across a
-comparator decision, so the fitted figures could not be trusted. The 44.8 us runs took 1,911 to
-2,074 s of CPU at 233 to 241 accepted points a clock, with 8 jobs on 8 cores, against the
-specification's 12 minutes. The sign-off of both configurations took 3,170 s (53 minutes), and
-the start-up runs 749 to 808 s of CPU.
+comparator decision, so the fitted figures could not be trusted. The 44.8 us runs took 1,646 to
+1,821 s of CPU at 233 to 241 accepted points a clock, with 8 jobs on 8 cores, against the
+specification's 12 minutes. The sign-off of both configurations took 2,887 s (48 minutes), and
+the start-up runs 747 to 809 s of CPU.
 
 The sign-off prints a note that an operating point of `atten`, `cin` and `stability` converged
 only by ngspice's transient fallback. In `atten`, `cin` and the LNA cases of `stability` the
