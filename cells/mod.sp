@@ -107,7 +107,12 @@ xreset2np sum2p rstbar out2n vdd sg13_lv_pmos w=4u l=0.13u   ; matches xreset2pp
 xota2 sum2p sum2n out2p out2n vcm ib2 vdd vss int_ota2
 
 * quantizer
-xcomp out2p out2n pc bs vdd vss comp
+* The comparator is not clocked while the integrators are reset: its inputs are shorted then, so
+* each decision would start from the latch's metastable point and give a bit of noise. BS holds
+* its last value until the first clock after the reset.
+xpcgatebar pcgatebar pc rstbar vdd vss sg13g2_nand2_1  ; smallest NAND, one gate load on the clock line
+xpcgate pcgate pcgatebar vdd vss sg13g2_inv_1           ; restores the clock's sense, drives one inverter
+xcomp out2p out2n pcgate bs vdd vss comp
 
 * wire loads
 cwiresum1p sum1p vss 6f   ; 60 um
@@ -136,6 +141,8 @@ cwirebs bs vss 20f  ; 200 um
 cwiretake1 take1 vss 10f  ; 100 um
 cwiretake1bar take1bar vss 10f  ; 100 um
 cwirepc pc vss 20f  ; 200 um
+cwirepcgatebar pcgatebar vss 1f  ; 10 um, beside the comparator
+cwirepcgate pcgate vss 1f  ; 10 um, beside the comparator
 cwirerst rst vss 20f  ; 200 um
 cwirerstbar rstbar vss 10f  ; 100 um
 
