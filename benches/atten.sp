@@ -45,6 +45,30 @@ while code < 9
       optran 0 1 1 1e-12 1e-11 0
     end
     if attempt = 2
+      echo "atten: code $&code, operating point missed, retrying with every start at VCM"
+      alterparam start_sum = 0.45
+      alterparam start_out = 0.45
+      alterparam start_first = 0.45
+      alterparam start_fold = 0.45
+      alterparam start_tail = 0.45
+      alterparam start_cm = 0.45
+      alterparam start_tap = 0.45
+      alterparam start_gate = 0.45
+      reset
+      optran 1 1 1 1e-12 1e-11 0
+
+      * Clear the lines of this code again, since reset restored them
+      let group = 9 - code
+      while group < 9
+        alter vt$&group dc = 0
+        let group = group + 1
+      end
+    end
+    if attempt = 3
+      echo "atten: code $&code, operating point missed, retrying with gmin stepping first"
+      optran 0 1 1 1e-12 1e-11 0
+    end
+    if attempt = 4
       echo "Error: the LNA is dead at its operating point, code $&code"
       quit 1
     end
