@@ -16,6 +16,11 @@ vgate_n sn gate_n 0
 xota gate_p gate_n outp outn vcm ib_lna gainhi rstn vdd 0 lna_ota
 xnetwork sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_network
 
+* Start the references at their own levels
+* Without these node sets the second start missed a mismatch sample at slow_cold, whose bias
+* fell to its zero-current state.
+.nodeset v(vcm)=0.45 v(refp)=0.7 v(refn)=0.2
+
 .control
 set num_threads=1
 
@@ -85,6 +90,7 @@ while code < 9
     let dead = abs(levels[2] - levels[3]) gt 0.1
     let dead = dead or (abs(levels[0] - levels[4]) gt 0.1) or (abs(levels[1] - levels[4]) gt 0.1)
     let dead = dead or (abs(out_cm - levels[4]) gt 0.1)
+    let dead = dead or (abs(levels[4] - 0.45) gt 0.05)
     let attempt = attempt + 1
   end
   let sum_off = abs(levels[0] - levels[4])
@@ -114,6 +120,16 @@ while code < 9
   * Take OUT over the port voltage at ANT0P and ANT0N
   ac lin 1 60k 60k
   let gain[code] = mag((v(outp) - v(outn)) / (v(ant0p) - v(ant0n)))
+
+  * Check that the AC analysis used the operating point checked above
+  setplot previous
+  let moved = 1
+  let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
+  let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
+  if moved > 1e-3
+    echo "Error: the AC analysis used another operating point"
+    quit 1
+  end
   setplot const
   let this = gain[code]
   echo "atten: code $&code, gain $&this"

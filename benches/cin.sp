@@ -59,6 +59,7 @@ while code < 9
     let dead = abs(levels[2] - levels[3]) gt 0.1
     let dead = dead or (abs(levels[0] - levels[4]) gt 0.1) or (abs(levels[1] - levels[4]) gt 0.1)
     let dead = dead or (abs(out_cm - levels[4]) gt 0.1)
+    let dead = dead or (abs(levels[4] - 0.45) gt 0.05)
     let attempt = attempt + 1
   end
   let sum_off = abs(levels[0] - levels[4])
@@ -88,6 +89,16 @@ while code < 9
   * Read the capacitance from the source current
   ac lin 1 60k 60k
   let cpf[code] = 1e12 * imag(-i(vport)) / (2*3.14159265*60k)
+
+  * Check that the AC analysis used the operating point checked above
+  setplot previous
+  let moved = 1
+  let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
+  let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
+  if moved > 1e-3
+    echo "Error: the AC analysis used another operating point"
+    quit 1
+  end
   setplot const
   let this = cpf[code]
   echo "cin: code $&code, $&this pF"

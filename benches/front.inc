@@ -72,11 +72,10 @@ xsample_nn outn vdd held_n 0 sg13_lv_nmos w=2u l=0.13u
 xsample_pn outn 0 held_n vdd sg13_lv_pmos w=4u l=0.13u
 xsample_cn held_n vcm cap_cmim w=18.3u l=18.3u
 
-* Start Newton from the LNA's levels at tt, with the references at their own levels. When the
-* first Newton run fails, gmin stepping continues from its last iterate, which reached the
-* operating point at the slow corners where gmin stepping from the node sets alone did not. A
-* bench can move every start to VCM (alterparam, then reset) and try again.
-.nodeset v(vcm)=0.45 v(refp)=0.7 v(refn)=0.2
+* Start Newton from the LNA's levels at tt. When the first Newton run fails, gmin stepping
+* continues from its last iterate, which reached the operating point at the slow corners where
+* gmin stepping from the node sets alone did not. A bench can move every start to VCM
+* (alterparam, then reset) and try again.
 .param start_sum=0.414 start_out=0.421 start_first=0.78 start_fold=0.309
 .param start_tail=0.786 start_cm=0.355 start_tap=0.407 start_gate=0.133
 .nodeset v(sp)={start_sum} v(sn)={start_sum} v(outp)={start_out} v(outn)={start_out}
@@ -89,3 +88,6 @@ xsample_cn held_n vcm cap_cmim w=18.3u l=18.3u
 * Give every node 1 Tohm to ground, so that a node held only by a gate or a switch's leakage
 * still has a DC path while the operating point is searched.
 .option rshunt=1e12
+
+* Keep the operating point of every AC and noise analysis, so that a bench can check it
+.option keepopinfo

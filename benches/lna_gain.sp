@@ -58,6 +58,7 @@ while range < 2
     let dead = abs(levels[2] - levels[3]) gt 0.1
     let dead = dead or (abs(levels[0] - levels[4]) gt 0.1) or (abs(levels[1] - levels[4]) gt 0.1)
     let dead = dead or (abs(out_cm - levels[4]) gt 0.1)
+    let dead = dead or (abs(levels[4] - 0.45) gt 0.05)
     let attempt = attempt + 1
   end
 
@@ -93,6 +94,16 @@ while range < 2
     meas ac g40_db find gain at=60k
   else
     meas ac g20_db find gain at=60k
+  end
+
+  * Check that the AC analysis used the operating point checked above
+  setplot previous
+  let moved = 1
+  let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
+  let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
+  if moved > 1e-3
+    echo "Error: the AC analysis used another operating point"
+    quit 1
   end
   setplot const
   optran 1 1 1 1e-12 1e-11 0

@@ -53,6 +53,7 @@ while dead
   let dead = abs(levels[2] - levels[3]) gt 0.1
   let dead = dead or (abs(levels[0] - levels[4]) gt 0.1) or (abs(levels[1] - levels[4]) gt 0.1)
   let dead = dead or (abs(out_cm - levels[4]) gt 0.1)
+  let dead = dead or (abs(levels[4] - 0.45) gt 0.05)
   let attempt = attempt + 1
 end
 let sp_dc = levels[0]
@@ -84,12 +85,34 @@ alter lrod0 = 1.5e-3
 alter ctune0 = $&ctuned
 echo "noise: tuning capacitor set"
 
+* Check that the AC analysis used the operating point checked above
+setplot previous
+let moved = 1
+let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
+let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
+if moved > 1e-3
+  echo "Error: the AC analysis used another operating point"
+  quit 1
+end
+setplot const
+
 * Measure the gain from the port
 ac lin 1 60k 60k
 let gport = mag((v(outp) - v(outn))/(v(ant0p) - v(ant0n)))
 let gport_db = db(gport)
 echo "gport_db = $&gport_db"
 set gplot = $curplot
+
+* Check that the AC analysis used the operating point checked above
+setplot previous
+let moved = 1
+let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
+let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
+if moved > 1e-3
+  echo "Error: the AC analysis used another operating point"
+  quit 1
+end
+setplot const
 
 * Refer the output noise to the port
 echo "noise: 40 dB range, code 0"
@@ -102,5 +125,15 @@ let vn = onoise_60k/{$gplot}.gport*1e9
 let onoise_uv = onoise_60k*1e6
 echo "onoise_uv = $&onoise_uv"
 echo "vn_nv = $&vn"
+
+* Check that the noise analysis used the operating point checked above
+setplot previous
+let moved = 1
+let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
+let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
+if moved > 1e-3
+  echo "Error: the noise analysis used another operating point"
+  quit 1
+end
 .endc
 .end

@@ -229,6 +229,7 @@ foreach case 40_c0 40_c1 40_c2 40_c3 40_c4 40_c5 40_c6 40_c7 40_c8 20_c0 20_c1 2
     let dead = abs(levels[2] - levels[3]) gt 0.1
     let dead = dead or (abs(levels[0] - levels[4]) gt 0.1) or (abs(levels[1] - levels[4]) gt 0.1)
     let dead = dead or (abs(out_cm - levels[4]) gt 0.1)
+    let dead = dead or (abs(levels[4] - 0.45) gt 0.05)
     let attempt = attempt + 1
   end
   let sp_mv = (levels[0] - levels[4])*1e3
@@ -253,6 +254,17 @@ foreach case 40_c0 40_c1 40_c2 40_c3 40_c4 40_c5 40_c6 40_c7 40_c8 20_c0 20_c1 2
       meas ac fbw when gain=g60-3 fall=last
       let bw_khz = fbw/1e3
       echo "lna_bw_khz = $&bw_khz"
+
+      * Check that the AC analysis used the operating point checked above
+      setplot previous
+      let moved = 1
+      let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
+      let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
+      if moved > 1e-3
+        echo "Error: the AC analysis used another operating point"
+        quit 1
+      end
+
       alter iport acmag = 0
       setplot const
     end
@@ -267,6 +279,16 @@ foreach case 40_c0 40_c1 40_c2 40_c3 40_c4 40_c5 40_c6 40_c7 40_c8 20_c0 20_c1 2
     alter iline_shunt acmag = 0
     ac dec 10 1 1g
     set vplot = $curplot
+
+    * Check that the AC analysis used the operating point checked above
+    setplot previous
+    let moved = 1
+    let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
+    let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
+    if moved > 1e-3
+      echo "Error: the AC analysis used another operating point"
+      quit 1
+    end
 
     * Inject current at the same places
     alter vprobe_p acmag = 0
@@ -301,6 +323,16 @@ foreach case 40_c0 40_c1 40_c2 40_c3 40_c4 40_c5 40_c6 40_c7 40_c8 20_c0 20_c1 2
     wrdata loop_lna_dm_{$case}.txt t
     let t = t_cm
     wrdata loop_lna_cm_{$case}.txt t
+
+    * Check that the AC analysis used the operating point checked above
+    setplot previous
+    let moved = 1
+    let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
+    let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
+    if moved > 1e-3
+      echo "Error: the AC analysis used another operating point"
+      quit 1
+    end
   end
   setplot const
   optran 1 1 1 1e-12 1e-11 0

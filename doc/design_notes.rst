@@ -135,20 +135,36 @@ Transient fallback passed as an operating point
    spread of 0.116 pF, because it checked the levels at code 0 only. Each code's operating
    point is now found and checked before its AC run, which follows the same path.
 
-Operating point missed in one mismatch sample at slow_cold (open)
+Operating point missed in one mismatch sample at slow_cold
    With the benches above, ``atten`` at 20 samples found every operating point at slow_hot and
    fast_hot (commit 378a1a5) and lost one sample at slow_cold (commit b78d279): sample 14 at
-   code 0, by plain Newton, gmin stepping and source stepping. Four attempts on that sample's
-   deck did not mend it. More gmin and source steps (100 each) failed the same way. Nodesets of
+   code 0, by plain Newton, gmin stepping and source stepping. In the array's own
+   configuration, whose netlist order differs, the same sample missed its operating point at
+   code 1 instead. More gmin and source steps (100 each) failed the same way. Node sets of
    0.44 V on the summing nodes and 0.45 V on the outputs failed. A DC sweep of RST_N from 0 V,
    where the reset case converges by gmin stepping, to VDD in 20 mV steps ended at SP 0.438 V,
    OUT 0.4385 V and 0.4377 V and VCM 0.447 V, so the sample has a healthy operating point that
    continuation reaches; but ngspice's AC analysis starts its own operating-point search afresh
-   and misses it again. A 20 ms transient operating point in 10 us steps ended in NaN. The
-   sample stays a failed one, and the ``atten`` rows stay open at slow_cold. In the array's own
-   configuration, whose netlist order differs, the same sample misses its operating point at
-   code 1 instead (commit 378a1a5 benches, 19 of 20 at slow_cold and 20 of 20 at the other
-   three corners).
+   and misses it again. A 20 ms transient operating point in 10 us steps ended in NaN.
+
+   The start decides, not the circuit. With node sets on every node at the levels that the
+   sweep of RST_N reached, plain Newton converged at once, and node sets on the LNA and the bias
+   (61 nodes) were enough for code 1 in the array's configuration. Node sets on the LNA alone
+   were not: the bias then fell to its zero-current state, with VCM at 16 mV. Moving the bench's
+   node sets from the levels of tt to VCM on every LNA node, with VCM, REFP and REFN at their
+   own levels, found sample 14 in both configurations but lost sample 10 at code 0 in the
+   array's, which the levels of tt find. Any one start leaves some sample whose Newton path goes
+   astray.
+
+   The bench therefore tries two starts. The node sets are parameters, and when the levels of
+   tt fail by plain Newton and by gmin stepping, ``atten`` moves every start to VCM with
+   ``alterparam``, resets the circuit, clears the code's lines again and repeats both searches.
+   A reset run gives the same operating point as a fresh one to 11 digits, so the mismatch
+   sample is kept. VCM, REFP and REFN now carry node sets in every AC bench. With these benches
+   (commit e508092, one configuration and corner at a time) ``atten`` found every operating
+   point in 20 samples at the four corners in both configurations. Sample 14 at slow_cold took
+   the second start at code 1 in the main configuration, and the steps read 2.978 to 3.027 dB,
+   the largest deviation from 3 dB 0.027 dB at tt.
 
 Fold copy at unequal drain voltage
    At fast_hot the output common mode sat at 0.520 V in ``lna_gain`` (0.52 V in ``startup``,
@@ -514,30 +530,31 @@ NaN in the comparator when its latch resolves late
         - complete and met at both, 1012 s and 1054 s, 218 and 219 points a clock
 
    Only the strict tolerance completed every whole run it was given, so the whole-circuit decks
-   use it. It is not proof against every step sequence: at the crossed corner slow_hot_bcs the
-   reset-release deck still stops, at 3.0038 us, 3.8 ns after a CLK rise while the integrators
-   are reset and the comparator's input is exactly zero, so its latch starts from its
-   metastable point (see the crossed corners). On that deck cut at 3.3 us, ``xtrtol=1`` with
-   breakpoints every 0.5 ns up to 8 ns after each rise, Gear at ``xtrtol=1`` and ``xtrtol=1``
-   with ``chgtol=1e-16`` each completed, but none of them has been run whole at the locked
-   corners yet.
-
-   The strict tolerance did not hold in the sign-off run of commit 927f429 either: there the
-   2 mV bench at slow_cold stopped at 1.566 us, in reset, 3.6 ns after a CLK rise, the same
-   zero-input case, although the same bench had completed at ``xtrtol=1`` before the LNA's fold
-   reference and Miller branch changed (commit 33b9b1e with ``xtrtol=1``). On that deck cut at 2.0 us, breakpoints
+   use it. It was not proof against every step sequence. At the crossed corner slow_hot_bcs the
+   reset-release deck stopped at 3.0038 us, 3.8 ns after a CLK rise while the integrators were
+   reset and the comparator's input was exactly zero, so its latch started from its metastable
+   point. On that deck cut at 3.3 us, ``xtrtol=1`` with breakpoints every 0.5 ns up to 8 ns
+   after each rise, Gear at ``xtrtol=1`` and ``xtrtol=1`` with ``chgtol=1e-16`` each completed.
+   In the sign-off run of commit 927f429 the 2 mV bench at slow_cold stopped at 1.566 us, in
+   reset, 3.6 ns after a CLK rise, the same zero-input case, although the same bench had
+   completed at ``xtrtol=1`` before the LNA's fold reference and Miller branch changed (commit
+   33b9b1e with ``xtrtol=1``, +0.068 dB and -4.30 deg). On that deck cut at 2.0 us, breakpoints
    every 0.5 ns up to 8 ns after each rise (46 s) and Gear (59 s), each at ``xtrtol=1``, ran
-   through. The breakpoints would add about 15 % to each run's points, and the sign-off of both
-   configurations already took 53 to 71 minutes (commits eace94b and 927f429), so they were not taken into the sign-off. The
-   stop is listed, and the row's best figures at slow_cold are the whole runs above
-   (+0.068 dB and -4.30 deg at ``xtrtol=1``, +0.059 dB and -4.29 deg with Gear).
+   through, but the breakpoints would add about 15 % to each run's points.
 
-   The zero-input case exists only because the comparator keeps deciding while the modulator is
-   reset. A trial on the same slow_cold deck cut at 3.6 us, with the comparator's clock gated by
-   reset (a kit NAND and inverter in front of its clock pin, so that it does not clock while RST
-   is high), ran through reset and release at ``xtrtol=1`` (108 s). The gate is not in the
-   circuit: it changes the modulator's behaviour in reset and at release, so it needs the whole
-   runs at every corner first.
+   The zero-input case exists only because the comparator kept deciding while the integrators
+   were reset, each decision starting from the latch's metastable point and giving a bit of
+   noise. A trial on the same slow_cold deck cut at 3.6 us, with the comparator's clock gated by
+   reset, ran through reset and release at ``xtrtol=1`` (108 s). The modulator now gates the
+   comparator's clock with the integrators' reset (a kit NAND and inverter in front of its clock
+   pin), so BS holds its last bit while they are reset, at power-up and for the two clocks after
+   a step up. Every whole run of ``small`` and ``large`` then completed at the four corners
+   with no bit error (commit 6aaa5cf, one bench and corner at a time), ``startup`` completed
+   and met its row at the four corners, and the reset-release deck completed at the nine
+   crossed ones. The 2 mV run at
+   slow_cold gave +0.070 dB and -4.51 deg, and against the sign-off run of commit
+   bf38f88 the other figures moved by at most 0.006 dB in amplitude, 0.03 deg in phase and 6 mV
+   in integrator swing.
 
 Supply bench stopped while the kit-cell flip-flops resolved
    With the controller's 4,188 kit-cell MOS in the whole circuit, the ``supply`` bench stopped at
@@ -844,4 +861,6 @@ of stop as those of the 2 mV bench at slow_cold and fast_hot. With the strict tr
 decks (commit 1596a2d) it again completed at the same eight corners, with 6.5 mV (fast_cold) to
 11.3 mV (fast_hot_wcs) of LNA error 1 us after release and 144 to 263 s of CPU each, and stopped
 at slow_hot_bcs at 3.0038 us, in reset, 3.8 ns after a CLK rise (see the NaN entry under the
-whole circuit). That stop is open.
+whole circuit). With the comparator's clock gated by the integrators' reset (commit 6aaa5cf)
+the deck completed at all nine corners, with 6.5 mV (fast_cold) to 11.3 mV (fast_hot_wcs) of
+LNA error 1 us after release, 10.9 mV at slow_hot_bcs, and 121 to 140 s of CPU each.
