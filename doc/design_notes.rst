@@ -160,11 +160,28 @@ Operating point missed in one mismatch sample at slow_cold
    tt fail by plain Newton and by gmin stepping, ``atten`` moves every start to VCM with
    ``alterparam``, resets the circuit, clears the code's lines again and repeats both searches.
    A reset run gives the same operating point as a fresh one to 11 digits, so the mismatch
-   sample is kept. VCM, REFP and REFN now carry node sets in every AC bench. With these benches
-   (commit e508092, one configuration and corner at a time) ``atten`` found every operating
-   point in 20 samples at the four corners in both configurations. Sample 14 at slow_cold took
-   the second start at code 1 in the main configuration, and the steps read 2.978 to 3.027 dB,
-   the largest deviation from 3 dB 0.027 dB at tt.
+   sample is kept. VCM, REFP and REFN carry node sets at their own levels in ``atten``. With
+   these benches (commit e508092, one configuration and corner at a time) ``atten`` found every
+   operating point in 20 samples at the four corners in both configurations. Sample 14 at
+   slow_cold took the second start at code 1 in the main configuration, and the steps read
+   2.978 to 3.027 dB, the largest deviation from 3 dB 0.027 dB at tt.
+
+   In that commit the node sets on the references stood in every AC bench, and two crossed
+   corners then went wrong. ``stability`` at slow_cold_high read a loop gain starting at
+   -129 deg. ``lna_gain`` at slow_hot_bcs printed levels from an operating point where the bias
+   had fallen and taken VCM to 0.09 V, with SP, SN and OUT within 0.1 V of it, so its checks,
+   which compare the LNA's levels with VCM, passed it. The node sets on the references are now
+   in ``atten`` alone, and every AC bench also rejects an operating point whose VCM lies more
+   than 50 mV from 0.45 V. The same ``lna_gain`` run showed that ngspice's AC analysis repeats
+   the operating-point search from its own state: the checked ``op`` run had fallen back to a
+   transient, while the AC's search converged by gmin stepping and gave 39.95 dB, so the checks
+   had read the ``op`` run and not the operating point that the AC analysis used. Every AC and
+   noise analysis of the front end's benches now keeps its operating point (``keepopinfo``), and
+   the bench stops when that operating point's summing nodes and outputs differ from the checked
+   ``op`` run by more than 1 mV in sum. The integrator loops of ``stability``, which a transient
+   settles, are not compared that way. With the check (commit ec3ebce), ``atten``, ``cin``,
+   ``noise``, ``lna_gain`` and ``stability`` met every row at the four corners, ``atten`` in 20
+   samples.
 
 Fold copy at unequal drain voltage
    At fast_hot the output common mode sat at 0.520 V in ``lna_gain`` (0.52 V in ``startup``,
@@ -611,6 +628,8 @@ Start-up under mismatch
    signal path's own error 1 us after release (the high-pass corner's phase lead on a port that
    rises from its zero crossing), so the reset leaves the OTA's offset at the output, not the
    offset times the noise gain. Every sample stays well inside the bench's 60 mV error window.
+   With the comparator's clock gated in reset (commit e508092) the same 20 samples read 6.6 to
+   14.2 mV (mean 10.0 mV, standard deviation 2.1 mV) at 97 to 113 s of CPU each.
 
 Simulation time (open)
    A whole-circuit run must take at most 12 minutes of CPU on an idle core. The ``small`` and
@@ -851,6 +870,21 @@ fs_cold         65.9     60.1     64.3     1322        90.8
 sf_hot          60.7     57.0     61.6     1185        90.6
 fs_hot          61.9     57.5     62.1     1178        91.5
 ==============  =======  =======  =======  ==========  ===========
+
+With the benches of commit ec3ebce, which compare the operating point of every AC analysis
+with the checked one, ``lna_gain`` and ``noise`` gave the figures of the first table again at
+all nine corners, and ``stability`` met every row at eight of them and gave no
+margin at slow_cold_high. There the LNA's differential loop gain in the 40 dB case at code 0
+started at -123 deg at 1 Hz, which the margin reader rejects as positive feedback, while the
+benches of commit 3f3850b read -17.8 deg for the same case from an operating point whose
+summing nodes lay 4 uV away. Above 100 Hz the two loop gains agree within 1 %. Below it the
+loop gain at this corner follows the DC path's subthreshold conductance and the 1 Tohm node
+shunts, so it moves with microvolts of the operating point. A sweep started
+at 0.01 Hz read 0 deg at DC in the other 21 cases of that corner, with DC loop gains from
+1.7e3 to 4.0e4 for cases that differ only in the attenuator's code, and -179 deg in the failing
+one. The sweep start stays at 1 Hz, and the case is open: whether the LNA has a second
+operating point near that one at slow_cold_high, and how the low-frequency loop gain should be
+read there, are not settled.
 
 The reset-release deck (``benches/release.sp``, the start-up bench's first case cut 1.17 us after
 release) runs the whole circuit, comparator and clock generator included, at the same nine

@@ -71,7 +71,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - Reset shorts each Cf, so the OTA is in unity feedback and keeps only its own offset.
      - ``startup`` prints ``out_offset_mv`` 1 us after release at every corner. ``make
        startup-mismatch`` reads it at tt in 20 mismatch samples, outside CI.
-     - met at tt under mismatch: 7.8 to 14.1 mV in 20 samples (commit 84d3da4)
+     - met at tt under mismatch: 6.6 to 14.2 mV in 20 samples (commit e508092)
    * - R7
      - The LNA's current and its input capacitance were inconsistent, so its closed-loop bandwidth
        and phase margin were lower than budgeted.
@@ -162,7 +162,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        integrators are reset straight from RST_N.
      - ``startup`` prints ``out_offset_mv`` 1 us after release at every corner.
        ``make startup-mismatch`` runs it at 20 samples.
-     - met: ``out_offset_mv`` 12.2 to 13.8 mV at the four corners in ``startup``, 7.8 to 14.1 mV in 20 samples at tt
+     - met: ``out_offset_mv`` 12.2 to 13.8 mV at the four corners in ``startup``, 6.6 to 14.2 mV in 20 samples at tt (commit e508092)
    * - R18
      - Newton misses the LNA's operating point under mismatch, and the transient fallback leaves
        the LNA railed, because its DC loop settles in milliseconds.
@@ -204,7 +204,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - Medium
      - Damping by a series R and C across the first-stage outputs, which keeps the DC gain.
      - The offset 1 us after release at 20 samples at tt (``make startup-mismatch``).
-     - met at tt under mismatch: 7.8 to 14.1 mV in 20 samples (commit 84d3da4)
+     - met at tt under mismatch: 6.6 to 14.2 mV in 20 samples (commit e508092)
    * - R24
      - Outputs carried to VDD in reset pull the PMOS pair's gates up and turn the pair off.
      - High

@@ -56,8 +56,8 @@ and 0.033 mA of controller on kit cells. The LNA's open-loop DC gain is 91.0, 90
 tt, slow_cold, slow_hot and fast_hot. The summing nodes sit at 0.433 to 0.460 V in `lna_gain`
 with at most 0.61 nA of input-pair gate current, and the PMOS tail keeps 0.193 V of
 source-drain voltage at slow_cold. The start-up bench leaves 12.2 to 13.8 mV of LNA error
-against 100 times the port 1 us after reset release, and 7.8 to 14.1 mV in 20 mismatch samples
-at tt (`make startup-mismatch`, commit 84d3da4).
+against 100 times the port 1 us after reset release, and 6.6 to 14.2 mV in 20 mismatch samples
+at tt (`make startup-mismatch`, commit e508092).
 
 Every complete whole-circuit run reports `bit_errors = 0`: no clock in the fit window has a bit
 that disagrees with the sign of the second integrator's output by more than the comparator's
@@ -89,7 +89,7 @@ their outputs and summing nodes are checked to lie within 0.1 V of 0.45 V.
 | GAIN_HI | input | 1 gives 40 dB, 0 gives 20 dB |
 | ATT_OVR | input | 1 takes the attenuation from ATT instead of the controller |
 | ATT[3:0] | input | attenuation code 0 to 8 (0 to 24 dB), 9 to 15 act as 8 |
-| BS | output | bitstream, 1 means the input is above the DAC level |
+| BS | output | bitstream, 1 means the input is above the DAC level; holds its last bit while the integrators are reset |
 | OVLD | output | high while an overload was seen in the last 2^20 clocks |
 
 ## Getting started
