@@ -631,7 +631,7 @@ Start-up under mismatch
    With the comparator's clock gated in reset (commit e508092) the same 20 samples read 6.6 to
    14.2 mV (mean 10.0 mV, standard deviation 2.1 mV) at 97 to 113 s of CPU each.
 
-Simulation time (open)
+Simulation time (out of reach)
    A whole-circuit run must take at most 12 minutes of CPU on an idle core. The ``small`` and
    ``large`` runs of the sign-off of commit 448a28a took 2346 to 2523 s at 140 accepted points a
    clock (4.0 Newton iterations a point), with ``xtrtol=7`` and eight jobs on eight cores. The
@@ -697,6 +697,14 @@ Simulation time (open)
    keeps the comparator's decisions finite costs about 1.7 times the points and the CPU of a run,
    and the device count of the continuously simulated circuit leaves no large cut without a
    change to the circuit.
+
+   Three kinds of attempt are recorded above and under the NaN entry: a clock without the extra
+   breakpoints, the loose truncation tolerance, and Gear integration. Each either stopped a whole
+   run on a NaN or left it above 12 minutes. The best whole run took 1325 s (tt, ``xtrtol=7``,
+   which stops at slow_cold and fast_hot). In the sign-off run of commit b4b0d93, with the
+   comparator's clock gated in reset, the 44.8 us runs took 1642 to 1766 s at 235 to 243 points
+   a clock, the start-up runs 634 to 666 s, and the sign-off of both configurations 47 minutes.
+   The row stays listed as unmet with those figures.
 
 Attenuator and selector
 -----------------------

@@ -56,7 +56,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        supply bench starts from the reset operating point and averages 32 clocks after 3 us.
      - ``small``, ``large``, ``startup`` and ``supply`` print ``cpu_s``; CI prints the time of the
        whole run.
-     - open: each whole-circuit run takes 23 to 26 minutes of CPU
+     - open, out of reach with R16 (listed): each 44.8 us run takes 1,642 to 1,766 s of CPU in the sign-off run of commit b4b0d93; the sign-off of both configurations took 47 minutes
    * - R5
      - The thin-oxide input pair draws up to 1 nA of gate current, which a pseudo-resistor cannot
        carry. The summing nodes drift to 0.7 to 0.8 V and the gain collapses at the slow corners.
@@ -125,7 +125,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        ``lna_pm_deg``, and ``startup`` holds reset for 5 us with a supply ramp before release and
        prints the ripple in reset (``reset_pp_mv``).
      - ``stability`` (reset case), ``startup``.
-     - partly met: the LNA's worst margin over every case, reset included, is 49.7 deg; the start-up runs do not complete yet
+     - met: the LNA's worst margin over every case, reset included, is 55.2 deg at slow_cold, and ``startup`` completes at the four corners (sign-off run of commit b4b0d93)
    * - R14
      - The start-up bench began from an operating point with VDD present, so a circuit whose
        outputs latch at a rail after power-up would still pass.
@@ -133,7 +133,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - ``startup`` ramps VDD, the references and IBIAS from zero with RST_N low, and runs a second
        case from both LNA outputs at VDD. Its figure is the worse of the two.
      - ``startup``.
-     - open: the tt, slow_cold and fast_hot start-up runs stop with a time step too small, and slow_hot does not settle
+     - met: ``startup`` completes and settles within 0.044 us at the four corners, the worse of its two cases (sign-off run of commit b4b0d93)
    * - R15
      - Whole-circuit transients stop on a NaN, not on an accuracy limit. A Newton iterate runs away
        in the comparator during a CLK edge that the integrator reached in one long step, and the
@@ -145,7 +145,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        ``reltol=2e-3`` and ``vntol=1e-4``, chosen on modulator probes at three corners and whole runs.
      - ``small`` and ``large`` print ``bit_errors`` (bits that disagree with the second
        integrator's sign by more than 10 mV) and must complete at every corner.
-     - partly met: with ``xtrtol=1`` every whole-circuit run of the sign-off completes with no bit error except ``small`` at slow_cold, which stops at 1.566 us in reset where the comparator's input is exactly zero (listed); the reset-release deck also stops at the crossed corner slow_hot_bcs (listed)
+     - met: with ``xtrtol=1`` and the comparator's clock gated while the integrators are reset, every whole-circuit run of the sign-off run of commit b4b0d93 completes at the four corners with no bit error, and the reset-release deck at nine crossed corners (commit 6aaa5cf)
    * - R16
      - A whole-circuit run costs 16 minutes of CPU idle and 27 loaded, so the rows need about 70
        minutes of CI on 8 cores before the other checks.
@@ -153,7 +153,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
      - Fewer points a clock, fewer devices in the front half, and the kit-cell controller kept out of
        the long runs (``supply`` simulates it on its own, fed with the run's bitstream).
      - Each long bench prints ``cpu_s`` and ``points_per_clock``. CI prints the sign-off time.
-     - open: a 44.8 us run takes 1,911 to 2,074 s of CPU with ``xtrtol=1`` in the sign-off run of commit eace94b (8 jobs on 8 cores), against 12 minutes; the sign-off of both configurations took 53 minutes
+     - open, out of reach (listed, attempts in the design notes): a 44.8 us run takes 1,642 to 1,766 s of CPU with ``xtrtol=1`` in the sign-off run of commit b4b0d93 (8 jobs on 8 cores), against 12 minutes; the sign-off of both configurations took 47 minutes, inside the aim of 60
    * - R17
      - The modulator kept sampling the LNA while the LNA was reset, about 4 uA differential, which
        left 0.35 V at the LNA output at release.
@@ -171,7 +171,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        opposite output). Every AC bench prints the summing-node and output DC and stops on a dead
        LNA.
      - ``atten`` at 20 samples at every corner; ``cin``, ``noise``, ``lna_gain``.
-     - partly met: ``noise``, ``lna_gain``, ``cin`` and ``stability`` find every operating point at the four corners and at nine crossed ones; ``atten`` finds all 20 samples at tt, slow_hot and fast_hot, and misses sample 14 at slow_cold (listed)
+     - met: every AC bench finds every operating point at the four corners, ``atten`` in 20 samples in both configurations with a second start at VCM, and each AC and noise analysis of the LNA is checked to use the checked operating point (sign-off run of commit b4b0d93); at the crossed corner slow_cold_high ``stability`` reads no LNA margin (open, see the design notes)
    * - R19
      - The first cut had an NMOS input pair where a large PMOS pair is specified.
      - The circuit is not the one specified

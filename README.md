@@ -21,12 +21,11 @@ hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim capacitors and rpp
 
 ## Results
 
-The figures below come from the sign-off run of commit bf38f88 (`.ci/run` in a fresh clone with an
-empty HOME, both configurations side by side on 8 cores), which ended SIGNOFF OPEN on both; the
-later commits change only documents. The runs of commits 927f429 and eace94b gave the same figures. The attenuator is its extracted layout in every bench, and every other block is its
-schematic with estimated wire loads. "stopped" means that ngspice ended the run with a time step
-too small (a NaN) before the bench's window ended, and "no value" that a mismatch sample's
-operating point was not found, so the row has no figure there.
+The figures below come from the sign-off run of commit b4b0d93 (`.ci/run` in a fresh clone with an
+empty HOME, both configurations side by side on 8 cores), which ended SIGNOFF OPEN on the main
+configuration, where only the parts not built yet stay open, and SIGNOFF PASS on the attenuator's
+own. The attenuator is its extracted layout in every bench, and every other block is its
+schematic with estimated wire loads.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
@@ -34,14 +33,14 @@ operating point was not found, so the row has no figure there.
 | LNA gain, 40 dB range, dB | 39 to 41 | 39.96 | 39.98 | 39.95 | 39.88 | met |
 | LNA gain, 20 dB range, dB | 19 to 21 | 19.97 | 19.94 | 19.92 | 19.98 | met |
 | port capacitance spread, pF | at most 1.0 | 0.071 | 0.116 | 0.152 | 0.013 | met |
-| attenuator steps, largest deviation from 3 dB over 20 mismatch samples, dB | 0.3 (steps 2.7 to 3.3) | 0.027 | 0.026 in 19 samples, sample 14 no value | 0.026 | 0.025 | open at slow_cold |
-| the same on the array's own configuration (`array_steps`), dB | at most 0.3 | 0.027 | 0.026 in 19 samples, sample 14 no value | 0.026 | 0.025 | open at slow_cold |
-| 2 mV case, amplitude error, dB | -1.5 to 1.5 | +0.059 | stopped at 1.566 us | +0.025 | -0.004 | met at tt, open at slow_cold |
-| 2 mV case, phase error, deg | -15 to 15 | -1.19 | stopped | -2.95 | +4.76 | met at tt, open at slow_cold |
-| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | +0.027 | -0.001 | +0.005 | -0.034 | met |
-| 0.15 V case, phase error, deg | -15 to 15 | -5.84 | -3.35 | -3.75 | -1.72 | met |
-| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.292 | 0.315 | 0.314 | 0.277 | met |
-| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.372 | 0.385 | 0.384 | 0.359 | met |
+| attenuator steps, largest deviation from 3 dB over 20 mismatch samples, dB | 0.3 (steps 2.7 to 3.3) | 0.027 | 0.026 | 0.026 | 0.025 | met |
+| the same on the array's own configuration (`array_steps`), dB | at most 0.3 | 0.027 | 0.026 | 0.026 | 0.025 | met |
+| 2 mV case, amplitude error, dB | -1.5 to 1.5 | +0.061 | +0.070 | +0.026 | -0.002 | met |
+| 2 mV case, phase error, deg | -15 to 15 | -1.19 | -4.51 | -2.96 | +4.76 | met |
+| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | +0.027 | +0.002 | +0.010 | -0.033 | met |
+| 0.15 V case, phase error, deg | -15 to 15 | -5.84 | -3.37 | -3.75 | -1.71 | met |
+| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.292 | 0.312 | 0.309 | 0.279 | met |
+| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.371 | 0.386 | 0.384 | 0.361 | met |
 | supply current, mA | at most 1.0 at tt | 0.613 | | | | met |
 | LNA phase margin, deg | at least 45 | 65.2 | 55.2 | 66.4 | 56.5 | met |
 | first integrator phase margin, deg | at least 45 | 58.2 | 64.1 | 62.0 | 52.2 | met |
@@ -59,21 +58,23 @@ source-drain voltage at slow_cold. The start-up bench leaves 12.2 to 13.8 mV of 
 against 100 times the port 1 us after reset release, and 6.6 to 14.2 mV in 20 mismatch samples
 at tt (`make startup-mismatch`, commit e508092).
 
-Every complete whole-circuit run reports `bit_errors = 0`: no clock in the fit window has a bit
-that disagrees with the sign of the second integrator's output by more than the comparator's
+Every whole-circuit run completes and reports `bit_errors = 0`: no clock in the fit window has a
+bit that disagrees with the sign of the second integrator's output by more than the comparator's
 3-sigma offset of 10 mV. A non-zero count would mean that the simulator stepped across a
-comparator decision, so the fitted figures could not be trusted. The 44.8 us runs took 1,646 to
-1,821 s of CPU at 233 to 241 accepted points a clock, with 8 jobs on 8 cores, against the
-specification's 12 minutes. The sign-off of both configurations took 2,887 s (48 minutes), and
-the start-up runs 747 to 809 s of CPU.
+comparator decision, so the fitted figures could not be trusted. The 44.8 us runs took 1,642 to
+1,766 s of CPU at 235 to 243 accepted points a clock, with 8 jobs on 8 cores, against the
+specification's 12 minutes, which stays out of reach (listed, with its attempts in
+`doc/design_notes.rst`). The start-up runs took 634 to 666 s, and the sign-off of both
+configurations 2,830 s (47 minutes).
 
-The sign-off prints a note that an operating point of `atten`, `cin` and `stability` converged
-only by ngspice's transient fallback. In `atten`, `cin` and the LNA cases of `stability` the
-fallback is cut to 10 ps, so that its result reads as a dead LNA; each such case was retried by
-Newton with gmin stepping first, and its figure comes from that retry, except sample 14 at
-slow_cold, which has no value. The integrator loops of `stability` are settled by a 20 us
-power-up transient instead, because Newton misses their operating point at every corner, and
-their outputs and summing nodes are checked to lie within 0.1 V of 0.45 V.
+The sign-off prints a note that an operating point of `atten`, `cin`, `lna_gain` and `stability`
+converged only by ngspice's transient fallback. In these benches the fallback is cut to 10 ps,
+so that its result reads as a dead LNA. Each such case was retried, first by Newton with gmin
+stepping first and, in `atten`, then from a second start with every LNA node at VCM, and its
+figure comes from the retry that found the operating point. Every AC and noise analysis of the
+LNA is checked to use the operating point that the bench checked. The integrator loops of `stability`
+are settled by a 20 us power-up transient instead, because Newton misses their operating point
+at every corner, and their outputs and summing nodes are checked to lie within 0.1 V of 0.45 V.
 
 ## Pins
 
