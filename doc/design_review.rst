@@ -162,7 +162,7 @@ bandwidths, which come from ``signoff sim`` runs of the corrected ``stability`` 
        integrators are reset straight from RST_N.
      - ``startup`` prints ``out_offset_mv`` 1 us after release at every corner.
        ``make startup-mismatch`` runs it at 20 samples.
-     - met: ``out_offset_mv`` 12.2 to 13.8 mV at the four corners in ``startup``, 6.6 to 14.2 mV in 20 samples at tt (commit e508092)
+     - met: ``out_offset_mv`` 12.2 to 13.9 mV at the four corners in ``startup``, 6.6 to 14.2 mV in 20 samples at tt (commit e508092)
    * - R18
      - Newton misses the LNA's operating point under mismatch, and the transient fallback leaves
        the LNA railed, because its DC loop settles in milliseconds.

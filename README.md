@@ -54,7 +54,7 @@ and 0.033 mA of controller on kit cells. The LNA's open-loop DC gain is 91.0, 90
 90.1 dB and its closed-loop bandwidth at 40 dB and code 0 is 1257, 1132, 932 and 1366 kHz at
 tt, slow_cold, slow_hot and fast_hot. The summing nodes sit at 0.433 to 0.460 V in `lna_gain`
 with at most 0.61 nA of input-pair gate current, and the PMOS tail keeps 0.193 V of
-source-drain voltage at slow_cold. The start-up bench leaves 12.2 to 13.8 mV of LNA error
+source-drain voltage at slow_cold. The start-up bench leaves 12.2 to 13.9 mV of LNA error
 against 100 times the port 1 us after reset release, and 6.6 to 14.2 mV in 20 mismatch samples
 at tt (`make startup-mismatch`, commit e508092).
 
