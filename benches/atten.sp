@@ -51,14 +51,9 @@ while code < 9
     end
     if attempt = 2
       echo "atten: code $&code, operating point missed, retrying with every start at VCM"
-      alterparam start_sum = 0.45
-      alterparam start_out = 0.45
-      alterparam start_first = 0.45
-      alterparam start_fold = 0.45
-      alterparam start_tail = 0.45
-      alterparam start_cm = 0.45
-      alterparam start_tap = 0.45
-      alterparam start_gate = 0.45
+      foreach name sum out first fold tail cm tap gate
+        alterparam start_$name = 0.45
+      end
       reset
       optran 1 1 1 1e-12 1e-11 0
 
