@@ -92,7 +92,7 @@ xsum2np right2n p2b sum2p vdd sg13_lv_pmos w=6u l=0.13u        ; matches xsum2pp
 * second integrator, capacitors
 xsample2p right2p left2p cap_cmim w=12.6u l=12.6u   ; 0.24 pF for a coefficient of 0.3 from the first integrator
 xsample2n right2n left2n cap_cmim w=12.6u l=12.6u   ; matches xsample2p
-xdac2p right2p dac2p cap_cmim w=8.9u l=8.9u         ; 0.12 pF, half of xsample2p as the loop needs for two zeros at DC
+xdac2p right2p dac2p cap_cmim w=8.9u l=8.9u         ; 0.12 pF for a2 = 2 b1 c2 = 0.15, which puts the NTF's poles at the origin
 xdac2n right2n dac2n cap_cmim w=8.9u l=8.9u         ; matches xdac2p
 xhold2p sum2n out2p cap_cmim w=23u l=23u            ; 0.8 pF keeps the settled output 0.24 V from the rails at 0.9 of full scale
 xhold2n sum2p out2n cap_cmim w=23u l=23u            ; matches xhold2p
