@@ -216,7 +216,7 @@ class Amplifier:
         """Leave reset with Cf empty, so the output starts at zero."""
         self.code = code
         self.drift = self.gain[code] * port
-        self.drift_input = self.drift
+        self.last_port = port
         self.ideal = 0.0
         self.output = 0.0
 
@@ -224,17 +224,15 @@ class Amplifier:
         """Output one clock later; port includes the input noise."""
         if code != self.code:
             # Cf keeps its charge, so the output carries (G_old - G_new) v_port(t0) until the DC path removes it
-            change = self.gain[code] - self.gain[self.code]
-            self.drift += change * port
-            self.drift_input += change * port
+            self.drift += (self.gain[code] - self.gain[self.code]) * port
             self.code = code
 
         # DC path
-        drive = self.gain[code] * port
+        gain = self.gain[code]
         a, b0, b1 = self.highpass
-        self.drift = a * self.drift + b0 * drive + b1 * self.drift_input
-        self.drift_input = drive
-        ideal = drive - self.drift
+        self.drift = a * self.drift + gain * (b0 * port + b1 * self.last_port)
+        self.last_port = port
+        ideal = gain * port - self.drift
 
         # closed-loop pole
         a, b0, b1 = self.lowpass[code]
@@ -610,10 +608,15 @@ def sndr_db(output, signal_bin):
 
 
 def inband_power(values):
-    """Power of a record in 100 kHz (bins 1 to the band edge), rectangular window."""
+    """Power of a record in 100 kHz (bins 1 to the band edge), Hann window.
+
+    A rectangular window would leak the shaped noise near half the clock into the band.
+    """
     values = np.asarray(values, dtype=float)
-    spectrum = np.fft.rfft(values)
-    return 2 * float(np.sum(np.abs(spectrum[1:band_bins(values.size) + 1]) ** 2)) / values.size ** 2
+    window = np.hanning(values.size)
+    spectrum = np.fft.rfft((values - values.mean()) * window)
+    inband = np.sum(np.abs(spectrum[1:band_bins(values.size) + 1]) ** 2)
+    return 2 * float(inband) / (values.size * float(np.sum(window ** 2)))
 
 
 def longest_run(bits):

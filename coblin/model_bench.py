@@ -19,9 +19,9 @@ RECOVERY_FS = 0.01
 LAG_LEVEL = 0.8
 TRANSISTOR_FIGURES = ("port_amp_mv", "bs_amp", "nominal_amp", "amp_err_db", "phase_err_deg", "bit_errors", "cpu_s")
 
-# Stepped run with a short quiet count: (name, level at code 0 in full scales, clocks)
+# Stepped run with a short quiet count: (name, level at code 0 in full scales, length in quiet counts)
 QUIET_CLOCKS = 2 ** 14
-STEPS = (("a", 0.4, 9 * QUIET_CLOCKS + 2000), ("b", 2.0, 12000), ("c", 0.6, 4 * QUIET_CLOCKS + 2000))
+STEPS = (("a", 0.4, 9.25), ("b", 2.0, 0.75), ("c", 0.6, 4.25))
 
 
 def progress(text):
@@ -177,13 +177,14 @@ def recovery(params, seed, onset, quiet_clocks):
     # stepped amplitude, controller in charge
     rules = model.Rules(quiet_clocks=quiet_clocks)
     reference = onset if onset is not None else LAG_LEVEL
-    ends = np.cumsum([clocks for _, _, clocks in STEPS]) - 1
+    lengths = [int(quiets * quiet_clocks) for _, _, quiets in STEPS]
+    ends = np.cumsum(lengths) - 1
     tail = int(round(20 * model.HALF_CARRIER_CLOCKS))
     for gain_high in (True, False):
         range_db = model.RANGE_DB[gain_high]
         progress(f"stepped run in the {range_db:.0f} dB range, quiet count {quiet_clocks} clocks")
         scale = params.ref_v / model.nominal_gain(0, gain_high)
-        profile = [(level * scale, clocks) for _, level, clocks in STEPS]
+        profile = [(level * scale, clocks) for (_, level, _), clocks in zip(STEPS, lengths)]
         run = model.stepped_run(params, profile, gain_high=gain_high, rules=rules, seed=seed)
         misses = 0
         for (name, level, _), end in zip(STEPS, ends):
