@@ -4,6 +4,7 @@ import dataclasses
 import math
 
 import numpy as np
+from scipy.signal import windows
 
 from coblin import fit
 
@@ -593,7 +594,7 @@ def tone_powers(output, signal_bin, first_bin=3, spread=3):
     """
     output = np.asarray(output, dtype=float)
     clocks = output.size
-    window = np.hanning(clocks)
+    window = windows.hann(clocks, sym=False)
     power = np.abs(np.fft.rfft((output - output.mean()) * window)) ** 2
     top = band_bins(clocks)
     if not (first_bin < signal_bin - spread and signal_bin + spread < top):
@@ -613,7 +614,7 @@ def inband_power(values):
     A rectangular window would leak the shaped noise near half the clock into the band.
     """
     values = np.asarray(values, dtype=float)
-    window = np.hanning(values.size)
+    window = windows.hann(values.size, sym=False)
     spectrum = np.fft.rfft((values - values.mean()) * window)
     inband = np.sum(np.abs(spectrum[1:band_bins(values.size) + 1]) ** 2)
     return 2 * float(inband) / (values.size * float(np.sum(window ** 2)))
