@@ -187,13 +187,19 @@ def recovery(params, seed, onset, quiet_clocks):
         profile = [(level * scale, clocks) for (_, level, _), clocks in zip(STEPS, lengths)]
         run = model.stepped_run(params, profile, gain_high=gain_high, rules=rules, seed=seed)
         misses = 0
-        for (name, level, _), end in zip(STEPS, ends):
+        for (name, level, _), end, length in zip(STEPS, ends, lengths):
             final = int(run["code"][end])
+            highest = int(run["code"][end + 1 - length:end + 1].max())
             expected = model.expected_code(params, level * scale, gain_high, reference)
             misses += final != expected
-            progress(f"step {name}: {1e3 * level * scale:.3g} mV, code {final}, expected {expected}")
+            progress(f"step {name}: {1e3 * level * scale:.3g} mV, code {final}, highest {highest}, "
+                     f"expected {expected}")
             say(f"stepped{range_db:.0f}_{name}_final_code", final)
             say(f"stepped{range_db:.0f}_{name}_expected_code", expected)
+
+            # a ratchet shows as a code above the expected one while the signal is strong
+            if name == "b":
+                say(f"stepped{range_db:.0f}_overshoot_codes", highest - expected)
         say(f"stepped{range_db:.0f}_code_misses", misses)
 
         # LNA DC over the last ten carrier periods
