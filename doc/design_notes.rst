@@ -906,3 +906,216 @@ at slow_hot_bcs at 3.0038 us, in reset, 3.8 ns after a CLK rise (see the NaN ent
 whole circuit). With the comparator's clock gated by the integrators' reset (commit 6aaa5cf)
 the deck completed at all nine corners, with 6.5 mV (fast_cold) to 11.3 mV (fast_hot_wcs) of
 LNA error 1 us after release, 10.9 mV at slow_hot_bcs, and 121 to 140 s of CPU each.
+
+Model
+-----
+
+The behavioural model (``coblin/model.py``) runs the front end clock by clock at 16 MHz, with
+NumPy and SciPy alone. The ``model`` bench (``python3 -m coblin.model_bench``) runs it once per
+corner. It first has the block characterisation simulate every block at that corner and runs the
+2 mV whole-circuit case on transistors, then builds the model from the block figures and compares
+the two. Every figure that the bench prints comes from the model, except the parameters
+(``param_``) and the transistor figures (``tr_``).
+
+The model contains these blocks:
+
+- The attenuator connects 12 fixed units and the groups of 5, 7, 10, 14, 20, 28, 40 and 56 units
+  whose line T[g] is high (g <= 8 - code). Each of the 192 units of each side carries its own
+  relative error, drawn from ``unit_sigma`` with the bench's seed.
+- The LNA gain is the connected array over Cf, reduced by the loop gain A0 times the feedback
+  factor. The feedback factor counts Cf, the connected units, ``sum_cap_f`` and, in the 40 dB
+  range, the idle range capacitor. The closed-loop pole is the gain-bandwidth of the 40 dB range at
+  code 0 times the feedback factor, and the DC path across Cf is a first-order high-pass whose
+  corner scales with 1/Cf between ranges. Both are discretised at the clock with a first-order
+  hold.
+- When the applied code changes, Cf keeps its charge, so the output carries
+  (G_old - G_new) v_port(t0) until the DC path removes it.
+- The modulator is the second-order CIFB loop with two delaying integrators, with
+  b1 = ``cs1_f``/``ch1_f``, c2 = ``cs2_f``/``ch2_f`` and a2 = ``cdac2_f``/``ch2_f`` and a full scale of
+  ``ref_v``. Each integrator leaks and loses gain by its OTA's DC gain and feedback factor, and
+  keeps exp(-T/2/tau) of each step unsettled. kT/C of both phases and both sides is added on every
+  sampling capacitor at ``temp_c``, and the comparator has the offset ``comp_offset_v``.
+- The controller follows the rules of the overload logic in the list below.
+
+The controller rules are:
+
+- 16 equal bits ask for a step up by one code (at most 8) and set OVLD. An overload while a change
+  waits asks for nothing more.
+- After ``quiet_clocks`` clocks (2^20) without an overload it asks for a step down (at least 0) and
+  clears OVLD. A bench can shorten this count through ``model.Rules``.
+- A change is applied at the next zero crossing, where the sum of the previous 16 bits reaches
+  at least 10 or at most 6 ones, or after 140 clocks without one.
+- A change decided in clock n drives T and the LNA from clock n + 1. A step up holds both
+  integrators in reset in clocks n + 1 and n + 2, where BS holds its last bit and the run detector
+  is held at length 0.
+- With ATT_OVR high the code follows ATT, read as at most 8 and taken after two equal samples.
+  Reset loads code 8, or ATT with ATT_OVR high.
+
+``model.simulate`` takes a port amplitude per clock (stepped, ramped or bursty) and returns, per
+clock, ``bits``, ``code``, ``t`` (T[1] to T[8]), ``ovld``, ``int_rst``, ``int1``, ``int2``, ``lna``,
+``port`` and ``crossing``. You can drive the controller's testbench from these arrays.
+
+The LNA's input noise is a white estimate from the ``.noise`` density at 60 kHz, because ngspice
+has no periodic noise analysis. The 20 dB range shares the gain-bandwidth of the 40 dB range,
+although its switched Miller capacitor lowers it, so the model's phase in that range is
+optimistic by up to about 2.5 deg. No block figure gives that range's bandwidth yet.
+
+Parameters
+~~~~~~~~~~
+
+The block characterisation must deliver exactly these names, as floats in SI units. The model
+refuses a missing, unknown, non-numeric or non-finite figure, and a figure outside its plausible
+range (a capacitance in pF, for example), and the message names the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50
+
+   * - Name
+     - Figure
+   * - ``temp_c``, ``vdd_v``
+     - temperature and supply of the corner (checked against ``SIGNOFF_TEMP`` and ``SIGNOFF_VDD``)
+   * - ``ref_v``
+     - REFP - REFN, the modulator's full scale
+   * - ``unit_cap_f``, ``unit_sigma``
+     - one attenuator unit and its relative mismatch sigma
+   * - ``cf40_f``, ``cf20_f``
+     - feedback capacitance of one side in the 40 dB and 20 dB ranges
+   * - ``sum_cap_f``
+     - summing-node capacitance of one side besides the array (input pair, switches, wires)
+   * - ``lna_a0_db``
+     - open-loop DC gain of the LNA OTA
+   * - ``lna_gain40_db``, ``lna_gain20_db``
+     - measured gain at 60 kHz and code 0, printed beside the model's own for comparison
+   * - ``lna_bw_hz``, ``lna_hp_hz``
+     - closed-loop bandwidth and high-pass corner at 40 dB and code 0
+   * - ``lna_noise_v``
+     - port-referred input noise at 60 kHz (V/rtHz)
+   * - ``cs1_f``, ``ch1_f``, ``cs2_f``, ``cdac2_f``, ``ch2_f``
+     - modulator capacitors of one side
+   * - ``int1_a0_db``, ``int2_a0_db``, ``int1_tau_s``, ``int2_tau_s``
+     - DC gain of each integrator OTA and its settling time constant in the transfer phase
+   * - ``comp_offset_v``
+     - comparator offset at the second integrator's output
+
+Bench figures
+~~~~~~~~~~~~~
+
+The bench prints every parameter as ``param_NAME`` and every transistor figure as ``tr_NAME``.
+It exits non-zero when a block simulation fails, a figure is missing or garbled, the corner's
+temperature or supply disagrees, or the transistor run has a bit that disagrees with its second
+integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Figure
+     - Meaning
+   * - ``agree_db``
+     - magnitude of the model's mean amplitude error minus the transistors', 2 mV case, 64 records
+       from random integrator states, each released from reset at a port zero crossing as the
+       transistor bench is
+   * - ``phase_diff_deg``
+     - the same for the phase error
+   * - ``sndr_db``, ``sndr_no_ktc_db``, ``sndr_ideal_db``
+     - peak SNDR in 100 kHz over inputs of 0.3 to 0.95 of full scale, with every impairment, without
+       kT/C, and for the ideal loop (2^16 clocks, periodic Hann window, tone on bin 245, noise from
+       bin 3 to 100 kHz, four records a level). The LNA is not in these records.
+   * - ``run_onset_fs``
+     - lowest level of that sweep with a run of 16 equal bits
+   * - ``int1_peak_fsNN_v``, ``int1_headroom_fsNN_v``
+     - differential peak of each integrator at NN % of full scale, and the room left on one side
+       to the nearer rail around 0.45 V
+   * - ``table_amp_rR_cC_db``, ``table_phase_rR_cC_deg``
+     - mean amplitude and phase error for range R and code C at 0.4 of full scale
+   * - ``model_amp_worst_db``, ``model_phase_worst_deg``
+     - the largest of that table in magnitude
+   * - ``zc_lag_deg``
+     - lag of a code change behind the true zero crossing of the port, at the run onset
+   * - ``step_dcR_mv``, ``recoveryR_us``
+     - DC left by a step up applied at that lag, and its decay below 1 % of full scale at ``hpR_hz``
+   * - ``steppedR_X_final_code``
+     - code at the end of each step of a stepped run (0.4, 2 and 0.6 of full scale at code 0)
+       under the rules, with a quiet count of 2^14, beside the expected code
+   * - ``steppedR_overshoot_codes``
+     - highest code during the strong step above the expected one, a ratchet if not zero
+
+Known answers
+~~~~~~~~~~~~~
+
+``tests/test_model.py`` holds these known answers:
+
+- A many-level quantiser in the same loop leaves pi^4/(5 OSR^5) times step^2/12 in band, within
+  1 dB.
+- The one-bit loop delays the tone by 2.00 clocks (within 0.05), and a DC input x gives the bit
+  density (1 + x)/2 (within 0.002).
+- kT/C of one capacitor is kT/C at 27 C and 70 C, and the first integrator's kT/C gives
+  4 kT/Cs1/OSR in band within 0.5 dB at -20 C and 70 C.
+- With no mismatch the attenuator gives the unit-count ratios exactly, and a unit sigma of 1 %
+  spreads the code-8 ratio by 0.2 %, within 20 %.
+- A code change leaves (G_old - G_new) v_port(t0), which falls to 1/e in the DC path's time
+  constant, and the closed-loop pole lags by its own phase within 0.05 deg.
+- In the controller, 16 equal bits ask one step and 15 don't, a change waits for a crossing or 140
+  clocks, an overload in the integrators' reset does not ask again, sums of 7 to 9 ones cross
+  nothing, the quiet count steps down, codes 9 to 15 read as 8 and a one-clock ATT glitch is not
+  taken.
+
+Results with typed parameters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No block characterisation has run yet. The figures below come from the model alone (commit
+2610fa9) with plausible tt figures typed in by hand: the capacitors of ``cells/mod.sp``, a unit of
+0.21 pF and Cf of 0.4032 and 4.032 pF from the cells, the LNA's 91 dB, 1257 kHz and 14.4 nV/rtHz
+from the README's run of commit b4b0d93, and assumed values for the rest (6 pF of summing-node
+capacitance, 0.1 % unit sigma, a 6 kHz high-pass corner, 53 dB and 4 ns for both integrators,
+3 mV of comparator offset, 27 C and 1.2 V). The transistor figures of the same run were typed in
+as ``tr_`` figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Figure
+     - Model, typed tt parameters
+   * - SNDR, every impairment and kT/C at 27 C
+     - 75.5 dB at 0.825 of full scale
+   * - SNDR without kT/C
+     - 76.3 dB
+   * - SNDR of the ideal loop
+     - 75.8 dB
+   * - first 16-clock run
+     - 0.825 of full scale (ideal loop 0.825)
+   * - int1 and int2 peak at 0.8 of full scale
+     - 0.406 V and 0.285 V differential
+   * - int1 and int2 headroom at 0.9 of full scale
+     - 0.246 V and 0.253 V
+   * - 2 mV case, mean amplitude and phase error
+     - -0.035 dB and -0.35 deg (``agree_db`` 0.096 against +0.061 dB)
+   * - worst of the range and code table
+     - -0.091 dB (20 dB, code 8) and -3.1 deg (20 dB, code 0)
+   * - zero-crossing lag, DC after a step, recovery
+     - 23.9 deg, 48.6 mV, 60 us at 6 kHz (604 us at 600 Hz in the 20 dB range)
+   * - stepped runs in both ranges
+     - final codes 0, 3 and 0 as expected, no overshoot
+
+Neighbouring levels scatter the SNDR by about 0.5 dB, so the three SNDR figures agree within
+that scatter. The 80 dB stretch stays out of reach for this loop, because quantisation alone sets
+its ceiling near 75.5 dB.
+
+Fit window opened on the release transient
+   The first records released the LNA 85 clocks ahead of the window, with the port at 0.9 of its
+   peak, and the mean amplitude error read +0.63 dB at 2 mV. Cf empties in reset, so a release away
+   from a zero crossing starts the DC path with an offset of G v_port that decays over about 26 us,
+   across the fit window. The records now release at a falling zero crossing, as the transistor
+   benches do, and open the window half a carrier period later.
+
+In-band noise leaked from half the clock
+   With a rectangular window the many-level loop's in-band noise read 19.8 dB above its known
+   answer, because the window's sidelobes carried the shaped noise near 8 MHz into the band. The
+   in-band power and the SNDR now use a periodic Hann window, and the answer is met within 0.5 dB.
+
+SNDR of one record scatters
+   One 2^16-clock record of the ideal loop gave 74.2 to 77.1 dB at neighbouring levels, because
+   the one-bit loop's tones depend on its starting state. Each level now sums the signal and noise
+   of four records from random integrator states.
