@@ -91,7 +91,8 @@ class Parameters:
             values[name] = value
 
         if values["cf20_f"] <= values["cf40_f"]:
-            raise ValueError(f"model parameter cf20_f = {values['cf20_f']:g} F must exceed cf40_f = {values['cf40_f']:g} F")
+            raise ValueError(f"model parameter cf20_f = {values['cf20_f']:g} F must exceed "
+                             f"cf40_f = {values['cf40_f']:g} F")
         return cls(**values)
 
     def as_dict(self):
@@ -154,7 +155,6 @@ class Attenuator:
     """The 192 units of each side, each drawn with its own relative error."""
 
     def __init__(self, params, rng):
-        self.unit_cap = params.unit_cap_f
         self.group = np.repeat(np.arange(MAX_CODE + 1), (FIXED_UNITS,) + GROUP_UNITS)
         self.units = {side: params.unit_cap_f * (1 + params.unit_sigma * rng.standard_normal(ARRAY_UNITS))
                       for side in ("p", "n")}
@@ -170,8 +170,8 @@ class Attenuator:
 def lag_coefficients(tau_s, period_s=PERIOD_S):
     """First-order lag 1/(1 + s tau) with a first-order hold: y[n] = a y[n-1] + b0 x[n] + b1 x[n-1].
 
-    The hold is exact for an input that is linear between clocks, which keeps the phase of a
-    60 kHz carrier right within a hundredth of a degree.
+    The hold is exact for an input that is linear between clocks. A plain lag would add half a
+    clock of delay, 0.7 deg at 60 kHz.
     """
     a = math.exp(-period_s / tau_s)
     ratio = tau_s / period_s
@@ -184,7 +184,6 @@ class Amplifier:
     """Capacitive-feedback LNA with finite loop gain, closed-loop pole, DC path and input noise."""
 
     def __init__(self, params, attenuator, gain_high):
-        self.gain_high = gain_high
         cf = params.cf40_f if gain_high else params.cf20_f
 
         # range capacitor idles on the summing node in the 40 dB range
@@ -224,7 +223,8 @@ class Amplifier:
     def step(self, port, code):
         """Output one clock later; port includes the input noise."""
         if code != self.code:
-            # Cf keeps its charge, so the output carries (G_old - G_new) v_port(t0) until the DC path removes it
+            # Cf keeps its charge: the output carries (G_old - G_new) v_port(t0) until the DC path
+            # removes it.
             self.drift += (self.gain[code] - self.gain[self.code]) * port
             self.code = code
 
