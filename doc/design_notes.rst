@@ -1056,6 +1056,9 @@ Known answers
   spreads the code-8 ratio by 0.2 %, within 20 %.
 - A code change leaves (G_old - G_new) v_port(t0), which falls to 1/e in the DC path's time
   constant, and the closed-loop pole lags by its own phase within 0.05 deg.
+- With the LNA's poles out of the way, the bitstream lags the port by two and a half clocks
+  (3.4 deg) within 0.2 deg: two clocks of the loop and the half clock by which the modulator
+  samples ahead of the edge.
 - In the controller, 16 equal bits ask one step and 15 don't, a change waits for a crossing or 140
   clocks, an overload in the integrators' reset does not ask again, sums of 7 to 9 ones cross
   nothing, the quiet count steps down, codes 9 to 15 read as 8 and a one-clock ATT glitch is not

@@ -403,6 +403,12 @@ def test_mean_correlation_at_2mv_meets_the_budget():
     assert figures["nominal_amp"] == pytest.approx(0.4)
 
 
+def test_bitstream_lags_the_port_by_two_and_a_half_clocks():
+    params = dataclasses.replace(PARAMS, lna_hp_hz=1e-3, lna_bw_hz=1e9, lna_noise_v=0.0)
+    figures = model.mean_correlation(params, 2e-3, records=16, seed=4)
+    assert figures["phase_err_deg"] == pytest.approx(-2.5 * 360 * model.CARRIER_HZ / model.CLOCK_HZ, abs=0.2)
+
+
 def test_ranges_share_the_nominal_level():
     high = model.mean_correlation(PARAMS, 2e-3, records=4, seed=4)
     low = model.mean_correlation(PARAMS, 20e-3, gain_high=False, records=4, seed=4)
