@@ -98,6 +98,9 @@ cwireoutp outp vss 10f
 cwireoutn outn vss 10f
 .ends int2_transfer
 
+* Integrator loop copies
+* Each loop and injection has its own copy with one probe, so a single AC analysis drives one
+* probe per circuit. The copies share only ideal sources, which carry no AC signal between them.
 vloop_vcm loop_vcm 0 0.45
 vloop_refn loop_refn 0 0.20
 * int1 differential loop, broken at the inputs, voltage injection
@@ -269,51 +272,76 @@ foreach case 40_c0 40_c1 40_c2 40_c3 40_c4 40_c5 40_c6 40_c7 40_c8 20_c0 20_c1 2
       setplot const
     end
 
-    * Inject voltage, differential at the outputs and common-mode at the line
-    alter vprobe_p acmag = 1
-    alter vprobe_n acmag = 1
-    alter vprobe_n acphase = 180
-    alter iprobe_p acmag = 0
-    alter iprobe_n acmag = 0
-    alter iline_series acmag = 1/rline
-    alter iline_shunt acmag = 0
-    ac dec 10 1 1g
-    set vplot = $curplot
+    * Drive one probe per AC analysis
+    * A probe left on in the same run adds its own path's response. The common-mode leak of
+    * about 2.6e-4 then swamped the differential loop gain near DC at slow_cold_high.
+    let probe = 0
+    while probe < 4
+      alter vprobe_p acmag = 0
+      alter vprobe_n acmag = 0
+      alter iprobe_p acmag = 0
+      alter iprobe_n acmag = 0
+      alter iline_series acmag = 0
+      alter iline_shunt acmag = 0
+      if probe = 0
+        alter vprobe_p acmag = 1
+        alter vprobe_n acmag = 1
+        alter vprobe_n acphase = 180
+      end
+      if probe = 1
+        alter iprobe_p acmag = 1
+        alter iprobe_n acmag = 1
+        alter iprobe_n acphase = 180
+      end
+      if probe = 2
+        alter iline_series acmag = 1/rline
+      end
+      if probe = 3
+        alter iline_shunt acmag = 1
+      end
+      ac dec 10 1 1g
+      if probe = 0
+        set dm_v = $curplot
+      end
+      if probe = 1
+        set dm_i = $curplot
+      end
+      if probe = 2
+        set cm_v = $curplot
+      end
+      if probe = 3
+        set cm_i = $curplot
+      end
 
-    * Check that the AC analysis used the operating point checked above
-    setplot previous
-    let moved = 1
-    let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
-    let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
-    if moved > 1e-3
-      echo "Error: the AC analysis used another operating point"
-      quit 1
+      * Check that the AC analysis used the operating point checked above
+      setplot previous
+      let moved = 1
+      let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
+      let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
+      if moved > 1e-3
+        echo "Error: the AC analysis used another operating point"
+        quit 1
+      end
+      setplot const
+      let probe = probe + 1
     end
+    alter iline_shunt acmag = 0
 
-    * Inject current at the same places
-    alter vprobe_p acmag = 0
-    alter vprobe_n acmag = 0
-    alter iprobe_p acmag = 1
-    alter iprobe_n acmag = 1
-    alter iprobe_n acphase = 180
-    alter iline_series acmag = 0
-    alter iline_shunt acmag = 1
-    ac dec 10 1 1g
-
-    * Combine the two injections
+    * Combine the voltage and current injections of each loop
+    setplot $cm_i
     let r = const.rline
-    let a = ({$vplot}.v(outp) - {$vplot}.v(outn))/2
-    let b = ({$vplot}.i(vprobe_p) - {$vplot}.i(vprobe_n))/2
-    let cc = (v(outp) - v(outn))/2
-    let d = (i(vprobe_p) - i(vprobe_n))/2
+    let a = ({$dm_v}.v(outp) - {$dm_v}.v(outn))/2
+    let b = ({$dm_v}.i(vprobe_p) - {$dm_v}.i(vprobe_n))/2
+    let cc = ({$dm_i}.v(outp) - {$dm_i}.v(outn))/2
+    let d = ({$dm_i}.i(vprobe_p) - {$dm_i}.i(vprobe_n))/2
     let t_dm = -1/(1 - 1/(2*(b*cc - a*d) + a + d))
-    let a = {$vplot}.v(xota.cmg)
-    let b = -(({$vplot}.v(xota.cmd) - {$vplot}.v(xota.cmg))/r + 1/r)
-    let cc = v(xota.cmg)
-    let d = -((v(xota.cmd) - v(xota.cmg))/r)
+    let a = {$cm_v}.v(xota.cmg)
+    let b = -(({$cm_v}.v(xota.cmd) - {$cm_v}.v(xota.cmg))/r + 1/r)
+    let cc = {$cm_i}.v(xota.cmg)
+    let d = -(({$cm_i}.v(xota.cmd) - {$cm_i}.v(xota.cmg))/r)
     let t_cm = -1/(1 - 1/(2*(b*cc - a*d) + a + d))
-    if k = 0
-      let a0 = mag(({$vplot}.v(yp) - {$vplot}.v(yn))/({$vplot}.v(sp) - {$vplot}.v(sn)))
+    if const.k = 0
+      let a0 = mag(({$dm_v}.v(yp) - {$dm_v}.v(yn))/({$dm_v}.v(sp) - {$dm_v}.v(sn)))
       let a0_db = db(a0[0])
       echo "lna_a0_db = $&a0_db"
     end
@@ -323,16 +351,6 @@ foreach case 40_c0 40_c1 40_c2 40_c3 40_c4 40_c5 40_c6 40_c7 40_c8 20_c0 20_c1 2
     wrdata loop_lna_dm_{$case}.txt t
     let t = t_cm
     wrdata loop_lna_cm_{$case}.txt t
-
-    * Check that the AC analysis used the operating point checked above
-    setplot previous
-    let moved = 1
-    let moved = abs(v(sp) - const.levels[0]) + abs(v(sn) - const.levels[1])
-    let moved = moved + abs(v(outp) - const.levels[2]) + abs(v(outn) - const.levels[3])
-    if moved > 1e-3
-      echo "Error: the AC analysis used another operating point"
-      quit 1
-    end
   end
   setplot const
   optran 1 1 1 1e-12 1e-11 0
@@ -399,6 +417,19 @@ if dead
   echo "int2_pm_deg = 0"
 else
   ac dec 20 1 1g
+
+  * Read each OTA's open-loop DC gain at 1 Hz
+  * The voltage-injection copy gives it directly as its output over its input difference, both
+  * taken at the OTA's own pins, so the feedback network's factor does not enter. At 1 Hz the
+  * hold and sampling capacitors are open and the 1 Mohm resistors end on the OTA's gates.
+  let int1_gain = mag((v(int1_dm_v_outp) - v(int1_dm_v_outn))/(v(int1_dm_v_ap) - v(int1_dm_v_an)))
+  let int1_a0_db = db(int1_gain[0])
+  echo "int1_a0_db = $&int1_a0_db"
+  let int2_gain = mag((v(int2_dm_v_outp) - v(int2_dm_v_outn))/(v(int2_dm_v_ap) - v(int2_dm_v_an)))
+  let int2_a0_db = db(int2_gain[0])
+  echo "int2_a0_db = $&int2_a0_db"
+
+  * Combine the two injections of each loop
   let loop_int1_dm_a = (v(int1_dm_v_ap)-v(int1_dm_v_an))/2
   let loop_int1_dm_b = (i(vint1_dm_v_injectp)-i(vint1_dm_v_injectn))/2
   let loop_int1_dm_c = (v(int1_dm_i_ap)-v(int1_dm_i_an))/2
