@@ -83,11 +83,18 @@ xwide_park_b wb widen_b outn vss sg13_lv_nmos w=1u l=0.13u ; only sets the idle 
 * A resistor in series with a capacitor loads the first stage while reset shorts Cf, because
 * the input capacitance then hangs on the output and the Miller loop alone would ring. The
 * capacitor keeps the first stage's DC gain, so the summing nodes hold the second stage's
-* offset divided by that gain and release leaves only the pair's own offset.
-xdamp_switch o1a rstn damp_a vdd sg13_lv_pmos w=8u l=0.13u ; on while RST_N is low
-xdamp damp_a damp_b vss rppd w=0.5u l=7.5u ; 4 kohm, the reset loop's margin
-xdamp_block damp_b o1b cap_cmim w=80u l=80u ; 10 pF, open at DC
-xdamp_park damp_a rstn o1b vss sg13_lv_nmos w=1u l=0.13u ; only sets the idle network
+* offset divided by that gain and release leaves only the pair's own offset. The network is
+* split evenly between o1a and o1b, so that its switches and parking add no differential
+* offset and convert no common mode.
+xdamp_switch_a o1a rstn damp_a vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; on while RST_N is low, the two in series match one 8u switch
+xdamp_switch_b o1b rstn damp_b vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; on while RST_N is low, the two in series match one 8u switch
+xdamp_a damp_a block_a vss rppd w=1u l=7.5u ; 2 kohm, half of the reset loop's 4 kohm
+xdamp_b damp_b block_b vss rppd w=1u l=7.5u ; 2 kohm, half of the reset loop's 4 kohm
+xdamp_block block_a block_b cap_cmim w=80u l=80u ; 10 pF, open at DC
+* Park the inner nodes at VCM out of reset. The switches' gates then sit about 0.4 V above
+* both of their terminals, so they leak nothing into the first stage.
+xdamp_park_a damp_a rstn vcm vss sg13_lv_nmos w=1u l=0.13u ; only sets the idle network
+xdamp_park_b damp_b rstn vcm vss sg13_lv_nmos w=1u l=0.13u ; only sets the idle network
 
 * Control levels
 xwiden_n1 widen gainhi widen_mid vss sg13_lv_nmos w=1u l=0.13u ; light gate load
