@@ -21,11 +21,38 @@ both outputs off VDD.
 
 The DC path across each Cf is a long PMOS (1u/18u) from the summing node to a tap that carries
 a quarter of the opposite output's swing (300 kohm and 100 kohm of rppd to VCM). A PMOS
-follower (144u/4u, up to 0.5 uA) holds its gate one source-gate voltage below the tap, so its
-conductance at zero bias is 1/650 of the follower's current over kT/q. The input pair's gate
-current and the attenuator switches' lift the summing node, which makes the summing-node side
-the path's source, so the current it carries grows exponentially with the drop. The circuit
-holds no loop and no nanoamp mirror, and every current in it is a ratio of the bias current.
+follower (144u/4u) holds its gate one source-gate voltage below the tap, so the path's
+conductance at zero bias is 1/650 of the follower's current over kT/q. The follower's sink is a
+tenth of the NMOS unit (0.5 uA in saturation), but the follower's gate sits at only 10 to 90 mV,
+so the sink runs in triode and the follower carries 55 to 434 nA. The circuit holds no loop and
+no nanoamp mirror, and every current in it is a ratio of the bias current.
+
+Where the gate current of the input pair and the attenuator switches is large, it lifts the
+summing node above the tap. The summing-node side is then the path's source, and the current
+that the path carries grows exponentially with the drop. That holds at tt, slow_hot, fast_hot
+and slow_cold_high. At slow_cold it does not: the summing node sits 85 uV below the tap and the
+path carries 0.3 pA the other way, so the path works at zero bias with a conductance set by the
+starved follower. The high-pass corner of the 40 dB range therefore falls from 7.45 kHz at
+fast_hot to 0.81 kHz at slow_cold and 0.55 kHz at slow_cold_high. The slowest time constant is
+0.29 ms, so a DC step left by a code change decays to 5 % within 0.9 ms. The follower keeps
+its size, because more follower current would move the operating point of every AC bench for a
+recovery that is already below 1 ms.
+
+The table gives the follower's current and the high-pass corner from an AC sweep of OUT over
+the port (0.1 Hz to 100 kHz, 40 dB range, code 0) from the operating point that `lna_gain`
+finds, in a deck kept outside the repository, on the circuit of commit d88dd42. The corner is
+where the gain falls 3 dB below its peak. The path current is positive from the summing node
+to the tap.
+
+==============  =============  =========  =========  =============  ===============
+corner          follower (nA)  gate (mV)  path (pA)  SP - tap (mV)  high-pass (kHz)
+==============  =============  =========  =========  =============  ===============
+tt              255            49.8       289        10.3           2.44
+slow_cold       99.7           19.6       -0.325     -0.085         0.806
+slow_hot        228            59.3       15.7       0.966          1.26
+fast_hot        434            89.2       2169       36.0           7.45
+slow_cold_high  55.2           9.8        51.6       6.9            0.548
+==============  =============  =========  =========  =============  ===============
 
 The table gives the `lna_gain` operating point in the sign-off run of commit 927f429. The summing
 nodes stay within 50 mV of VCM (0.445 V at tt) at every corner.
@@ -90,7 +117,9 @@ NaN in the operating-point search
    starts was not found. With the DC path and its follower in the VDD well instead of a well
    on the tap, the failures of one sample went away, so they sit in the VDD well, and the AC
    benches started with gmin stepping (``noopiter``) from node sets at the tt levels. The
-   follower's gate then sits at 0.01 to 0.08 V, so its sink runs in triode at 0.2 to 0.5 uA.
+   follower's gate then sits at 10 to 90 mV, so its sink runs in triode and the follower
+   carries 55 nA (slow_cold_high) to 434 nA (fast_hot) instead of 0.5 uA (DC path table
+   above).
 
 Operating point at the slow corners
    Gmin stepping that starts straight from the node sets (``noopiter``) failed in the first
@@ -244,6 +273,35 @@ Fold sinks near triode at slow_cold
    0.30 V at slow_cold, and the same case reads +914 at 1 Hz with 70.7 deg of common-mode
    margin. A 1u/8u reference overshoots at fast_hot, where the outputs rise to 0.55 V and
    `lna_gain` stops on its dead-LNA check.
+
+Common-mode probe read in the differential loop gain
+   The ``stability`` bench drove the differential probe and the common-mode probe in the same
+   AC run, once with voltage and once with current injection. The common-mode drive leaks into
+   the differential reading at about 2.6e-4, which swamps the differential loop gain near DC,
+   where the DC path leaves that gain at a few thousand. At slow_cold_high the 40 dB case at
+   code 0 read -123 deg at 1 Hz (commit ec3ebce) and gave no margin. Each case now runs four AC
+   analyses, each with one probe driven (differential voltage, differential current,
+   common-mode voltage, common-mode current), and combines the voltage and current runs of each
+   loop. The integrator loops keep a circuit copy for each probe, so they needed no change.
+   With one probe per analysis (commit d88dd42) every case at slow_cold_high reads a
+   differential loop gain of 4704 to 4723 at 1 Hz, within 1.8 deg of 0 deg, and the worst LNA
+   margin there is 68.3 deg.
+
+Reset damping on one side
+   The reset damping was switched onto o1a and parked on o1b, so its switch and its parking
+   switch loaded the two first-stage outputs unequally, which can leave a differential offset
+   and turn common mode into differential. The network is now split evenly: a 16u/0.13u PMOS
+   switch, 2 kohm of rppd and a parking switch to VCM on each side, with the 10 pF capacitor
+   between the two halves. In reset the series path is the same 4 kohm and 10 pF through two
+   switches of twice the width, so the reset loop keeps its margin. In ``stability`` at tt the
+   reset cases give 66.2 to 87.5 deg (commit d88dd42), against 66.1 to 87.5 deg for the same
+   benches on the one-sided network of commit c35749d. The worst reset margins at the four
+   corners are 66.2 deg (tt), 55.1 deg (slow_cold), 72.2 deg (slow_hot) and 56.3 deg (fast_hot).
+   ``lna_gain`` at tt gives the same levels within 10 uV and the same gains (39.96 dB and
+   19.97 dB), and the reset-release deck at tt leaves 9.31 mV of LNA error 1 us after release,
+   against 9.02 mV on the one-sided network. A DC operating point in reset at tt, from a deck
+   kept outside the repository, gives 0.022 uV of output offset with the one-sided network and
+   0.0005 uV with the split one.
 
 First cut with an NMOS input pair
    The first cut had an NMOS input pair and a nanoamp DC servo (a differential transconductor
@@ -835,64 +893,57 @@ Steps at tt read the LNA's operating point (open)
 Crossed corners
 ---------------
 
-``make crossed`` runs the front end's shortest benches (``lna_gain`` and ``noise``) at nine
-corners that the specification's ranges allow beside the four of the sign-off, defined in
-``sweeps/crossed.toml``. A run at commit 378a1a5, with the AC benches that read the gate current
-through 0 V sources and check every operating point, gave the figures below (``vn_nv`` in
-nV/rtHz, gains in dB, ``tail_sd_v`` in V).
+``make crossed`` runs the front end's shortest benches (``lna_gain``, ``noise`` and
+``stability``) and the reset-release deck at nine corners that the specification's ranges allow
+beside the four of the sign-off, defined in ``sweeps/crossed.toml``. A run at commit d88dd42,
+with one probe driven in each AC analysis of ``stability`` and the split reset damping, gave the
+figures below (``vn_nv`` in nV/rtHz, gains in dB, ``tail_sd_v`` in V).
 
-==============  =========================  ======  ======  ======  =========
-corner          process, supply, temp      vn_nv   g40     g20     tail_sd_v
-==============  =========================  ======  ======  ======  =========
-fast_hot_low    ff, 1.08 V, 70 C           16.13   39.90   19.97   0.353
-fast_cold       ff, 1.32 V, -20 C          13.09   39.92   20.00   0.505
-slow_cold_high  ss, 1.32 V, -20 C          12.72   39.99   19.97   0.412
-slow_hot_bcs    ss, 1.08 V, 70 C, bcs      16.42   39.95   19.96   0.259
-fast_hot_wcs    ff, 1.32 V, 70 C, wcs      15.78   39.92   19.94   0.568
-sf_cold         sf, 1.08 V, -20 C          13.14   39.95   19.97   0.264
-fs_cold         fs, 1.08 V, -20 C          12.95   39.98   19.97   0.213
-sf_hot          sf, 1.32 V, 70 C           15.71   39.95   19.96   0.553
-fs_hot          fs, 1.32 V, 70 C           15.75   39.96   19.96   0.489
-==============  =========================  ======  ======  ======  =========
+==============  =====================  =====  =====  =====  =========  =============
+corner          process, supply, temp  vn_nv  g40    g20    tail_sd_v  SP - VCM (mV)
+==============  =====================  =====  =====  =====  =========  =============
+fast_hot_low    ff, 1.08 V, 70 C       16.13  39.90  19.97  0.353      -9.0
+fast_cold       ff, 1.32 V, -20 C      13.09  39.92  20.00  0.505      +11.5
+slow_cold_high  ss, 1.32 V, -20 C      12.72  39.99  19.96  0.412      +9.1
+slow_hot_bcs    ss, 1.08 V, 70 C, bcs  16.42  39.95  19.96  0.259      -10.6
+fast_hot_wcs    ff, 1.32 V, 70 C, wcs  15.78  39.92  19.94  0.568      +11.8
+sf_cold         sf, 1.08 V, -20 C      13.14  39.95  19.97  0.264      -5.5
+fs_cold         fs, 1.08 V, -20 C      12.95  39.98  19.97  0.213      -2.2
+sf_hot          sf, 1.32 V, 70 C       15.71  39.95  19.96  0.553      +0.8
+fs_hot          fs, 1.32 V, 70 C       15.75  39.96  19.96  0.489      +16.0
+==============  =====================  =====  =====  =====  =========  =============
 
-Every figure meets its row, and the 17 nV/rtHz goal too. Every operating point was found by
-Newton, with the summing nodes within 17 mV of VCM. An earlier run of commit 448a28a's benches,
-whose operating point fell back to a transient, left the LNA dead in ``noise`` at slow_hot_bcs and
+Every figure meets its row, and the 17 nV/rtHz goal too. The summing nodes sit within 16 mV of
+VCM. Plain Newton missed the operating point of the 20 dB range of ``lna_gain`` at sf_cold,
+the first one of ``noise`` at slow_hot_bcs and that of the 40 dB case at code 1 of
+``stability`` at slow_hot_bcs, and the retry with gmin stepping found each of them. An earlier run of commit 448a28a's benches, whose
+operating point fell back to a transient, left the LNA dead in ``noise`` at slow_hot_bcs and
 sf_cold and found no operating point in ``lna_gain`` at fs_cold.
 
-The ``stability`` bench, which holds the LNA and both integrator OTAs, ran at the same nine
-corners at commit 378a1a5 (``signoff sim sweeps/crossed.toml stability``). Every loop meets its
-45 deg row; the table gives each block's worst margin in degrees, with the LNA's closed-loop
-bandwidth at 40 dB and its open-loop DC gain.
+The ``stability`` bench of the same run meets every 45 deg row at all nine corners. The table
+gives each block's worst margin in degrees, the LNA's closed-loop bandwidth at 40 dB and code 0,
+and the open-loop DC gains of the LNA and of the integrator OTAs.
 
-==============  =======  =======  =======  ==========  ===========
-corner          LNA      int1     int2     lna_bw_khz  lna_a0_db
-==============  =======  =======  =======  ==========  ===========
-fast_hot_low    56.5     52.7     57.6     1240        88.5
-fast_cold       63.8     53.8     59.0     1746        94.2
-slow_cold_high  68.3     63.7     67.9     1331        93.0
-slow_hot_bcs    62.3     52.5     57.3     1110        88.0
-fast_hot_wcs    65.8     62.0     66.2     1136        90.2
-sf_cold         65.9     59.3     63.6     1325        90.7
-fs_cold         65.9     60.1     64.3     1322        90.8
-sf_hot          60.7     57.0     61.6     1185        90.6
-fs_hot          61.9     57.5     62.1     1178        91.5
-==============  =======  =======  =======  ==========  ===========
+==============  ====  ====  ====  ==========  =========  ==========  ==========
+corner          LNA   int1  int2  lna_bw_khz  lna_a0_db  int1_a0_db  int2_a0_db
+==============  ====  ====  ====  ==========  =========  ==========  ==========
+fast_hot_low    56.4  52.7  57.6  1240        88.5       50.8        50.3
+fast_cold       63.8  53.8  59.0  1746        94.2       56.0        55.6
+slow_cold_high  68.3  63.7  67.9  1331        93.0       56.2        55.9
+slow_hot_bcs    62.2  52.5  57.3  1110        88.0       50.4        50.0
+fast_hot_wcs    65.8  62.0  66.2  1136        90.2       53.9        53.5
+sf_cold         65.9  59.3  63.6  1325        90.7       53.5        53.1
+fs_cold         65.9  60.1  64.3  1322        90.8       52.7        52.3
+sf_hot          60.6  57.0  61.6  1185        90.6       53.9        53.5
+fs_hot          61.9  57.5  62.1  1178        91.5       53.3        52.9
+==============  ====  ====  ====  ==========  =========  ==========  ==========
 
-With the benches of commit ec3ebce, which compare the operating point of every AC analysis
-with the checked one, ``lna_gain`` and ``noise`` gave the figures of the first table again at
-all nine corners, and ``stability`` met every row at eight of them and gave no
-margin at slow_cold_high. There the LNA's differential loop gain in the 40 dB case at code 0
-started at -123 deg at 1 Hz, which the margin reader rejects as positive feedback, while the
-benches of commit 3f3850b read -17.8 deg for the same case from an operating point whose
-summing nodes lay 4 uV away. Above 100 Hz the two loop gains agree within 1 %. Below it the
-loop gain at this corner follows the DC path's subthreshold conductance and the 1 Tohm node
-shunts, so it moves with microvolts of the operating point. A sweep started
-at 0.01 Hz read 0 deg at DC in the other 21 cases of that corner, with DC loop gains from
-1.7e3 to 4.0e4 for cases that differ only in the attenuator's code, and -179 deg in the failing
-one. The sweep start stays at 1 Hz, and the case is open: whether the LNA has a second
-operating point near that one at slow_cold_high, and how the low-frequency loop gain should be
-read there, are not settled.
+At slow_cold_high the benches of commit ec3ebce had given no margin, because the LNA's
+differential loop gain in the 40 dB case at code 0 started at -123 deg at 1 Hz. That reading
+came from the common-mode probe, which the bench drove in the same AC run (see the LNA entry on
+the common-mode probe). With one probe per analysis, every case there reads a differential loop
+gain of 4704 to 4723 at 1 Hz, within 1.8 deg of 0 deg, and the reset cases read about 4.0e4.
+The worst margin at that corner is 68.3 deg, in the common-mode loop.
 
 The reset-release deck (``benches/release.sp``, the start-up bench's first case cut 1.17 us after
 release) runs the whole circuit, comparator and clock generator included, at the same nine
@@ -906,3 +957,21 @@ at slow_hot_bcs at 3.0038 us, in reset, 3.8 ns after a CLK rise (see the NaN ent
 whole circuit). With the comparator's clock gated by the integrators' reset (commit 6aaa5cf)
 the deck completed at all nine corners, with 6.5 mV (fast_cold) to 11.3 mV (fast_hot_wcs) of
 LNA error 1 us after release, 10.9 mV at slow_hot_bcs, and 121 to 140 s of CPU each.
+
+At commit d88dd42, with the split reset damping, the deck completed at all nine corners
+(``signoff sim sweeps/crossed.toml release``, two at a time). The table gives the LNA error
+1 us after release in mV and the CPU time of each run in seconds.
+
+==============  =============  =====
+corner          out_offset_mv  cpu_s
+==============  =============  =====
+fast_hot_low    11.4           138
+fast_cold       7.3            150
+slow_cold_high  8.2            159
+slow_hot_bcs    10.9           157
+fast_hot_wcs    12.0           153
+sf_cold         9.3            155
+fs_cold         8.9            140
+sf_hot          10.0           144
+fs_hot          10.2           174
+==============  =============  =====
