@@ -91,8 +91,8 @@ xdamp_switch_b o1b rstn damp_b vdd sg13_lv_pmos w=16u l=0.13u ng=2 ; on while RS
 xdamp_a damp_a block_a vss rppd w=1u l=7.5u ; 2 kohm, half of the reset loop's 4 kohm
 xdamp_b damp_b block_b vss rppd w=1u l=7.5u ; 2 kohm, half of the reset loop's 4 kohm
 xdamp_block block_a block_b cap_cmim w=80u l=80u ; 10 pF, open at DC
-* Park the inner nodes at VCM out of reset. The switches' gates then sit about 0.4 V above
-* both of their terminals, so they leak nothing into the first stage.
+* Park the inner nodes at VCM out of reset. The switches' gates then sit at least 0.4 V above
+* both of their terminals, so their leakage into the first stage stays negligible.
 xdamp_park_a damp_a rstn vcm vss sg13_lv_nmos w=1u l=0.13u ; only sets the idle network
 xdamp_park_b damp_b rstn vcm vss sg13_lv_nmos w=1u l=0.13u ; only sets the idle network
 
