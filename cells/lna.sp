@@ -43,14 +43,16 @@ xshort_n sn reset outp vss sg13_lv_nmos w=20u l=0.13u ng=2 ; keeps the reset loo
 * DC path across each feedback capacitor
 * A long PMOS joins each summing node to a quarter of the opposite output's swing, taken from
 * a divider to VCM. Its gate sits a follower's source-gate voltage below the divider tap, so
-* its conductance at zero bias is 1/650 of the follower's current over kT/q. Gate current
-* lifts the summing node, which makes the summing-node side its source, so the current it
-* carries grows exponentially with the drop. The divider cuts the feedback of the path's
+* its conductance at zero bias is 1/650 of the follower's current over kT/q. Where gate current
+* lifts the summing node, the summing-node side is its source and the current it carries grows
+* exponentially with the drop; at slow_cold the node sits a few tens of microvolts below the tap
+* and the path works at zero bias. The divider cuts the feedback of the path's
 * conductance, which rises with that current, by four. A large swing at the output pulls the
 * summing nodes down, never up towards the tail's limit. The path and its follower sit in the
 * VDD well: with their wells on the tap, Newton iterates forward-biased the well junctions and
-* the operating point failed on NaN under mismatch. The follower's gate then sits at 0.01 to
-* 0.08 V, so its sink runs in triode with 0.2 to 0.5 uA.
+* the operating point failed on NaN under mismatch. The follower's gate then sits at 10 to
+* 90 mV, so its sink runs in triode and the follower carries 55 to 434 nA instead of 0.5 uA,
+* which puts the high-pass corner at 0.55 to 7.5 kHz over the corners.
 xtap_upper_p outn tap_p vss rppd w=0.5u l=577u ; 300 kohm, light beside the output stage
 xtap_lower_p tap_p vcm vss rppd w=0.5u l=192u ; 100 kohm, a quarter of the swing at the tap
 xtap_upper_n outp tap_n vss rppd w=0.5u l=577u ; 300 kohm, light beside the output stage
