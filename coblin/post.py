@@ -75,41 +75,46 @@ def sample(times, values, at):
     return np.interp(at, times, values)
 
 
-def whole_circuit(bench, folder):
-    """Correlation figures of the small and large cases."""
+def whole_circuit_figures(bench, folder, vdd):
+    """Correlation figures of the small and large cases, in the order they are printed."""
     wave = read_wrdata(os.path.join(folder, "wave.txt"))
     times, port, bitstream, clock = wave["time"], wave["port"], wave["bs"], wave["clk"]
-    vdd = supply_volts()
 
     # sample the bitstream half a clock after each rising edge, where it is steady
     edges = rising_edges(times, clock, vdd / 2)
     if edges.size < 2:
-        raise SystemExit("clock record has no edges")
+        raise ValueError("clock record has no edges")
     period = float(np.median(np.diff(edges)))
     start = fit.rising_zero_crossing(times, port, after=SETTLE_S)
     window = fit.clock_window(edges, start)
     bit_values = (sample(times, bitstream, window + period / 2) > vdd / 2).astype(float)
     port_values = sample(times, port, window)
 
-    figures = fit.correlation(bit_values, port_values, window, NOMINAL_GAIN[bench])
-    say("cpu_s", cpu_seconds(folder))
-    say("points_per_clock", points_per_clock(times))
-    say("window_start_us", 1e6 * window[0])
-    for name, value in figures.items():
-        say(name, value)
+    figures = {
+        "cpu_s": cpu_seconds(folder),
+        "points_per_clock": points_per_clock(times),
+        "window_start_us": 1e6 * window[0],
+    }
+    figures.update(fit.correlation(bit_values, port_values, window, NOMINAL_GAIN[bench]))
 
     # compare each bit with the second integrator at the comparator strobe that decided it
     strobes = rising_edges(times, wave["strobe"], vdd / 2)
     decided = bits.decision_times(strobes, window + period / 2)
     integrator = sample(times, wave["int2p"] - wave["int2n"], decided)
-    say("bit_errors", bits.bit_errors(bit_values, integrator))
+    figures["bit_errors"] = bits.bit_errors(bit_values, integrator)
 
     # integrator swing over the fit window
     if bench == "large":
         first = times >= window[0]
         for stage in ("int1", "int2"):
             outputs = {side: wave[f"{stage}{side}"][first] for side in ("p", "n")}
-            say(f"{stage}_headroom_v", settle.headroom(outputs, vdd))
+            figures[f"{stage}_headroom_v"] = settle.headroom(outputs, vdd)
+    return figures
+
+
+def whole_circuit(bench, folder):
+    for name, value in whole_circuit_figures(bench, folder, supply_volts()).items():
+        say(name, value)
 
 
 def lna_error(wave):
