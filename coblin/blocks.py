@@ -258,9 +258,12 @@ def read_figures(text, names, source):
         lines = [line for line in text.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
         if len(lines) != 1:
             raise ValueError(f"{source}: {len(lines)} lines give {name}, expected one")
-        value_text = lines[0].split("=", 1)[1].strip()
+        text_value = lines[0].split("=", 1)[1].strip()
         try:
-            value = spice_number(value_text)
+            if text_value.lower().lstrip("+-") in ("nan", "inf"):
+                value = float(text_value)
+            else:
+                value = spice_number(text_value)
         except ValueError:
             raise ValueError(f"{source}: unparsed line {lines[0].strip()!r}") from None
         if not math.isfinite(value):
