@@ -300,26 +300,32 @@ def settling_time_constant(times, values, step_time, tail_start, share=0.01):
     return float(settled / math.log(1 / share))
 
 
-def comparator_offset(input_values, clock, decision, times, vdd):
-    """Differential input at which the clocked comparator changes its decision.
+def comparator_offset(input_values, clock, decision, times, vdd, settled=4):
+    """Differential input at which the clocked comparator changes its decision, and the width over
+    which its decisions are mixed.
 
     Each decision is read 0.8 of a clock after the rising clock edge that starts it, against the
-    input at that edge. The decisions must run from one value to the other with the input.
+    input at that edge. The input must rise, and the first and last `settled` decisions must each
+    agree. Near its threshold the comparator can alternate or hold its last bit, so the offset is
+    the input below which as many decisions fall as it took low ones.
     """
     edges = post.rising_edges(np.asarray(times), np.asarray(clock), vdd / 2)
     period = 1 / 16e6
     edges = edges[edges + 0.8 * period <= times[-1]]
-    if edges.size < 4:
-        raise ValueError("the comparator record holds fewer than four clocks")
+    if edges.size < 2 * settled + 1:
+        raise ValueError(f"the comparator record holds {edges.size} clocks")
     inputs = np.interp(edges, times, input_values)
     bits = np.interp(edges + 0.8 * period, times, decision) > vdd / 2
     if np.any(np.diff(inputs) < 0):
         raise ValueError("the comparator input must not fall from clock to clock")
-    if bits[0] == bits[-1]:
-        raise ValueError(f"the comparator did not change its decision between {inputs[0]:.4g} V "
-                         f"and {inputs[-1]:.4g} V")
+    low, high = bits[:settled], bits[-settled:]
+    if np.any(low != low[0]) or np.any(high != high[0]) or low[0] == high[0]:
+        raise ValueError(f"the comparator does not settle to one decision at each end of the ramp "
+                         f"from {1e3 * inputs[0]:.3f} mV to {1e3 * inputs[-1]:.3f} mV")
+    count = int(np.sum(bits == low[0]))
     changes = np.nonzero(bits[1:] != bits[:-1])[0]
-    return float((inputs[changes[0]] + inputs[changes[-1] + 1]) / 2)
+    mixed = float(inputs[changes[-1] + 1] - inputs[changes[0]])
+    return float((inputs[count - 1] + inputs[count]) / 2), mixed
 
 
 # Runs
@@ -389,16 +395,17 @@ def integrator_figures(header, netlist, folder):
 
 
 def comparator_figures(header, netlist, folder, vdd):
-    """Offset from a coarse ramp over 40 mV and a fine one over 1.25 mV about its result."""
+    """Offset from a coarse ramp over 40 mV and a fine one over 5 mV about its result."""
     center = 0.0
-    for name, span in (("comp_coarse", 40e-3), ("comp_fine", 1.25e-3)):
+    for name, span in (("comp_coarse", 40e-3), ("comp_fine", 5e-3)):
         print(f"blocks: comparator, ramp of {1e3 * span:g} mV about {1e3 * center:.3f} mV", flush=True)
         deck = top_deck(name, header, netlist, "comp.sp", folder,
                         parameters={"ramp_center": center, "ramp_span": span})
         run_deck(deck, folder)
         record = read_wrdata(os.path.join(folder, "decisions.txt"))
-        center = comparator_offset(record["input"], record["clock"], record["decision"],
-                                   record["time"], vdd)
+        center, mixed = comparator_offset(record["input"], record["clock"], record["decision"],
+                                          record["time"], vdd)
+        print(f"blocks: comparator decisions mixed over {1e3 * mixed:.3f} mV", flush=True)
     return {"comp_offset_v": center}
 
 

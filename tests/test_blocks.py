@@ -201,13 +201,25 @@ def test_comparator_offset_known_answer_in_both_polarities():
     for offset in (-1.3e-3, 0.7e-3):
         for inverted in (False, True):
             record = comparator_record(offset, inverted)
-            found = blocks.comparator_offset(*record, 1.2)
+            found, mixed = blocks.comparator_offset(*record, 1.2)
             assert found == pytest.approx(offset, abs=70e-6)
+            assert mixed < 70e-6
+
+
+def test_comparator_offset_takes_the_middle_of_alternating_decisions():
+    inputs, clock, decision, times = comparator_record(-1.0e-3)
+    upper = comparator_record(+1.0e-3)[2]
+    # alternate between the two thresholds clock by clock
+    odd = (np.floor(times * 16e6 - 0.2) % 2).astype(bool)
+    mixed_decision = np.where(odd, decision, upper)
+    found, mixed = blocks.comparator_offset(inputs, clock, mixed_decision, times, 1.2)
+    assert found == pytest.approx(0.0, abs=70e-6)
+    assert mixed == pytest.approx(2e-3, abs=0.2e-3)
 
 
 def test_comparator_offset_refuses_a_ramp_without_a_change():
     record = comparator_record(5e-3)
-    with pytest.raises(ValueError, match="did not change its decision"):
+    with pytest.raises(ValueError, match="does not settle to one decision"):
         blocks.comparator_offset(*record, 1.2)
 
 

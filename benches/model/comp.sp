@@ -10,7 +10,8 @@ vsupply vdd 0 {vdd}
 
 * Ramp the differential input over 64 clocks about 0.45 V
 * The run's own deck sets ramp_center and ramp_span. The sources have about the second
-* integrator's output resistance.
+* integrator's output resistance, and 100 fF for its output node and wire, which also keeps the
+* latch's kickback from the bare input nodes.
 .param ramp_start=0.5u ramp_stop=4.5u
 vinp inp_source 0 pwl(0 {0.45+ramp_center/2-ramp_span/4} {ramp_start} {0.45+ramp_center/2-ramp_span/4}
 + {ramp_stop} {0.45+ramp_center/2+ramp_span/4})
@@ -18,6 +19,8 @@ rinp inp_source inp 1k
 vinn inn_source 0 pwl(0 {0.45-ramp_center/2+ramp_span/4} {ramp_start} {0.45-ramp_center/2+ramp_span/4}
 + {ramp_stop} {0.45-ramp_center/2-ramp_span/4})
 rinn inn_source inn 1k
+cinp inp 0 100f
+cinn inn 0 100f
 xcomp inp inn clk q vdd 0 comp
 cload q 0 20f
 
