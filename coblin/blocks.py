@@ -356,9 +356,9 @@ def top_deck(name, header, netlist, body, folder, extra=(), parameters=None):
     return path
 
 
-def run_deck(deck, folder):
+def run_deck(deck, folder, log_name=None):
     """Run one deck in the run folder and return its log text."""
-    log_path = deck[:-len(".sp")] + ".log"
+    log_path = os.path.join(folder, log_name) if log_name else deck[:-len(".sp")] + ".log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
@@ -371,6 +371,18 @@ def run_deck(deck, folder):
         if any(pattern.search(line) for pattern in FAILURE_PATTERNS):
             raise ValueError(f"{name}: {line.strip()} (see {log_path})")
     return text
+
+
+def read_record(folder, name, columns):
+    """A wrdata record that a deck left in the run folder, with the columns that are used."""
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise ValueError(f"the deck left no {name}")
+    record = read_wrdata(path)
+    missing = [column for column in columns if column not in record]
+    if missing:
+        raise ValueError(f"{name} has no " + ", ".join(missing))
+    return record
 
 
 def lna_figures(header, netlist, folder):
@@ -387,7 +399,7 @@ def integrator_figures(header, netlist, folder):
     print("blocks: integrators in their transfer phase", flush=True)
     deck = top_deck("integrators", header, netlist, "integrators.sp", folder)
     figures = read_figures(run_deck(deck, folder), ["int1_a0_db", "int2_a0_db"], "integrators")
-    record = read_wrdata(os.path.join(folder, "settle.txt"))
+    record = read_record(folder, "settle.txt", ["time", "step1", "step2"])
     for stage in ("1", "2"):
         figures[f"int{stage}_tau_s"] = settling_time_constant(record["time"], record[f"step{stage}"],
                                                               5e-9, 35e-9)
@@ -402,7 +414,7 @@ def comparator_figures(header, netlist, folder, vdd):
         deck = top_deck(name, header, netlist, "comp.sp", folder,
                         parameters={"ramp_center": center, "ramp_span": span})
         run_deck(deck, folder)
-        record = read_wrdata(os.path.join(folder, "decisions.txt"))
+        record = read_record(folder, "decisions.txt", ["time", "input", "clock", "decision"])
         center, mixed = comparator_offset(record["input"], record["clock"], record["decision"],
                                           record["time"], vdd)
         print(f"blocks: comparator decisions mixed over {1e3 * mixed:.3f} mV", flush=True)
@@ -432,7 +444,9 @@ def transistor_run(header, netlist, folder):
     print("blocks: whole-circuit transient, 2 mV, code 0, 40 dB", flush=True)
     deck = top_deck("transistor", header, netlist, "transistor.sp", folder,
                     extra=[controller_include(folder)])
-    run_deck(deck, folder)
+    # The fit reads the CPU time from run.log, as it does in the small bench's folder.
+    run_deck(deck, folder, "run.log")
+    read_record(folder, "wave.txt", ["time", "port", "bs", "clk", "strobe", "int2p", "int2n"])
     figures = post.whole_circuit_figures("small", folder, environment_float("SIGNOFF_VDD"))
     for name, value in figures.items():
         if not math.isfinite(value):

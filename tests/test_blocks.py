@@ -254,3 +254,11 @@ def test_characterise_needs_the_corner(tmp_path, monkeypatch):
 
 def test_figure_list_has_no_repeats():
     assert len(set(blocks.FIGURES)) == len(blocks.FIGURES) == 24
+
+
+def test_missing_record_and_column_fail_clearly(tmp_path):
+    with pytest.raises(ValueError, match="the deck left no settle.txt"):
+        blocks.read_record(str(tmp_path), "settle.txt", ["time"])
+    write(tmp_path / "settle.txt", "time step1\n0 0\n1e-9 1e-3\n")
+    with pytest.raises(ValueError, match="settle.txt has no step2"):
+        blocks.read_record(str(tmp_path), "settle.txt", ["time", "step1", "step2"])
