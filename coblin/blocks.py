@@ -386,6 +386,13 @@ def read_record(folder, name, columns):
 
 
 def lna_figures(header, netlist, folder):
+    """Gains, open-loop gain, bandwidth, high-pass corner, noise and summing-node capacitance.
+
+    The summing-node capacitance is the OTA's differential input capacitance a side at 60 kHz in
+    the closed loop, from the current in the 0 V sources at its inputs. It leaves out the range
+    capacitors, which load the summing node in the 40 dB range (cf20_f less cf40_f), and the
+    summing node's wire, switches and array wiring, which the closed loop hides.
+    """
     print("blocks: LNA in both ranges, code 0", flush=True)
     deck = top_deck("lna", header, netlist, "lna.sp", folder)
     names = ["lna_gain40_db", "lna_gain20_db", "lna_a0_db", "lna_bw_hz", "lna_hp_hz", "lna_noise_v",
