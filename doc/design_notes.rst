@@ -34,9 +34,14 @@ and slow_cold_high. At slow_cold it does not: the summing node sits 85 uV below 
 path carries 0.3 pA the other way, so the path works at zero bias with a conductance set by the
 starved follower. The high-pass corner of the 40 dB range therefore falls from 7.45 kHz at
 fast_hot to 0.81 kHz at slow_cold and 0.55 kHz at slow_cold_high. The slowest time constant is
-0.29 ms, so a DC step left by a code change decays to 5 % within 0.9 ms. The follower keeps
-its size, because more follower current would move the operating point of every AC bench for a
-recovery that is already below 1 ms.
+0.29 ms in the 40 dB range, so a DC step left by a code change decays to 5 % within 0.9 ms. In
+the 20 dB range Cf is ten times larger, so the corner is ten times lower (81 Hz at slow_cold) and
+the recovery ten times slower. The model's stepped runs (Model section) end a strong step one
+code high at slow_cold in the 40 dB range and at slow_hot in the 20 dB range. The slow_hot case
+arises with a follower that carries 228 nA, close to its current at tt, so more follower
+headroom would not cure it, and the follower keeps its size. The overshoot comes from the DC
+that a step applied after the true zero crossing leaves at the output, which is the
+controller's to reduce, and it stays listed in ``signoff/pending`` until then.
 
 The table gives the follower's current and the high-pass corner from an AC sweep of OUT over
 the port (0.1 Hz to 100 kHz, 40 dB range, code 0) from the operating point that `lna_gain`
@@ -1133,47 +1138,91 @@ Known answers
   nothing, the quiet count steps down, codes 9 to 15 read as 8 and a one-clock ATT glitch is not
   taken.
 
-Results with typed parameters
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Results of the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No block characterisation has run yet. The figures below come from the model alone (commit
-2610fa9) with plausible tt figures typed in by hand: the capacitors of ``cells/mod.sp``, a unit of
-0.21 pF and Cf of 0.4032 and 4.032 pF from the cells, the LNA's 91 dB, 1257 kHz and 14.4 nV/rtHz
-from the README's run of commit b4b0d93, and assumed values for the rest (6 pF of summing-node
-capacitance, 0.1 % unit sigma, a 6 kHz high-pass corner, 53 dB and 4 ns for both integrators,
-3 mV of comparator offset, 27 C and 1.2 V). The transistor figures of the same run were typed in
-as ``tr_`` figures.
+The table gives the ``model`` bench's figures in the sign-off run of commit 154ea0f. The model's
+parameters come from the block characterisation at each corner, and ``tr_`` figures come from the
+bench's own transistor run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20
+   :widths: 40 15 15 15 15
 
    * - Figure
-     - Model, typed tt parameters
-   * - SNDR, every impairment and kT/C at 27 C
-     - 75.5 dB at 0.825 of full scale
-   * - SNDR without kT/C
-     - 76.3 dB
-   * - SNDR of the ideal loop
-     - 75.8 dB
-   * - first 16-clock run
-     - 0.825 of full scale (ideal loop 0.825)
-   * - int1 and int2 peak at 0.8 of full scale
-     - 0.406 V and 0.285 V differential
-   * - int1 and int2 headroom at 0.9 of full scale
-     - 0.246 V and 0.253 V
-   * - 2 mV case, mean amplitude and phase error
-     - -0.035 dB and -0.35 deg (``agree_db`` 0.096 against +0.061 dB)
-   * - worst of the range and code table
-     - -0.091 dB (20 dB, code 8) and -3.1 deg (20 dB, code 0)
-   * - zero-crossing lag, DC after a step, recovery
-     - 23.9 deg, 48.6 mV, 60 us at 6 kHz (604 us at 600 Hz in the 20 dB range)
-   * - stepped runs in both ranges
-     - final codes 0, 3 and 0 as expected, no overshoot
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 2 mV amplitude error, transistors and model mean (dB)
+     - +0.061, -0.049
+     - +0.072, -0.058
+     - +0.036, -0.077
+     - -0.001, -0.045
+   * - ``agree_db`` (row: at most 0.5)
+     - 0.109
+     - 0.130
+     - 0.113
+     - 0.044
+   * - ``phase_diff_deg``
+     - -2.49
+     - -1.12
+     - -1.82
+     - -3.22
+   * - ``sndr_db``, ``sndr_no_ktc_db``, ``sndr_ideal_db``
+     - 75.33, 76.10, 75.64
+     - 75.20, 76.02, 75.89
+     - 75.16, 76.09, 75.89
+     - 74.87, 76.11, 75.82
+   * - ``run_onset_fs``
+     - 0.825
+     - 0.800
+     - 0.825
+     - 0.825
+   * - int1 and int2 headroom at 0.9 of full scale (V)
+     - 0.237, 0.246
+     - 0.246, 0.249
+     - 0.245, 0.243
+     - 0.236, 0.239
+   * - worst amplitude and phase error over ranges and codes
+     - -0.094 dB, -3.83 deg
+     - -0.100 dB, -5.63 deg
+     - -0.106 dB, -5.89 deg
+     - -0.090 dB, +3.11 deg
+   * - high-pass corner, 40 dB and 20 dB ranges (Hz)
+     - 2440, 244
+     - 806, 81
+     - 1262, 126
+     - 7424, 742
+   * - lag of a step behind the zero crossing, DC it leaves (40 dB range)
+     - 26.8 deg, 54 mV
+     - 29.4 deg, 57 mV
+     - 29.3 deg, 59 mV
+     - 22.2 deg, 45 mV
+   * - recovery below 1 % of full scale, 40 dB and 20 dB ranges (us)
+     - 155, 1555
+     - 481, 4815
+     - 311, 3109
+     - 47, 473
+   * - stepped runs: code above the expected one at the end of the strong step, 40 dB and 20 dB
+     - 0, 0
+     - 1, 0
+     - 0, 1
+     - 0, 0
+   * - CPU of the transistor run and of the model (s)
+     - 1452, 30
+     - 1538, 30
+     - 1497, 30
+     - 1415, 31
 
-Neighbouring levels scatter the SNDR by about 0.5 dB, so the three SNDR figures agree within
-that scatter. The 80 dB stretch stays out of reach for this loop, because quantisation alone sets
-its ceiling near 75.5 dB.
+The 20 dB range shares the gain-bandwidth of the 40 dB range in the model, so its phase there is
+optimistic by up to about 2.5 deg. The stepped runs use a quiet count of 2^14 clocks, so a step
+down follows 1 ms of quiet instead of 65 ms. In each of them the code returns to 0 once the signal
+falls, with no ratchet. The strong step (2.0 of full scale at code 0) leaves 0.71 of full scale at
+the expected code 3, 0.1 below the run onset, so the DC that a step up leaves at the output (0.09
+to 0.12 of full scale) and its slow decay at slow_cold and in the 20 dB range at slow_hot set off
+one more step up. The comparator offset reads -33 uV at every corner, which is the resolution of
+its ramp, so the true systematic offset is smaller.
 
 Fit window opened on the release transient
    The first records released the LNA 85 clocks ahead of the window, with the port at 0.9 of its
