@@ -1215,8 +1215,7 @@ bench's own transistor run.
      - 1497, 30
      - 1415, 31
 
-The 20 dB range shares the gain-bandwidth of the 40 dB range in the model, so its phase there is
-optimistic by up to about 2.5 deg. The stepped runs use a quiet count of 2^14 clocks, so a step
+The stepped runs use a quiet count of 2^14 clocks, so a step
 down follows 1 ms of quiet instead of 65 ms. In each of them the code returns to 0 once the signal
 falls, with no ratchet. The strong step (2.0 of full scale at code 0) leaves 0.71 of full scale at
 the expected code 3, 0.1 below the run onset, so the DC that a step up leaves at the output (0.09
