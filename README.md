@@ -21,11 +21,11 @@ hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim capacitors and rpp
 
 ## Results
 
-The figures below come from the sign-off run of commit b4b0d93 (`.ci/run` in a fresh clone with an
+The figures below come from the sign-off run of commit 154ea0f (`.ci/run` in a fresh clone with an
 empty HOME, both configurations side by side on 8 cores), which ended SIGNOFF OPEN on the main
-configuration, where only the parts not built yet stay open, and SIGNOFF PASS on the attenuator's
-own. The attenuator is its extracted layout in every bench, and every other block is its
-schematic with estimated wire loads.
+configuration, where only the controller's bench and flow, which are not built yet, stay open, and
+SIGNOFF PASS on the attenuator's own. The attenuator is its extracted layout in every bench, every
+other block is its schematic with estimated wire loads, and the model rows come from the model.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
@@ -35,39 +35,51 @@ schematic with estimated wire loads.
 | port capacitance spread, pF | at most 1.0 | 0.071 | 0.116 | 0.152 | 0.013 | met |
 | attenuator steps, largest deviation from 3 dB over 20 mismatch samples, dB | 0.3 (steps 2.7 to 3.3) | 0.027 | 0.026 | 0.026 | 0.025 | met |
 | the same on the array's own configuration (`array_steps`), dB | at most 0.3 | 0.027 | 0.026 | 0.026 | 0.025 | met |
-| 2 mV case, amplitude error, dB | -1.5 to 1.5 | +0.061 | +0.070 | +0.026 | -0.002 | met |
-| 2 mV case, phase error, deg | -15 to 15 | -1.19 | -4.51 | -2.96 | +4.76 | met |
-| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | +0.027 | +0.002 | +0.010 | -0.033 | met |
-| 0.15 V case, phase error, deg | -15 to 15 | -5.84 | -3.37 | -3.75 | -1.71 | met |
-| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.292 | 0.312 | 0.309 | 0.279 | met |
-| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.371 | 0.386 | 0.384 | 0.361 | met |
+| 2 mV case, amplitude error, dB | -1.5 to 1.5 | +0.061 | +0.072 | +0.036 | -0.001 | met |
+| 2 mV case, phase error, deg | -15 to 15 | -1.27 | -4.50 | -4.04 | +4.63 | met |
+| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | +0.005 | +0.000 | +0.007 | -0.010 | met |
+| 0.15 V case, phase error, deg | -15 to 15 | -3.60 | -3.37 | -3.76 | -4.07 | met |
+| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.293 | 0.319 | 0.304 | 0.273 | met |
+| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.373 | 0.387 | 0.379 | 0.357 | met |
 | supply current, mA | at most 1.0 at tt | 0.613 | | | | met |
-| LNA phase margin, deg | at least 45 | 65.2 | 55.2 | 66.4 | 56.5 | met |
+| LNA phase margin, deg | at least 45 | 65.2 | 55.1 | 66.4 | 56.3 | met |
 | first integrator phase margin, deg | at least 45 | 58.2 | 64.1 | 62.0 | 52.2 | met |
 | second integrator phase margin, deg | at least 45 | 62.8 | 67.8 | 65.8 | 57.4 | met |
 | start-up settling, us | at most 20 | 0.044 | 0.044 | 0.044 | 0.044 | met |
-| model agreement, SNDR, controller bench, flow | | | | | | not built |
+| model against transistors, 2 mV correlation amplitude, dB | at most 0.5 | 0.109 | 0.130 | 0.113 | 0.044 | met |
+| modulator SNDR in 100 kHz on the model, dB | stretch: at least 80 | 75.33 | 75.20 | 75.16 | 74.87 | stretch out of reach (listed) |
+| controller bench, reset test, flow | | | | | | not built |
 
 The attenuator's own configuration passes DRC (0 errors), LVS and the capacitance-only
 extraction (5.03 pF of wiring, 166,172 um2). The supply current is 0.580 mA of analog circuit
 and 0.033 mA of controller on kit cells. The LNA's open-loop DC gain is 91.0, 90.3, 88.1 and
 90.1 dB and its closed-loop bandwidth at 40 dB and code 0 is 1257, 1132, 932 and 1366 kHz at
-tt, slow_cold, slow_hot and fast_hot. The summing nodes sit at 0.433 to 0.460 V in `lna_gain`
-with at most 0.61 nA of input-pair gate current, and the PMOS tail keeps 0.193 V of
-source-drain voltage at slow_cold. The start-up bench leaves 12.2 to 13.9 mV of LNA error
-against 100 times the port 1 us after reset release, and 6.6 to 14.2 mV in 20 mismatch samples
-at tt (`make startup-mismatch`, commit e508092).
+tt, slow_cold, slow_hot and fast_hot, and the integrator OTAs have 50.3 to 53.6 dB of DC gain.
+The summing nodes sit at 0.433 to 0.460 V in `lna_gain` with at most 0.61 nA of input-pair gate
+current, and the PMOS tail keeps 0.193 V of source-drain voltage at slow_cold. The start-up bench
+leaves 11.9 to 13.9 mV of LNA error against 100 times the port 1 us after reset release, and 6.6
+to 14.2 mV in 20 mismatch samples at tt (`make startup-mismatch`, commit e508092).
+
+The model takes its parameters from block simulations at each corner (`coblin/blocks.py`) and
+runs its own 2 mV case on transistors for the agreement row. A one-bit second-order loop at
+OSR 80 peaks near 75.5 dB even when ideal (75.64 to 75.89 dB in the model), so the 80 dB SNDR
+stretch is out of reach for this architecture and stays listed with its best figure. In the
+model, runs of 16 equal bits begin at 0.80 to 0.825 of full scale, both integrators keep at least
+0.236 V of headroom at 0.9 of full scale, and the worst amplitude and phase errors over both
+ranges and all nine codes are -0.106 dB and -5.89 deg. Its stepped runs show a one-code
+overshoot at slow_cold and slow_hot, which is listed (`doc/design_notes.rst`, Model section).
 
 Every whole-circuit run completes and reports `bit_errors = 0`: no clock in the fit window has a
 bit that disagrees with the sign of the second integrator's output by more than the comparator's
 3-sigma offset of 10 mV. A non-zero count would mean that the simulator stepped across a
-comparator decision, so the fitted figures could not be trusted. The 44.8 us runs took 1,642 to
-1,766 s of CPU at 235 to 243 accepted points a clock, with 8 jobs on 8 cores, against the
+comparator decision, so the fitted figures could not be trusted. The 44.8 us runs of `small` and
+`large` took 1,864 to 2,008 s of CPU at 235 to 243 accepted points a clock, and the model
+bench's own transistor runs 1,415 to 1,538 s, with 8 jobs on 8 cores, against the
 specification's 12 minutes, which stays out of reach (listed, with its attempts in
-`doc/design_notes.rst`). The start-up runs took 634 to 666 s, and the sign-off of both
-configurations 2,830 s (47 minutes).
+`doc/design_notes.rst`). The start-up runs took 699 to 747 s, and the sign-off of both
+configurations 4,432 s (74 minutes).
 
-The sign-off prints a note that an operating point of `atten`, `cin`, `lna_gain` and `stability`
+The sign-off prints a note that an operating point of `atten`, `lna_gain` and `stability`
 converged only by ngspice's transient fallback. In these benches the fallback is cut to 10 ps,
 so that its result reads as a dead LNA. Each such case was retried, first by Newton with gmin
 stepping first and, in `atten`, then from a second start with every LNA node at VCM, and its
@@ -126,16 +138,21 @@ Other targets:
 | `make crossed` | runs `lna_gain`, `noise`, `stability` and the reset-release run of the whole circuit at nine crossed corners outside CI (`sweeps/crossed.toml`) |
 | `make startup-mismatch` | reads the LNA's offset 1 us after reset release at tt in 20 mismatch samples (`sweeps/release.toml`, the start-up bench's first case cut short, about 1.5 hours of CPU) |
 
+The model bench runs as `signoff sim signoff/coblin.toml model --corner tt` (about 26 minutes of
+CPU, most of it its transistor run). `python3 -m coblin.blocks loop` reads the modulator's
+coefficients from `cells/mod.sp` and fails unless a2 = 2 b1 c2 on both sides, which the NTF's
+poles at the origin need.
+
 ## Files
 
 | folder | content |
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `lna.sp`, `mod.sp` and `coblin.sp` are parents that the benches include |
-| `benches/` | ngspice decks, one per sign-off bench; `front.inc` is the front end of the AC benches, `pins.inc`, `clock.inc` and `transient.inc` the pin drive, bench clock and options of the whole-circuit benches |
+| `benches/` | ngspice decks, one per sign-off bench; `front.inc` is the front end of the AC benches, `pins.inc`, `clock.inc` and `transient.inc` the pin drive, bench clock and options of the whole-circuit benches; `model/` holds the block decks and the transistor run of the model bench |
 | `layout/` | the KLayout script that draws the attenuator and the one that renders its picture |
 | `rtl/` | the controller in SystemVerilog, its d_cosim wrapper and its synthesis script |
-| `coblin/` | measurement code called by the benches' post steps (bitstream fit, bit check, phase margin, settling, headroom, attenuator steps, the controller's supply run) |
-| `tests/` | pytest tests of the measurement code |
+| `coblin/` | measurement code called by the benches' post steps (bitstream fit, bit check, phase margin, settling, headroom, attenuator steps, the controller's supply run), the behavioural model (`model.py`), its block characterisation (`blocks.py`) and the model bench (`model_bench.py`) |
+| `tests/` | pytest tests of the measurement code and the model; `cases/faults/` holds the planted faults that the sign-off applies to a copy |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | runs outside CI: the crossed corners (`make crossed`) and the reset-release deck (`make startup-mismatch`) |
 | `doc/` | design notes, the design review and the layout picture |
