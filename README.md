@@ -77,7 +77,8 @@ comparator decision, so the fitted figures could not be trusted. The 44.8 us run
 bench's own transistor runs 1,415 to 1,538 s, with 8 jobs on 8 cores, against the
 specification's 12 minutes, which stays out of reach (listed, with its attempts in
 `doc/design_notes.rst`). The start-up runs took 699 to 747 s, and the sign-off of both
-configurations 4,432 s (74 minutes).
+configurations 4,432 s (74 minutes). With the model bench placed beside the other whole-circuit
+benches (commit b166600) a second run gave the same figures in 4,021 s (67 minutes).
 
 The sign-off prints a note that an operating point of `atten`, `lna_gain` and `stability`
 converged only by ngspice's transient fallback. In these benches the fallback is cut to 10 ps,
