@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from coblin import post
+from coblin.fit import CLOCK_HZ
 from coblin.waves import read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -310,7 +311,7 @@ def comparator_offset(input_values, clock, decision, times, vdd, settled=4):
     the input below which as many decisions fall as it took low ones.
     """
     edges = post.rising_edges(np.asarray(times), np.asarray(clock), vdd / 2)
-    period = 1 / 16e6
+    period = 1 / CLOCK_HZ
     edges = edges[edges + 0.8 * period <= times[-1]]
     if edges.size < 2 * settled + 1:
         raise ValueError(f"the comparator record holds {edges.size} clocks")
