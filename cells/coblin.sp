@@ -23,14 +23,17 @@ xsel ant0p ant0n ant1p ant1n ant_selb inp inn vcm vdd vss sel
 xatten inp inn sp sn vcm t1 t2 t3 t4 t5 t6 t7 t8 vdd vss atten
 
 * low-noise amplifier
-xlna sp sn outp outn vcm ib_lna gain_hib rst_nb vdd vss lna
+xlna sp sn outp outn vcm ib_lna gain_hib lna_rstb vdd vss lna
 
 * modulator and its clock
 xclk clkb p1 p1d p2 p2d p1b p1db p2b p2db pc vdd vss clkgen
 xmod outp outn refp refn vcm ib_int1 ib_int2 p1 p1d p2 p2d p1b p1db p2b p2db pc int_rst bs_int vdd vss mod
 
 * overload controller and its line drivers
-xctrl clkb rst_nb bs_int att_ovrb att0b att1b att2b att3b c1 c2 c3 c4 c5 c6 c7 c8 ovld_int int_rst vdd vss coblin_ctrl
+* The LNA leaves reset from the controller, one clock after the loaded code is on T, because a
+* code that changed after its release would leave (G_old - G_new) v_port on its output.
+xctrl clkb rst_nb bs_int att_ovrb att0b att1b att2b att3b c1 c2 c3 c4 c5 c6 c7 c8 ovld_int int_rst lna_rst vdd vss coblin_ctrl
+xbuf_lna_rst lna_rstb lna_rst vdd vss sg13g2_buf_2
 xdrv1 t1 c1 vdd vss sg13g2_buf_1
 xdrv2 t2 c2 vdd vss sg13g2_buf_1
 xdrv3 t3 c3 vdd vss sg13g2_buf_1

@@ -15,7 +15,7 @@ SETTLE_CLOCKS = 5
 AVERAGE_CLOCKS = 32
 BIT_DELAY_S = 3e-9
 OUTPUT_LOAD = "5f"
-OUTPUTS = ["t_1", "t_2", "t_3", "t_4", "t_5", "t_6", "t_7", "t_8", "ovld", "int_rst"]
+OUTPUTS = ["t_1", "t_2", "t_3", "t_4", "t_5", "t_6", "t_7", "t_8", "ovld", "int_rst", "lna_rst_n"]
 
 
 def corner_header(deck_path):
