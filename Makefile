@@ -7,7 +7,7 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CTRL := build/ctrl
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl sim startup-mismatch test check clean
+.PHONY: all ctrl logic sim startup-mismatch test check clean
 
 all: ctrl
 
@@ -25,6 +25,10 @@ $(CTRL)/coblin_ctrl.json: rtl/coblin_ctrl.sv rtl/synth.ys
 
 $(CTRL)/coblin_ctrl.spice: $(CTRL)/coblin_ctrl.json rtl/spice_netlist.py
 	$(PYTHON) rtl/spice_netlist.py $< $(CELL_SPICE) $@
+
+# controller bench against the model and reset test, in Icarus
+logic:
+	signoff sim signoff/coblin.toml logic --out build/run-logic
 
 # main job: the 2 mV whole-circuit bench at the typical corner
 sim: ctrl layout
