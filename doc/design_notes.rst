@@ -981,6 +981,150 @@ sf_hot          10.0           144
 fs_hot          10.2           174
 ==============  =============  =====
 
+Controller
+----------
+
+The controller (``rtl/coblin_ctrl.sv``) holds the attenuation code and drives T[8:1], OVLD, the
+integrator reset and the LNA reset, each from its own register. Every register is reset
+asynchronously by RST_N, so the outputs are known from the first edge of RST_N on, with or
+without a clock. The rules that it follows are listed in the Model section, and the model's
+``Controller`` class is the reference that the ``logic`` bench checks it against.
+
+=============  =========  ==================================================================
+port           direction  function
+=============  =========  ==================================================================
+clk            input      16 MHz clock, from the CLK pin buffer
+rst_n          input      RST_N pin, asynchronous reset while low
+bs             input      bitstream from the comparator
+att_ovr        input      ATT_OVR pin, synchronised
+att[3:0]       input      ATT pins, synchronised and taken after two equal samples
+t[8:1]         output     thermometer lines of the applied code, T[g] high when g <= 8 - code
+ovld           output     high from an overload until the next quiet count
+int_rst        output     integrator reset, high in reset and for two clocks from a step up
+lna_rst_n      output     LNA reset, low until one clock after the pin code is on T
+=============  =========  ==================================================================
+
+============  =======  ==============================================================
+parameter     default  meaning
+============  =======  ==============================================================
+RUN_CLOCKS    16       equal bits that make an overload, at least 2
+QUIET_BITS    20       2^QUIET_BITS clocks without an overload ask a step down
+SUM_CLOCKS    16       length of the running sum of BS, even
+UPPER_ONES    10       sum at or above which the carrier is taken as positive
+LOWER_ONES    6        sum at or below which the carrier is taken as negative
+APPLY_CLOCKS  140      clocks after which a waiting change is applied without a crossing
+MAX_CODE      8        largest code, which must be 8
+============  =======  ==============================================================
+
+A parameter outside these bounds stops the elaboration in Icarus and in Yosys ``read_slang``.
+The widths of the counters follow from the parameters through ``$clog2``.
+
+Reset sequence
+~~~~~~~~~~~~~~
+
+While RST_N is low, T shows code 8 (every line low), OVLD is low, ``int_rst`` is high and
+``lna_rst_n`` is low. After RST_N rises, the table gives what happens at each rising edge of the
+clock.
+
+======  ==================================================================================
+edge    event
+======  ==================================================================================
+1 to 2  ATT and ATT_OVR pass the two synchroniser stages
+3 to 4  ATT is compared with its previous sample and taken into the pin code when equal
+5       the applied code loads the pin code (ATT_OVR high) or code 8, and T follows
+6       ``lna_rst_n`` rises and ``int_rst`` falls, so the LNA and the integrators start
+7       the run detector, the quiet count and the crossing detector take their first bit
+======  ==================================================================================
+
+The detectors wait for edge 7 because BS holds a stale bit until the comparator is clocked again.
+The ``logic`` bench takes edge 7 as the model's clock 0, and the pins reach the model three
+clocks after the edge that samples them.
+
+LNA reset from the controller
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan releases the LNA with RST_N and loads the pin code while RST_N is low, with the
+synchronisers running in reset. Once the synchronisers are held in asynchronous reset, the pin
+code can pass them only after RST_N has risen. With the LNA reset taken from the RST_N pin
+buffer, as the top level first did, the code would change from 8 to the pin code five clocks after
+the LNA had left reset and leave (G_old - G_new) v_port on its output, about 90 times the port
+voltage for a change from 8 to 0 (the design review's R2). The plan is wrong on this point. The
+LNA's reset in ``cells/coblin.sp`` is therefore driven by ``lna_rst_n`` through a kit buffer
+(``sg13g2_buf_2``), so the LNA leaves reset one clock after the loaded code is on T, while the
+integrators stay reset until the same edge.
+
+Note that the LNA now leaves reset about 0.4 us after RST_N rises. The whole-circuit benches
+release RST_N at a zero crossing of the port, so the LNA starts on a port that has already moved
+and keeps G v_port at its release as a DC step, which the DC path across Cf removes.
+
+Logic bench
+~~~~~~~~~~~
+
+``python3 -m coblin.logic`` (the ``logic`` command bench, no corners) builds the RTL with
+iverilog into the run folder, runs the cocotb bench (``logic/ctrl_bench.py``) and the reset test
+(``logic/reset_test.sv``), and prints ``failures`` and ``unknown_outputs``. A case fails if T,
+OVLD, ``int_rst`` or ``lna_rst_n`` disagrees with the model in any clock, and the command prints
+the first disagreeing clock of every failed case. A missing tool, a build error, a crash, a case
+without a result or an unparsed line ends the command with an error instead of a figure.
+
+The bench feeds BS clock by clock from these sources:
+
+- model bitstreams at tt (figures of the ``model`` bench in the sign-off run of commit b166600)
+  for a stepped, a ramped and a bursty carrier in the 40 dB range, the stepped and bursty ones
+  with a quiet count of 2^10 clocks,
+- written patterns in ``tests/cases/logic/``: runs of 15, 16, 17 and 32 clocks, a run that the
+  frozen bitstream of the integrator reset would stretch to 16, the override codes 0 to 15, ATT
+  changes between 7 and 8 skewed one bit a clock, and quiet spells with ``QUIET_BITS = 8``.
+
+The reset test starts with every input unknown, then gives resets shorter than a clock and of 1,
+2 and 3 clocks, and a reset asserted and released with the clock stopped. It counts every output
+bit that is X or Z in and after each reset, and checks code 8 at once in reset and the pin code
+or code 8 after the internal reset.
+
+The run of commit bbcfc7d gave ``failures = 0`` and ``unknown_outputs = 0`` in about 30 s of CPU.
+With the planted fault (``tests/cases/faults/fault_logic.patch``, a run of 15 taken as an overload)
+every one of the 11 bench cases failed, and the reset test still passed.
+
+Run detector counted the frozen bitstream
+   While ``int_rst`` holds the integrators, the comparator is not clocked and BS holds its last
+   bit. The run detector kept counting it, so a step up applied by the time-out 14 clocks into a
+   run completed a 16-clock run during the integrator reset and asked a second step (the design
+   review's R30). The detector is now held at length 0 with its last bit following BS while
+   ``int_rst`` is high. The ``frozen_stretch`` case covers it.
+
+Code not loaded in reset
+   The applied code, T and the pin synchronisers had no reset, so the code passed two
+   synchroniser stages and two registers before it reached T, and a reset shorter than a clock
+   or one with the clock stopped left T unknown or at its old code (R31). Every register now has
+   an asynchronous reset to code 8, and the internal reset is held until the pin code has passed
+   the synchroniser and the two-sample filter.
+
+Glitch and early edge on the integrator reset
+   ``int_rst`` was a NAND of RST_N and a two-bit counter whose step from 2 to 1 flips both bits,
+   and it rose one clock before T moved (R32). It is now one register, set in the edge that steps
+   T up and held by a second register for the next clock.
+
+No hysteresis on the crossing detector
+   Without hysteresis the idle bitstream, whose 16-clock sum wanders between 7 and 9, gave false
+   crossings (247 per 100 carrier periods in the design review's R33, 5,283 in the model at tt),
+   and ATT was synchronised bit by bit, so a skewed change from 7 to 8 could pass 0. The sum now has to reach 10 or fall to 6, and a
+   new ATT is taken after two equal samples. A model sweep at tt (figures of the sign-off run of
+   commit b166600, four seeds of 100 carrier periods with no signal, one run of 4,000 clocks at
+   each level) gave these figures for other thresholds. The lag runs from the port's zero crossing
+   to the first clock of the new code, so it holds the modulator's delay. Every setting without
+   false crossings lags at least as much as 10 and 6.
+
+   ======  ======  =====  ==========================  ===================================
+   sum     upper   lower  crossings per 100 periods   lag at 0.3, 0.5, 0.8 of full scale
+   ======  ======  =====  ==========================  ===================================
+   16      10      6      0                           42.6, 33.1, 27.6 deg
+   16      9       7      5283                        18.9, 18.7, 18.9 deg
+   16      11      5      0                           76.6, 49.9, 37.1 deg
+   12      8       4      0                           47.3, 34.9, 28.1 deg
+   8       6       2      0                           63.3, 41.2, 32.0 deg
+   8       5       3      5345                        30.5, 12.9, 12.3 deg
+   ======  ======  =====  ==========================  ===================================
+
 Model
 -----
 
