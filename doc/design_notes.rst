@@ -1055,7 +1055,12 @@ integrators stay reset until the same edge.
 
 Note that the LNA now leaves reset about 0.4 us after RST_N rises. The whole-circuit benches
 release RST_N at a zero crossing of the port, so the LNA starts on a port that has already moved
-and keeps G v_port at its release as a DC step, which the DC path across Cf removes.
+and keeps G v_port at its release as a DC step, which the DC path across Cf removes. The
+reset-release deck at tt (``signoff sim sweeps/release.toml release``, commit 937f93c) reads
+33.9 mV of LNA error 1 us after RST_N rises, against 9.31 mV with the LNA released by RST_N
+(commit d88dd42, LNA section). In that run the port has moved to -0.28 mV 0.35 us after the
+release, which accounts for most of the difference. To measure from the LNA's own release, the
+benches would have to release RST_N six clocks before the port's zero crossing.
 
 Logic bench
 ~~~~~~~~~~~
