@@ -1063,9 +1063,9 @@ release, which accounts for most of the difference. To measure from the LNA's ow
 benches would have to release RST_N six clocks before the port's zero crossing.
 
 The 2 mV whole-circuit bench at tt (``signoff sim signoff/coblin.toml small``, commit 458d5c4,
-with the attenuator's schematic) gave amp_err_db = +0.145 and phase_err_deg = -1.92 with no bit
-error, in 2,181 s of CPU at 235.5 accepted points a clock. The sign-off run of commit b166600,
-on the extracted attenuator and with the LNA released by RST_N, gave +0.061 and -1.27 at tt.
+extracted attenuator) gave amp_err_db = +0.145 and phase_err_deg = -1.92 with no bit error, in
+2,181 s of CPU at 235.5 accepted points a clock. The sign-off run of commit b166600, with the LNA
+released by RST_N, gave +0.061 and -1.27 at tt.
 
 Logic bench
 ~~~~~~~~~~~
