@@ -74,3 +74,9 @@ CROSSED := fast_hot_low,fast_cold,slow_cold_high,slow_hot_bcs,fast_hot_wcs,sf_co
 crossed: ctrl layout
 	signoff sim sweeps/crossed.toml lna_gain noise stability --corner $(CROSSED) -j 3
 	signoff sim sweeps/crossed.toml release --corner $(CROSSED) -j 2
+
+# controller through the stock OpenROAD flow, with its slack and violation figures
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m coblin.flow
