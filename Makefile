@@ -76,7 +76,10 @@ crossed: ctrl layout
 	signoff sim sweeps/crossed.toml release --corner $(CROSSED) -j 2
 
 # controller through the stock OpenROAD flow, with its slack and violation figures
-.PHONY: flow
+.PHONY: flow flow-png
 
 flow:
 	$(PYTHON) -m coblin.flow
+
+flow-png: flow/plot.py
+	$(KLAYOUT) -r flow/plot.py

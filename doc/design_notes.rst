@@ -895,6 +895,122 @@ Steps at tt read the LNA's operating point (open)
    The steps on the extraction are therefore not a figure of the array until the LNA's operating
    point converges at every code.
 
+Controller layout
+-----------------
+
+The controller is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform ihp-sg13g2). ``make flow`` runs it and prints its figures, and the ``flow`` bench of the
+sign-off runs the same command (``python3 -m coblin.flow``). The script ``flow/run.sh`` clears
+``build/flow``, runs the flow from synthesis to the ``finish`` target with ``flow/config.mk``,
+runs the flow's DRC on the final GDS and then runs the same deck once more without its density
+rules. Every result, report and log of the flow stays under ``build/flow``, and the flow's own
+output goes to ``build/flow/flow.log``. The run takes about 2.5 minutes on 2 cores.
+
+Synthesis reads ``rtl/coblin_ctrl.sv`` with Yosys's ``read_slang`` (``SYNTH_HDL_FRONTEND =
+slang``). The constraints in ``flow/constraints.sdc`` name only ``clk`` and ``bs``, so a port
+that the RTL gains is constrained with its group without any change to the flow. The clock is
+62.5 ns (16 MHz), and every path is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+corners together with a 5 % derate on cells and nets, early and late.
+
+=======================  =========  =========  ====================================================
+Ports                    max (ns)   min (ns)   reason
+=======================  =========  =========  ====================================================
+``bs`` (input)           5.0        0          comparator on the same clock, decides within 2 ns
+other inputs             15.625     0          chip pins, synchronised or asynchronous resets
+every output             31.25      0          attenuator, integrator reset and OVLD, used in the
+                                               next clock phase
+=======================  =========  =========  ====================================================
+
+The inputs are driven by ``sg13g2_buf_4`` and every output carries 50 fF. Each setting that
+departs from the platform's defaults is listed below.
+
+=============================  ===================================================================
+Setting                        Value
+=============================  ===================================================================
+``CORNERS``                    slow and fast, with the platform's slow and fast Liberty
+``CORE_UTILIZATION``           40 %
+``CTS_CLUSTER_SIZE``           8, the kit's fanout limit
+``CTS_BUF_DISTANCE``           20 um
+``MAKE_TRACKS``                ``flow/tracks.tcl``, Metal1 to Metal5 at 0.48 um in x and 0.42 um in y
+``FASTROUTE_TCL``              ``flow/fastroute.tcl``, layer adjustment 0.3
+``SKIP_CTS_REPAIR_TIMING``     1, with ``flow/post_cts.tcl`` as ``POST_CTS_TCL``
+``HOLD_SLACK_MARGIN``          0.1 ns
+``FILL_CELLS``                 ``sg13g2_fill_1`` and ``sg13g2_fill_2``
+``POST_FINAL_REPORT_TCL``      ``flow/corners.tcl``
+``OR_SEED``, ``NUM_CORES``     1 and 2
+=============================  ===================================================================
+
+After the clock tree is built, ``flow/post_cts.tcl`` sets ``::clock_tree_built``, reads the SDC
+again from ``COBLIN_SDC`` (the flow has unset ``SDC_FILE`` by then), repairs setup and hold on
+the propagated clock and legalises the placement. The SDC turns the clock to propagated when that
+variable is set. ``flow/corners.tcl`` writes the worst setup and hold slack of each corner from
+the final timing, after extraction, to ``6_corner_slack.rpt``.
+
+Figures
+~~~~~~~
+
+The bench reads these reports under ``build/flow/reports/ihp-sg13g2/coblin_ctrl/base`` and
+``build/flow/logs/ihp-sg13g2/coblin_ctrl/base``. A missing report, a line that does not parse, a
+corner without a timed path or a flow that stops ends the bench with an error and no figure.
+
+========================  ========================================================================
+Figure                    Source
+========================  ========================================================================
+``setup_slack_ns``        lowest of the slow and fast corners in ``6_corner_slack.rpt``, which
+                          must agree within 0.01 ns with ``finish__timing__setup__ws`` in
+                          ``6_report.json``, and ``6_final.sdc`` must carry the 5 % derates
+``hold_slack_ns``         as above, with ``finish__timing__hold__ws``
+``router_violations``     ``detailedroute__route__drc_errors`` in ``5_2_route.json``, which must
+                          equal the count of violations listed in ``5_route_drc.rpt``
+``drc_violations``        items in ``6_drc_no_density.lyrdb``
+``route_violations``      ``router_violations`` plus ``drc_violations``
+``density_violations``    items in the flow's ``6_drc.lyrdb`` less those above, judged by no row
+``cells``, areas          ``finish__design__instance__count__stdcell``, ``__area__stdcell`` and
+                          ``finish__design__core__area`` in ``6_report.json``
+``run_time_s``            wall time of ``flow/run.sh``
+========================  ========================================================================
+
+The ``flow`` bench at commit 6fb11d7 printed the figures below.
+
+=========================  =============  =============  =============
+Figure                     slow           fast           worst
+=========================  =============  =============  =============
+Setup slack (ns)           14.154         15.019         14.154
+Hold slack (ns)            0.2407         0.1014         0.1014
+=========================  =============  =============  =============
+
+=========================  ===================================
+Figure                     Value
+=========================  ===================================
+Router violations          0
+DRC violations             0
+Density rule violations    15 (not judged)
+Cells                      426, 7,985 um\ :sup:`2`
+Core area                  16,106 um\ :sup:`2`
+Run time                   148 s
+=========================  ===================================
+
+The worst setup path runs from ``rst_n`` through one gate to ``int_rst``, so its slack is set by
+the two port budgets rather than by the logic. The worst path between registers has 59.59 ns
+of slack.
+After the clock tree, 31 endpoints missed hold at the 0.1 ns margin, and the repair added 12
+hold buffers. The detailed router needed 27 iterations to clear a last Metal3 spacing fault
+between VDD and ``clk`` beside the clock pin, at the right-hand edge of the die.
+
+.. image:: ctrl_layout.png
+   :width: 400
+
+``make flow-png`` draws the picture with ``flow/plot.py`` from the GDS that ``make flow`` leaves in
+``build/flow``. The picture above comes from the ``flow`` bench run at commit 6fb11d7.
+
+Global density rules in the flow's DRC
+   The first run of the flow's DRC reported 15 errors, all of them global density rules over the
+   whole layout (``AFil``, ``GFil``, ``M1.j/k`` to ``M5.j/k``, ``M1Fil`` to ``M5Fil``,
+   ``TM1.c/d`` and ``TM2.c/d``). These rules apply to a whole chip, whose Activ, GatPoly and metal
+   fill is placed at assembly, and a 164 um block cannot reach 35 % Activ density on its own.
+   The deck is therefore run a second time with ``densityRules=false``, ``route_violations``
+   counts that run, and the density count is printed as ``density_violations`` for the record.
+
 Crossed corners
 ---------------
 
