@@ -2,8 +2,11 @@
 
 current_design coblin_ctrl
 
-# 16 MHz modulator clock
+# The platform takes the synthesis clock period from the first clk_period or -period line of
+# this file, so keep this line first.
 set clk_period 62.5
+
+# 16 MHz modulator clock
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # Propagate the clock once the tree exists, because these constraints are read again after it.
