@@ -102,16 +102,16 @@ def split_cells(line):
 
 def read_table(path):
     """Rows of a sign-off table.md, each a dict keyed by the table's own column names."""
-    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    lines = [(number, line) for number, line in enumerate(read_text(path).splitlines(), 1) if line.strip()]
     if len(lines) < 2:
         raise ValueError(f"{path}: no table")
-    header = split_cells(lines[0])
+    header = split_cells(lines[0][1])
     if header != TABLE_HEADER:
         raise ValueError(f"{path}: header {header} is not {TABLE_HEADER}")
-    if not re.fullmatch(r"\|(\s*-+\s*\|)+", lines[1].strip()):
-        raise ValueError(f"{path}: the second line is not the table's rule")
+    if not re.fullmatch(r"\|(\s*-+\s*\|)+", lines[1][1].strip()):
+        raise ValueError(f"{path}:{lines[1][0]}: not the table's rule")
     rows = []
-    for number, line in enumerate(lines[2:], 3):
+    for number, line in lines[2:]:
         cells = split_cells(line)
         if cells is None or len(cells) != len(header):
             raise ValueError(f"{path}:{number}: not a row of {len(header)} cells")

@@ -1,0 +1,65 @@
+* Port-referred noise against frequency, 40 dB range, code 0
+
+.include benches/front.inc
+
+* Rod 0 with noiseless loss
+lrod0 ant0p loss0 {lrod}
+rrod0 loss0 ant0n {rloss} noisy=0
+ctune0 ant0p ant0n {ctune}
+iport ant0n ant0p dc 0 ac 1
+
+* LNA in its two halves, as in the noise bench
+vgate_p sp gate_p 0
+vgate_n sn gate_n 0
+xota gate_p gate_n outp outn vcm ib_lna gainhi rstn vdd 0 lna_ota
+xnetwork sp sn outp outn vcm ib_lna gainhi rstn vdd 0 lna_network
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+optran 1 1 1 1e-12 1e-11 0
+
+* Find the operating point, with gmin stepping first if plain Newton misses it
+let attempt = 0
+let dead = 1
+while dead
+  if attempt = 1
+    echo "noise curve: operating point missed, retrying with gmin stepping first"
+    optran 0 1 1 1e-12 1e-11 0
+  end
+  if attempt = 2
+    echo "Error: the LNA is dead at its operating point"
+    quit 1
+  end
+  op
+  let out_cm = (v(outp) + v(outn))/2
+  let dead = abs(v(outp) - v(outn)) gt 0.1
+  let dead = dead or (abs(v(sp) - v(vcm)) gt 0.1) or (abs(v(sn) - v(vcm)) gt 0.1)
+  let dead = dead or (abs(out_cm - v(vcm)) gt 0.1)
+  let attempt = attempt + 1
+end
+let sp_level = v(sp)
+echo "noise curve: SP $&sp_level V"
+setplot const
+let w0 = 2*pi*60e3
+
+* Tune rod 0 to 60 kHz with the port capacitance at code 0, as the noise bench does
+alter lrod0 = 1e3
+alter ctune0 = 1e-15
+ac lin 1 60k 60k
+let cport = imag(1/(v(ant0p) - v(ant0n)))/w0 - 1e-15
+let ctuned = 1/(w0*w0*1.5e-3) - cport
+alter lrod0 = 1.5e-3
+alter ctune0 = $&ctuned
+
+* Refer the output noise to the port over the same points
+ac dec 20 1k 1meg
+let gport = mag((v(outp) - v(outn))/(v(ant0p) - v(ant0n)))
+set gplot = $curplot
+noise v(outp, outn) iport dec 20 1k 1meg
+setplot previous
+let vn = onoise_spectrum/{$gplot}.gport*1e9
+wrdata noise.txt vn
+.endc
+.end
