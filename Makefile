@@ -74,3 +74,23 @@ CROSSED := fast_hot_low,fast_cold,slow_cold_high,slow_hot_bcs,fast_hot_wcs,sf_co
 crossed: ctrl layout
 	signoff sim sweeps/crossed.toml lna_gain noise stability --corner $(CROSSED) -j 3
 	signoff sim sweeps/crossed.toml release --corner $(CROSSED) -j 2
+
+# overload runs with the controller in charge, outside CI: R2 at tt and R3 at slow_cold, side by
+# side, each taking its expected code from the model log of the sign-off run in RUN_DIR
+RUN_DIR ?= build/signoff
+RUN ?=
+
+.PHONY: overload datasheet
+
+overload: ctrl layout
+	@export COBLIN_SIGNOFF=$(RUN_DIR); \
+	signoff sim sweeps/overload.toml overload_5mv --corner tt --out build/overload-overload_5mv & five=$$!; \
+	signoff sim sweeps/overload.toml overload_cold --corner slow_cold --out build/overload-overload_cold; cold=$$?; \
+	wait $$five; five=$$?; \
+	echo "== overload_5mv exit $$five, overload_cold exit $$cold"; \
+	[ $$five -eq 0 ] && [ $$cold -eq 0 ]
+
+# datasheet and its plots from the sign-off run in RUN_DIR, whose commit is RUN
+datasheet: layout
+	@test -n "$(RUN)" || { echo "make datasheet needs RUN=COMMIT, the commit of the sign-off run in $(RUN_DIR)"; exit 1; }
+	$(PYTHON) -m coblin.datasheet --signoff $(RUN_DIR) --run $(RUN)

@@ -110,7 +110,7 @@ at every corner, and their outputs and summing nodes are checked to lie within 0
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the
 Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, KLayout with its Python
-module, Magic and Netgen, Python 3 with NumPy, SciPy and pytest, and `signoff`, the sign-off
+module, Magic and Netgen, Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the sign-off
 command that the project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the
 design is not finished.
@@ -138,6 +138,10 @@ Other targets:
 | `make layout-png` | renders `doc/atten_layout.png` from that GDS |
 | `make crossed` | runs `lna_gain`, `noise`, `stability` and the reset-release run of the whole circuit at nine crossed corners outside CI (`sweeps/crossed.toml`) |
 | `make startup-mismatch` | reads the LNA's offset 1 us after reset release at tt in 20 mismatch samples (`sweeps/release.toml`, the start-up bench's first case cut short, about 1.5 hours of CPU) |
+| `make overload` | runs the two overload runs of the whole circuit with the controller in charge of the code, 5 mV at tt and 0.9 of full scale at slow_cold, side by side (`sweeps/overload.toml`, about 40 minutes of CPU each), into `build/overload-overload_5mv` and `build/overload-overload_cold`; `RUN_DIR` names the sign-off folder whose model logs give the expected code (default `build/signoff`) |
+| `make datasheet RUN=COMMIT` | writes `doc/datasheet.md` and its plots from the sign-off run of that commit in `RUN_DIR`, after running the gain and noise curves at tt (`sweeps/datasheet.toml`) |
+| `make logic` | runs the controller's cocotb bench against the model and its reset test in Icarus |
+| `make flow` | takes the controller through the kit's OpenROAD flow and reports its slack and violations |
 
 The model bench runs as `signoff sim signoff/coblin.toml model --corner tt` (about 26 minutes of
 CPU, most of it its transistor run). `python3 -m coblin.blocks loop` reads the modulator's
@@ -149,14 +153,14 @@ poles at the origin need.
 | folder | content |
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `lna.sp`, `mod.sp` and `coblin.sp` are parents that the benches include |
-| `benches/` | ngspice decks, one per sign-off bench; `front.inc` is the front end of the AC benches, `pins.inc`, `clock.inc` and `transient.inc` the pin drive, bench clock and options of the whole-circuit benches; `model/` holds the block decks and the transistor run of the model bench |
+| `benches/` | ngspice decks, one per sign-off bench; `front.inc` is the front end of the AC benches, `pins.inc`, `clock.inc` and `transient.inc` the pin drive, bench clock and options of the whole-circuit benches; `model/` holds the block decks and the transistor run of the model bench; `overload_5mv.sp` and `overload_cold.sp` are the overload runs, and `datasheet/` holds the gain and noise curves of the datasheet |
 | `layout/` | the KLayout script that draws the attenuator and the one that renders its picture |
 | `rtl/` | the controller in SystemVerilog, its d_cosim wrapper and its synthesis script |
-| `coblin/` | measurement code called by the benches' post steps (bitstream fit, bit check, phase margin, settling, headroom, attenuator steps, the controller's supply run), the behavioural model (`model.py`), its block characterisation (`blocks.py`) and the model bench (`model_bench.py`) |
+| `coblin/` | measurement code called by the benches' post steps (bitstream fit, bit check, phase margin, settling, headroom, attenuator steps, the controller's supply run), the behavioural model (`model.py`), its block characterisation (`blocks.py`) and the model bench (`model_bench.py`), the overload runs' figures (`overload.py`), the readers of the sign-off records (`records.py`) and the datasheet generator (`datasheet.py`) |
 | `tests/` | pytest tests of the measurement code and the model; `cases/faults/` holds the planted faults that the sign-off applies to a copy |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | runs outside CI: the crossed corners (`make crossed`) and the reset-release deck (`make startup-mismatch`) |
-| `doc/` | design notes, the design review and the layout picture |
+| `sweeps/` | runs outside CI: the crossed corners (`make crossed`), the reset-release deck (`make startup-mismatch`), the overload runs (`make overload`) and the datasheet curves (`make datasheet`) |
+| `doc/` | design notes, the design review, the datasheet (`datasheet.md`, generated from `datasheet.md.in`) and its plots, and the layout picture |
 
 ## Open items
 
