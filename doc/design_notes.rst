@@ -1239,3 +1239,65 @@ SNDR of one record scatters
    One 2^16-clock record of the ideal loop gave 74.2 to 77.1 dB at neighbouring levels, because
    the one-bit loop's tones depend on its starting state. Each level now sums the signal and noise
    of four records from random integrator states.
+
+Overload runs
+-------------
+
+The two overload runs put the controller in charge of the attenuation code on transistors, which
+no locked row does (design review R2 and R3). ``make overload`` runs both side by side outside CI
+(``sweeps/overload.toml``), and the post script ``python3 -m coblin.overload`` prints their
+figures. Each deck holds ATT_OVR high and ATT at code 0 through reset, so the code loads as 0 and
+the controller's automatic code follows it, then drops ATT_OVR 0.5 us (8 clocks) after RST_N
+rises. ``benches/pins.inc`` drives ATT_OVR from a constant source, so the deck turns that source
+into a PWL with ``alter`` before the transient, and the pin keeps its 1 kohm source and gets a
+1 ns edge. The port is released falling from zero at RST_N, as in the other whole-circuit runs.
+
+==============  =========  ========================================  =============
+deck            corner     port amplitude                            expected code
+==============  =========  ========================================  =============
+overload_5mv    tt         5 mV, 1.0 of full scale at code 0         1
+overload_cold   slow_cold  4.5 mV, 0.45 V at the LNA output, code 0  1
+==============  =========  ========================================  =============
+
+The 4.5 mV of the cold run is 0.9 of the 0.5 V reference over the nominal gain of 100. The
+expected code is that of ``coblin.model.expected_code``: the lowest code that keeps the modulator
+below the run onset that the model bench printed at the same corner. The post script reads it
+from the model log of the sign-off folder named by ``COBLIN_SIGNOFF`` (``RUN_DIR`` of the make
+target), and fails when that log is missing.
+
+The runs were sized on the model (``python3 -m coblin.overload model``) with the parameters of the
+sign-off run of commit b166600, four seeds each. At tt the 5 mV case steps to code 1 at 9.44 to
+9.50 us after release and stays there for 400 us. At slow_cold the 4.5 mV case steps to code 1
+at 9.50 to 9.75 us, or at 18.0 us in one seed, and stays there too. A ratchet would show as a
+second step at the next carrier peaks, while the DC that the first step left decays (time
+constant 65 us at tt and 197 us at slow_cold). Each deck therefore stops 60 us after release,
+2.5 carrier cycles after the latest step of the model, which at the 1,494 to 1,630 s of a
+44.8 us run in that sign-off comes to about 2,100 to 2,300 s of CPU. The decks save only the
+nodes that the post script reads.
+
+Each run prints these figures:
+
+=================================  ===========================================================
+figure                             meaning
+=================================  ===========================================================
+``port_set_mv``                    cold run only: port amplitude set from the gain and reference
+``port_amp_mv``                    port amplitude fitted from release to the end
+``release_code``                   applied code at the first clock after release
+``changeN_us``, ``changeN_code``   time and new code of each change of the applied code
+``changeN_phase_deg``              port phase at that change, 0 at a rising zero crossing
+``final_code``, ``expected_code``  applied code at the end, and the model's
+``highest_code``                   highest applied code after release
+``rose_above_expected``            1 if the code ever exceeded the expected code
+``came_back``                      1 if it then returned to the expected code or below
+``ovld_end``                       OVLD at the end of the run
+``out_dc_mv``, ``out_amp_mv``      OUT's differential DC and amplitude over the last carrier cycle
+``intN_headroom_v``                cold run only: least distance of either output from a rail
+``intN_headroom_last_v``           the same over the last carrier cycle
+``cpu_s``, ``points_per_clock``    CPU time and accepted points a clock
+=================================  ===========================================================
+
+The applied code is read from the eight T lines inside the circuit half a clock after each CLK
+edge, and a pattern that is no thermometer code stops the script. A change is timed at the
+first T line that crosses mid-supply. OUT is read at each fall of phase 1, where the modulator
+samples it, because the sampling kicks between those instants reach 0.1 V. Its DC and amplitude
+come from a sine fit over the last carrier cycle.
