@@ -140,7 +140,10 @@ def overload_figures(wave, vdd, case, log_path):
     for number, (at, code) in enumerate(changes, 1):
         figures[f"change{number}_us"] = 1e6 * at
         figures[f"change{number}_code"] = code
-        figures[f"change{number}_phase_deg"] = phase_at(at)
+
+        # the rod is held until release, so a change in reset has no port phase
+        if at >= release:
+            figures[f"change{number}_phase_deg"] = phase_at(at)
 
     # against the model's expected code
     final = int(codes[-1])

@@ -1284,7 +1284,7 @@ figure                             meaning
 ``port_amp_mv``                    port amplitude fitted from release to the end
 ``release_code``                   applied code at the first clock after release
 ``changeN_us``, ``changeN_code``   time and new code of each change of the applied code
-``changeN_phase_deg``              port phase at that change, 0 at a rising zero crossing
+``changeN_phase_deg``              port phase at a change after release, 0 at a rising crossing
 ``final_code``, ``expected_code``  applied code at the end, and the model's
 ``highest_code``                   highest applied code after release
 ``rose_above_expected``            1 if the code ever exceeded the expected code
@@ -1301,3 +1301,30 @@ edge, and a pattern that is no thermometer code stops the script. A change is ti
 first T line that crosses mid-supply. OUT is read at each fall of phase 1, where the modulator
 samples it, because the sampling kicks between those instants reach 0.1 V. Its DC and amplitude
 come from a sine fit over the last carrier cycle.
+
+Short trial runs of both decks, stopped at 21 us (18 us after release) with ``--at t_stop=21u``
+on the controller of commit 75a6fa4 and the model logs of the sign-off run of commit b166600,
+gave the figures below. In both the code loaded from 8 to 0 in reset at 1.19 us, ATT_OVR fell at
+3.53 us and the controller applied its first step 14 to 20 deg after the port's rising zero
+crossing. The last carrier cycle of these records still holds the time before the step, so their
+OUT amplitudes are no figure of code 1.
+
+=====================  =============  ==============
+figure                 overload_5mv   overload_cold
+=====================  =============  ==============
+corner                 tt             slow_cold
+``port_amp_mv``        5.00           4.50
+step to code 1 (us)    12.00          12.25
+its port phase (deg)   14.3           19.6
+``final_code``         1              1
+``expected_code``      1              1
+``ovld_end``           1              1
+``out_dc_mv``          +10.6          -8.1
+int1, int2 headroom    not printed    0.263, 0.344 V
+``cpu_s``              941            1,012
+``points_per_clock``   224            230
+=====================  =============  ==============
+
+The full runs have not been run. They wait for the repaired controller, which holds the LNA in
+reset until the pin code has loaded, and stay listed in ``signoff/pending`` until their figures
+are recorded here.

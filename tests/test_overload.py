@@ -115,6 +115,13 @@ def test_cold_case_prints_its_port_level_and_both_headrooms():
         assert figures[f"{stage}_headroom_last_v"] == pytest.approx(0.35, abs=1e-3)
 
 
+def test_a_change_in_reset_has_no_phase():
+    figures = overload.overload_figures(wave([(1.2e-6, 3), (8e-6, 1)]), VDD, "r2", MODEL_LOG)
+    assert figures["change1_code"] == 3
+    assert "change1_phase_deg" not in figures
+    assert "change2_phase_deg" in figures
+
+
 def test_no_change_gives_zero_changes():
     figures = overload.overload_figures(wave([]), VDD, "r2", MODEL_LOG)
     assert figures["code_changes"] == 0
