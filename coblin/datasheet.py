@@ -39,7 +39,6 @@ RUN_ROWS = {
     "review_r3": "overload run at 0.9 of full scale, slow_cold (design review R3)",
     "review_r29": "overload recovery at the slow corners (design review R29)",
     "fault_logic": "planted logic fault",
-    "datasheet": "datasheet and plots",
 }
 
 
@@ -356,6 +355,16 @@ def read_curves(out):
         "gain20": read_wrdata(os.path.join(base, "gain_curve", "tt", "gain20.txt")),
         "noise": read_wrdata(os.path.join(base, "noise_curve", "tt", "noise.txt")),
     }
+
+    # merge the fine sweep across the tank's peak into the log sweep
+    peak = read_wrdata(os.path.join(base, "noise_curve", "tt", "noise_peak.txt"))
+    noise = curves["noise"]
+    if "frequency" not in peak or "vn" not in peak:
+        raise ValueError("the fine noise sweep lacks frequency or vn")
+    frequency = np.concatenate([noise["frequency"].real, peak["frequency"].real])
+    order = np.argsort(frequency)
+    curves["noise"] = {"frequency": frequency[order],
+                       "vn": np.concatenate([noise["vn"], peak["vn"]])[order]}
     for name, wave in curves.items():
         column = "vn" if name == "noise" else "gain"
         if "frequency" not in wave or column not in wave:
@@ -389,7 +398,7 @@ def generate(signoff, commit, curves_out, run_decks=True, template=TEMPLATE, out
         figures["curve_circuit"] = f"the circuit of commit {tree_commit()}, which differs from that of the run"
     figures["curve_g40_db"] = f"{curve_at(curves['gain40'], 'gain', fit.CARRIER_HZ):.2f}"
     figures["curve_vn_nv"] = f"{curve_at(curves['noise'], 'vn', fit.CARRIER_HZ):.2f}"
-    figures["generator"] = f"python3 -m coblin.datasheet --signoff {signoff} --run {commit}"
+    figures["generator"] = f"python3 -m coblin.datasheet (make datasheet RUN={commit})"
 
     # plots
     tt_log = model_log(signoff, "tt")

@@ -53,13 +53,26 @@ let ctuned = 1/(w0*w0*1.5e-3) - cport
 alter lrod0 = 1.5e-3
 alter ctune0 = $&ctuned
 
-* Refer the output noise to the port over the same points
-ac dec 20 1k 1meg
+* Refer the output noise to the port, over a log sweep and a fine one across the tank's peak
+* The tank's Q of 120 leaves a peak about 500 Hz wide at 60 kHz, which a log sweep steps over.
+ac dec 50 1k 1meg
 let gport = mag((v(outp) - v(outn))/(v(ant0p) - v(ant0n)))
 set gplot = $curplot
-noise v(outp, outn) iport dec 20 1k 1meg
+noise v(outp, outn) iport dec 50 1k 1meg
 setplot previous
 let vn = onoise_spectrum/{$gplot}.gport*1e9
 wrdata noise.txt vn
+
+ac lin 81 58k 62k
+let gport = mag((v(outp) - v(outn))/(v(ant0p) - v(ant0n)))
+set gplot = $curplot
+noise v(outp, outn) iport lin 81 58k 62k
+setplot previous
+let vn = onoise_spectrum/{$gplot}.gport*1e9
+wrdata noise_peak.txt vn
+let vn_60k = vn[40]
+let f_60k = frequency[40]
+echo "noise_frequency_hz = $&f_60k"
+echo "vn_nv = $&vn_60k"
 .endc
 .end
