@@ -75,8 +75,8 @@ crossed: ctrl layout
 	signoff sim sweeps/crossed.toml lna_gain noise stability --corner $(CROSSED) -j 3
 	signoff sim sweeps/crossed.toml release --corner $(CROSSED) -j 2
 
-# overload runs with the controller in charge, outside CI: R2 at tt and R3 at slow_cold, side by
-# side, each taking its expected code from the model log of the sign-off run in RUN_DIR
+# overload runs outside CI, R2 at tt and R3 at slow_cold side by side
+# Each takes its expected code from the model log of the sign-off run in RUN_DIR.
 RUN_DIR ?= build/signoff
 RUN ?=
 

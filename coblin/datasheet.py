@@ -24,7 +24,7 @@ CURVES = "sweeps/datasheet.toml"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 STEPS = 8
 
-# Rows that the model judges; every other measured row simulates the schematic with the extracted
+# Name the model rows. Every other measured row simulates the schematic with the extracted
 # attenuator, because the configuration gives the attenuator its layout and extracts it.
 SOURCES = {
     "model_agree": "model against schematic",
@@ -32,7 +32,7 @@ SOURCES = {
 }
 EXTRACTED = "schematic, extracted attenuator"
 
-# Pending rows that stand for the whole run rather than for a row of the table
+# pending rows that are no table row
 RUN_ROWS = {
     "cpu_time": "simulation time of a whole-circuit run",
     "review_r2": "overload run at 5 mV (design review R2)",
@@ -204,7 +204,7 @@ def run_figures(signoff, values):
     """Figures of the sign-off run that the prose quotes."""
     figures = {}
 
-    # model at every corner
+    # take the model's worst errors
     worst_amp, worst_phase = [], []
     for corner in CORNERS:
         log = records.read_figures(model_log(signoff, corner))
@@ -222,7 +222,7 @@ def run_figures(signoff, values):
     figures["model_phase_worst_deg"] = f"{phase:+.2f}"
     figures["model_phase_worst_corner"] = corner
 
-    # CPU of the whole-circuit transients
+    # collect the CPU of the whole-circuit runs
     cpu, points = [], []
     for bench in ("small", "large"):
         for corner in CORNERS:
@@ -236,7 +236,7 @@ def run_figures(signoff, values):
     figures["points_max"] = f"{max(points):.0f}"
     figures["pending_cpu_time"] = f"{figures['cpu_min_s']} to {figures['cpu_max_s']} s against 720 s"
 
-    # attenuator steps under mismatch
+    # span the attenuator steps
     steps = [value for step in range(1, STEPS + 1) for _, value in records.values_of(values, f"atten_step{step}")]
     figures["step_samples"] = len(records.values_of(values, "atten_step1"))
     figures["step_min_db"] = f"{min(steps):.3f}"
@@ -388,7 +388,7 @@ def generate(signoff, commit, curves_out, run_decks=True, template=TEMPLATE, out
     figures = run_figures(signoff, values)
     figures.update(commit=commit, characteristics=rows, open_checks=open_table(open_rows, pending, figures, names))
 
-    # circuit that the curve decks simulate
+    # run the curves and name their circuit
     if run_decks:
         run_curves(curves_out)
     curves = read_curves(curves_out)
@@ -400,7 +400,7 @@ def generate(signoff, commit, curves_out, run_decks=True, template=TEMPLATE, out
     figures["curve_vn_nv"] = f"{curve_at(curves['noise'], 'vn', fit.CARRIER_HZ):.2f}"
     figures["generator"] = f"python3 -m coblin.datasheet (make datasheet RUN={commit})"
 
-    # plots
+    # draw the plots
     tt_log = model_log(signoff, "tt")
     params = records.model_parameters(records.read_figures(tt_log), tt_log)
     plot_gain(curves, os.path.join(doc, "lna_gain.png"))

@@ -16,7 +16,7 @@ MODEL_RUN_S = 400e-6
 SEEDS = (1, 2, 3, 4)
 LINES = tuple(f"t{group}" for group in range(1, model.MAX_CODE + 1))
 
-# R2 drives 5 mV; R3 drives 0.9 of full scale at the LNA output at code 0
+# port amplitude of each run, R3 at 0.9 of full scale at the LNA output at code 0
 CASES = {
     "r2": {"port_v": 5e-3, "headroom": False},
     "r3": {"port_v": 0.9 * fit.FULL_SCALE_V / model.nominal_gain(0, True), "headroom": True},
@@ -130,7 +130,7 @@ def overload_figures(wave, vdd, case, log_path):
     figures["port_amp_mv"] = 1e3 * amplitude
     figures["release_us"] = 1e6 * release
 
-    # code over time
+    # read the code over time
     reads, codes, changes = code_history(wave, vdd)
     after = reads >= release
     if not np.any(after):
@@ -141,11 +141,11 @@ def overload_figures(wave, vdd, case, log_path):
         figures[f"change{number}_us"] = 1e6 * at
         figures[f"change{number}_code"] = code
 
-        # the rod is held until release, so a change in reset has no port phase
+        # Skip the phase of a change in reset, because the rod is held until release.
         if at >= release:
             figures[f"change{number}_phase_deg"] = phase_at(at)
 
-    # against the model's expected code
+    # compare with the model's code
     final = int(codes[-1])
     highest = int(codes[after].max())
     expected, onset = expectation(log_path, amplitude)
@@ -156,14 +156,14 @@ def overload_figures(wave, vdd, case, log_path):
     figures["rose_above_expected"] = int(highest > expected)
     figures["came_back"] = int(highest > expected and final <= expected)
 
-    # OVLD and the LNA output at the end
+    # read OVLD and OUT at the end
     figures["ovld_end"] = int(wave["ovld"][-1] > vdd / 2)
     instants = sampling_instants(wave, release, vdd)
     dc, swing = lna_cycle(wave, instants)
     figures["out_dc_mv"] = 1e3 * dc
     figures["out_amp_mv"] = 1e3 * swing
 
-    # integrator room from release on, and in the last carrier cycle
+    # measure the integrator headroom
     if CASES[case]["headroom"]:
         first = int(np.searchsorted(times, release))
         last = int(np.searchsorted(times, last_cycle(times)))

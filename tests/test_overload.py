@@ -36,12 +36,12 @@ def wave(changes, end=40e-6, port_amp=5e-3, dc=12e-3, swing=0.3, room=(0.15, 0.3
     for group in range(1, model.MAX_CODE + 1):
         record[f"t{group}"] = VDD * (group <= model.MAX_CODE - code)
 
-    # OUT difference with a known DC and swing in the last carrier cycle
+    # give OUT a known DC and swing
     out = dc + swing * np.sin(2 * np.pi * 60e3 * times)
     record["outp"] = 0.45 + out / 2
     record["outn"] = 0.45 - out / 2
 
-    # integrators nearer the rails before the last cycle
+    # bring the integrators nearer the rails before the last cycle
     wide = times < end - 20e-6
     for stage in ("int1", "int2"):
         peak = np.where(wide, 0.45 - room[0], 0.45 - room[1]) * np.sin(2 * np.pi * 60e3 * times)
@@ -71,7 +71,7 @@ def test_one_step_with_its_time_phase_and_the_lna_figures():
     assert figures["change1_code"] == 1
     assert figures["change1_us"] == pytest.approx(1e6 * step, abs=2e-3)
 
-    # the port falls from zero at release, so its phase there is 180 deg
+    # expect 180 deg at release, where the port falls from zero
     expected_phase = (360 * 60e3 * (step - RELEASE) + 180) % 360
     assert figures["change1_phase_deg"] == pytest.approx(expected_phase, abs=0.5)
     assert figures["port_amp_mv"] == pytest.approx(5.0, rel=1e-3)

@@ -5,7 +5,7 @@
 * Drive port 0 differentially
 vport ant0p ant0n dc 0 ac 1
 
-* LNA in its two halves, as in the lna_gain bench
+* Place the LNA in its two halves, as the lna_gain bench does
 vgate_p sp gate_p 0
 vgate_n sn gate_n 0
 xota gate_p gate_n outp outn vcm ib_lna gainhi rstn vdd 0 lna_ota

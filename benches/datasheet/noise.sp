@@ -2,13 +2,13 @@
 
 .include benches/front.inc
 
-* Rod 0 with noiseless loss
+* Load port 0 with rod 0, its loss noiseless
 lrod0 ant0p loss0 {lrod}
 rrod0 loss0 ant0n {rloss} noisy=0
 ctune0 ant0p ant0n {ctune}
 iport ant0n ant0p dc 0 ac 1
 
-* LNA in its two halves, as in the noise bench
+* Place the LNA in its two halves, as the noise bench does
 vgate_p sp gate_p 0
 vgate_n sn gate_n 0
 xota gate_p gate_n outp outn vcm ib_lna gainhi rstn vdd 0 lna_ota
