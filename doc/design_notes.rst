@@ -363,6 +363,14 @@ Output drive in triode at fast_hot
    DC gain to 80.2 dB. A 8u/1u output drive device raises that level and gives 86.9 dB. The nulling
    resistor grew to keep the 20 dB range's margin.
 
+Noise curve stepped over the tank's peak
+   The datasheet's noise curve first ran one log sweep of 20 points a decade and read
+   13.51 nV/rtHz at 60 kHz by interpolation, against 14.39 nV/rtHz from the ``noise`` bench at tt.
+   The rod's tank carries the LNA's input noise current back into 67.9 kohm only within about
+   500 Hz of resonance, so the port-referred noise has a narrow peak that the sweep stepped over.
+   The deck (``benches/datasheet/noise.sp``) now adds a sweep of 81 points from 58 kHz to 62 kHz
+   and reads 14.395 nV/rtHz at exactly 60 kHz.
+
 Modulator
 ---------
 

@@ -50,6 +50,9 @@ other block is its schematic with estimated wire loads, and the model rows come 
 | modulator SNDR in 100 kHz on the model, dB | stretch: at least 80 | 75.33 | 75.20 | 75.16 | 74.87 | stretch out of reach (listed) |
 | controller bench, reset test, flow | | | | | | not built |
 
+The datasheet (`doc/datasheet.md`, with its plots) gives the figures of the sign-off run of commit
+b166600, which repeated those of the table, and lists every check that is not met or was not run.
+
 The attenuator's own configuration passes DRC (0 errors), LVS and the capacitance-only
 extraction (5.03 pF of wiring, 166,172 um2). The supply current is 0.580 mA of analog circuit
 and 0.033 mA of controller on kit cells. The LNA's open-loop DC gain is 91.0, 90.3, 88.1 and
