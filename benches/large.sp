@@ -1,6 +1,6 @@
 * COBLIN whole circuit, 0.15 V at the port, code 8, 20 dB
 
-.param port_amp=0.15 gain_hi=0 att_ovr=1 att_code=8 t_start=3.03u t_ramp=1u
+.param port_amp=0.15 gain_hi=0 att_ovr=1 att_code=8 t_start=3u t_ramp=1u
 .include benches/pins.inc
 .include benches/transient.inc
 .include cells/lna.sp

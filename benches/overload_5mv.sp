@@ -1,6 +1,6 @@
 * COBLIN whole circuit, 5 mV at the port, automatic code from 0, 40 dB
 
-.param port_amp=5m gain_hi=1 att_ovr=1 att_code=0 t_start=3.03u t_ramp=1u
+.param port_amp=5m gain_hi=1 att_ovr=1 att_code=0 t_start=3u t_ramp=1u
 .param t_auto={t_start+0.5u} t_stop={t_start+60u}
 .include benches/pins.inc
 .include benches/transient.inc

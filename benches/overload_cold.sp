@@ -2,7 +2,7 @@
 
 * Drive 0.45 V differential peak at the LNA output at code 0 (0.9 of the 0.5 V reference over
 * the nominal gain of 100)
-.param port_amp={0.9*0.5/100} gain_hi=1 att_ovr=1 att_code=0 t_start=3.03u t_ramp=1u
+.param port_amp={0.9*0.5/100} gain_hi=1 att_ovr=1 att_code=0 t_start=3u t_ramp=1u
 .param t_auto={t_start+0.5u} t_stop={t_start+60u}
 .include benches/pins.inc
 .include benches/transient.inc

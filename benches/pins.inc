@@ -14,7 +14,7 @@
 .param irod={port_amp*omega*ctank}
 
 * Ramp the supply, references and bias from zero, so that the operating point is the unpowered
-* circuit. The circuit then powers up and settles in reset before RST_N rises at t_start.
+* circuit. The circuit then powers up and settles in reset before RST_N rises.
 vdd vdd 0 pwl(0 {supply_start*vdd} {t_ramp} {vdd})
 vrefp refp_source 0 pwl(0 {supply_start*0.70} {t_ramp} 0.70)
 rrefp refp_source refp 50
@@ -43,8 +43,10 @@ ratt2 att2_source att2 1k
 vatt3 att3_source 0 {vdd*(floor(att_code/8)%2)}
 ratt3 att3_source att3 1k
 
-* reset released at the port's zero crossing
-vrst_n rst_n_source 0 pwl(0 0 {t_start} 0 {t_start+1n} {vdd})
+* RST_N rises 30 ns after a clock edge and 5.52 clocks ahead of t_start, which must lie on a clock
+* edge. The controller then releases the LNA at its sixth edge, t_start, where the port leaves zero.
+.param t_reset={t_start-345n}
+vrst_n rst_n_source 0 pwl(0 0 {t_reset} 0 {t_reset+1n} {vdd})
 rrst_n rst_n_source rst_n 1k
 
 * Hold the rod's steady-state current in a source across the inductor until t_start, because the

@@ -1,6 +1,6 @@
 * COBLIN reset release after a supply ramp
 
-.param port_amp=2m gain_hi=1 att_ovr=1 att_code=0 t_start=4.03u t_ramp=2u
+.param port_amp=2m gain_hi=1 att_ovr=1 att_code=0 t_start=4u t_ramp=2u
 .include benches/pins.inc
 .include benches/transient.inc
 .include cells/lna.sp

@@ -1,7 +1,7 @@
 * COBLIN start-up from a supply ramp, then from LNA outputs carried to the rail
 
-.param port_amp=2m gain_hi=1 att_ovr=1 att_code=0 t_start=4.03u t_ramp=2u
-.param t_again=9.5u t_pull=9.6u t_again_start=12.363u
+.param port_amp=2m gain_hi=1 att_ovr=1 att_code=0 t_start=4u t_ramp=2u
+.param t_again=9.5u t_pull=9.6u t_again_start=11.9675u
 .include benches/pins.inc
 .include benches/transient.inc
 .include cells/lna.sp
@@ -11,8 +11,9 @@
 
 * Both cases run in one transient, because the controller's co-simulation can't be started twice in
 * one ngspice session. The first release follows the supply ramp. RST_N then falls again, both LNA
-* outputs are pulled to VDD with the input pair off, and the second release comes at the port's next
-* zero crossing, 1.5 us after the pull ends.
+* outputs are pulled to VDD with the input pair off, and RST_N rises again 1.5 us after the pull ends.
+* The controller releases the LNA at its sixth clock edge, 12.3125 us, the edge nearest to the port's
+* next zero crossing (12.333 us).
 
 * Take RST_N low again by sinking VDD/1k through its 1 kohm source
 irst_again rst_n 0 pwl(0 0 {t_again} 0 {t_again+1n} {vdd/1k} {t_again_start} {vdd/1k} {t_again_start+1n} 0)

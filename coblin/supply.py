@@ -11,7 +11,8 @@ from coblin.post import cpu_seconds, rising_edges, run_folder, say, supply_volts
 from coblin.waves import read_wrdata
 
 RESET_CLOCKS = 3
-SETTLE_CLOCKS = 5
+# The controller's own reset sequence holds its detectors for seven clocks after the release.
+SETTLE_CLOCKS = 12
 AVERAGE_CLOCKS = 32
 BIT_DELAY_S = 3e-9
 OUTPUT_LOAD = "5f"

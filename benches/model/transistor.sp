@@ -1,6 +1,6 @@
 * COBLIN whole circuit for the model, 2 mV at the port, code 0, 40 dB
 
-.param port_amp=2m gain_hi=1 att_ovr=1 att_code=0 t_start=3.03u t_ramp=1u
+.param port_amp=2m gain_hi=1 att_ovr=1 att_code=0 t_start=3u t_ramp=1u
 .include benches/pins.inc
 .include benches/transient.inc
 .include cells/lna.sp
