@@ -424,8 +424,8 @@ Charge drawn from the LNA in reset
    the LNA every clock, about 4 uA differential, which the LNA's reset loop had to hold and which
    left 0.35 V at its output at release. The first integrator's input switches are now gated by
    the integrator reset (a NOR and a NAND, one gate delay each), so the modulator draws no charge
-   from the LNA while it is reset. The controller raises the integrator reset straight from RST_N,
-   so that it holds from power-up on and does not wait for the first clock.
+   from the LNA while it is reset. RST_N sets the controller's integrator reset register
+   asynchronously, so that the reset holds from power-up on and does not wait for the first clock.
 
 Matched copies drawn with m
    The integrator OTAs' mirror copies (tail, class-A sinks, first-stage loads and the
@@ -476,8 +476,8 @@ Operating point of the whole circuit
 Unknown controller outputs at power-up
    Before its first clock the controller's registers are unknown, and the bridges drove unknown as
    half the supply. The attenuator switches then sat half on and the LNA's operating point failed.
-   The bridges now drive unknown as 0, as registers that power up at 0 would, and the code loads
-   within two clocks of reset.
+   The bridges now drive unknown as 0, as registers that power up at 0 would, and RST_N sets
+   every register of the controller asynchronously, so code 8 stands from the start of reset.
 
 Offset at reset release
    In the 2 mV whole-circuit run at tt the LNA's differential output stepped to about -0.3 V when
@@ -978,13 +978,13 @@ Figure                    Source
 ``run_time_s``            wall time of ``flow/run.sh``
 ========================  ========================================================================
 
-The ``flow`` bench at commit 6fb11d7 printed the figures below.
+The ``flow`` bench at commit 729745a (the repaired controller's RTL) printed the figures below.
 
 =========================  =============  =============  =============
 Figure                     slow           fast           worst
 =========================  =============  =============  =============
-Setup slack (ns)           14.154         15.019         14.154
-Hold slack (ns)            0.2407         0.1014         0.1014
+Setup slack (ns)           29.877         30.679         29.877
+Hold slack (ns)            0.2402         0.1019         0.1019
 =========================  =============  =============  =============
 
 =========================  ===================================
@@ -993,23 +993,21 @@ Figure                     Value
 Router violations          0
 DRC violations             0
 Density rule violations    15 (not judged)
-Cells                      426, 7,985 um\ :sup:`2`
-Core area                  16,106 um\ :sup:`2`
-Run time                   148 s
+Cells                      474, 9,573 um\ :sup:`2`
+Core area                  18,942 um\ :sup:`2`
+Run time                   183 s
 =========================  ===================================
 
-The worst setup path runs from ``rst_n`` through one gate to ``int_rst``, so its slack is set by
-the two port budgets rather than by the logic. The worst path between registers has 59.59 ns
-of slack.
-After the clock tree, 31 endpoints missed hold at the 0.1 ns margin, and the repair added 12
-hold buffers. The detailed router needed 27 iterations to clear a last Metal3 spacing fault
-between VDD and ``clk`` beside the clock pin, at the right-hand edge of the die.
+The worst setup path is the recovery check of RST_N at the run detector's registers, so its
+slack is set by the port budget of RST_N rather than by the logic. After the clock tree, 25
+endpoints missed hold at the 0.1 ns margin, and the repair added 13 hold buffers. The detailed
+router cleared its last violations in its fourth pass.
 
 .. image:: ctrl_layout.png
    :width: 400
 
 ``make flow-png`` draws the picture with ``flow/plot.py`` from the GDS that ``make flow`` leaves in
-``build/flow``. The picture above comes from the ``flow`` bench run at commit 6fb11d7.
+``build/flow``. The picture above comes from the ``flow`` bench run at commit 729745a.
 
 Global density rules in the flow's DRC
    The first run of the flow's DRC reported 15 errors, all of them global density rules over the
