@@ -1175,14 +1175,16 @@ LNA's reset in ``cells/coblin.sp`` is therefore driven by ``lna_rst_n`` through 
 (``sg13g2_buf_2``), so the LNA leaves reset one clock after the loaded code is on T, while the
 integrators stay reset until the same edge.
 
-Note that the LNA now leaves reset about 0.4 us after RST_N rises. The whole-circuit benches
-release RST_N at a zero crossing of the port, so the LNA starts on a port that has already moved
-and keeps G v_port at its release as a DC step, which the DC path across Cf removes. The
-reset-release deck at tt (``signoff sim sweeps/release.toml release``, commit 937f93c) reads
-33.9 mV of LNA error 1 us after RST_N rises, against 9.31 mV with the LNA released by RST_N
-(commit d88dd42, LNA section). In that run the port has moved to -0.28 mV 0.35 us after the
-release, which accounts for most of the difference. To measure from the LNA's own release, the
-benches would have to release RST_N six clocks before the port's zero crossing.
+Bench release against the port's zero crossing
+   The LNA now leaves reset at the sixth clock edge after RST_N rises, about 0.35 us later. The
+   whole-circuit benches released RST_N at a zero crossing of the port, so the LNA started on a
+   port that had already moved and kept G v_port at its release as a DC step, which only the DC
+   path across Cf removes. The reset-release deck at tt read 33.9 mV of LNA error 1 us after the
+   release (``signoff sim sweeps/release.toml release``, commit 937f93c), against 9.31 mV with the
+   LNA released by RST_N (commit d88dd42, LNA section). ``benches/pins.inc`` now raises RST_N
+   5.52 clocks ahead of ``t_start``, which lies on a clock edge, so the controller releases the LNA
+   on the port's zero crossing as before, and RST_N still rises 30 ns after a clock edge. The same
+   deck then reads 9.84 mV at tt (commit 729745a).
 
 The 2 mV whole-circuit bench at tt (``signoff sim signoff/coblin.toml small``, commit 458d5c4,
 extracted attenuator) gave amp_err_db = +0.145 and phase_err_deg = -1.92 with no bit error, in
