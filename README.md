@@ -1,22 +1,27 @@
 # COBLIN
 
-COBLIN is a 60 kHz receive front end for radio-controlled clocks on IHP SG13G2. It takes the
-voltage of one of two resonant ferrite rods, attenuates it in 3 dB steps when the signal is strong,
-amplifies it by 40 dB or 20 dB with a low-noise amplifier and turns it into a 16 MHz one-bit
-bitstream with a second-order delta-sigma modulator. A SystemVerilog controller raises the
-attenuation when the bitstream overloads and lowers it again after a quiet spell. The circuits are
-hand-written SPICE on the kit's sg13_lv MOS devices, cap_cmim capacitors and rppd resistors.
+COBLIN is a 60 kHz receive front end for radio-controlled clocks on IHP SG13G2. The signal of one of
+two ferrite-rod antennas is selected, attenuated by 0 to 24 dB in 3 dB steps, amplified by 40 dB
+or 20 dB in a low-noise amplifier and converted by a second-order one-bit delta-sigma modulator
+clocked at 16 MHz. A SystemVerilog controller steps the attenuation up when the bitstream
+saturates and back down after a long quiet spell. The circuits are hand-written SPICE on the
+kit's sg13_lv MOS devices, cap_cmim capacitors and rppd resistors.
 
 ```
- ANT0P/N --+                 +-------- atten ---------+      lna (Cf 0.4 / 4 pF)       mod (2nd order, 16 MHz)
-           |-- sel --INP/INN-| 192 units a side,      |--SP/SN--[ lna_ota ]--OUT--+--[int1]--[int2]--[comp]-- BS
- ANT1P/N --+   (TG)          | steered to SP/SN or VCM|                    C_hold  |     ^ DAC (REFP/REFN)   |
-                             +-----------^------------+                           +-----+--------------------+
-                                         | T[8:1]                                                           |
- ATT_OVR, ATT[3:0] --------------> ctrl (SystemVerilog) <------------------------------------------- BS ---+
-                                         +--> OVLD
- CLK --> clkgen --> P1, P1D, P2, P2D            IBIAS --> bias (cascoded mirror) --> every block
- REFP, REFN --> bias (divider) --> VCM = (REFP + REFN) / 2
+               ANT_SEL                            GAIN_HI                     REFP, REFN
+                  |                                  |                            |
+ ANT0P/N ---+  +------+  +--------------+  +-------------------+  +---------------------------+
+            +--| sel  |--|   atten      |--|  lna              |--|  mod                      |--> BS
+ ANT1P/N ---+  | (TG) |  | 192 units    |  |  folded cascode,  |  |  two SC integrators,      |
+               +------+  | a side       |  |  Cf 0.4 or 4 pF   |  |  StrongARM comparator     |
+                         +--------------+  +-------------------+  +---------------------------+
+                                ^                  ^ LNA reset          ^ integrator reset  |
+                                | T[8:1]           |                    |                   | BS
+                         +------------------------------------------------------------+    |
+ ATT_OVR, ATT[3:0] ----->|  ctrl: run detector, quiet count, zero-crossing timing,    |<---+
+ RST_N ----------------->|  override, thermometer decoder                             |--> OVLD
+                         +------------------------------------------------------------+
+ CLK --> clkgen (P1, P1D, P2, P2D, comparator clock)     IBIAS --> bias --> every block
 ```
 
 ## Results
