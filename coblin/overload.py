@@ -12,6 +12,10 @@ from coblin.waves import read_wrdata
 
 CARRIER_S = 1 / fit.CARRIER_HZ
 AUTO_CLOCKS = 8
+
+# The controller loads the pin code at the fifth clock edge after RST_N rises and releases the
+# LNA at the sixth.
+LNA_RELEASE_EDGE = 6
 MODEL_RUN_S = 400e-6
 SEEDS = (1, 2, 3, 4)
 LINES = tuple(f"t{group}" for group in range(1, model.MAX_CODE + 1))
@@ -110,6 +114,16 @@ def expectation(path, port_amp):
     return model.expected_code(params, port_amp, True, onset), onset
 
 
+def lna_release(wave, vdd):
+    """Time of the clock edge at which the controller releases the LNA."""
+    reset = release_time(wave, vdd)
+    edges = rising_edges(wave["time"], wave["clk"], vdd / 2)
+    edges = edges[edges > reset]
+    if edges.size < LNA_RELEASE_EDGE:
+        raise ValueError(f"the record ends before the LNA's release, {LNA_RELEASE_EDGE} clock edges after RST_N")
+    return float(edges[LNA_RELEASE_EDGE - 1])
+
+
 def overload_figures(wave, vdd, case, log_path):
     """Figures of one overload run, in the order they are printed."""
     names = ["time", "port", "clk", "p1", "rstn", "ovld", "outp", "outn", *LINES]
@@ -119,7 +133,7 @@ def overload_figures(wave, vdd, case, log_path):
     if missing:
         raise ValueError(f"the record has no {', '.join(missing)}")
     times = wave["time"]
-    release = release_time(wave, vdd)
+    release = lna_release(wave, vdd)
     if times[-1] - release < CARRIER_S:
         raise ValueError("the record ends less than a carrier cycle after release")
 
