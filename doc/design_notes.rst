@@ -1186,8 +1186,27 @@ Bench release against the port's zero crossing
    on the port's zero crossing as before, and RST_N still rises 30 ns after a clock edge. The same
    deck then reads 9.84 mV at tt (commit 729745a).
 
-The 2 mV whole-circuit bench at tt (``signoff sim signoff/coblin.toml small``, commit 458d5c4,
-extracted attenuator) gave amp_err_db = +0.145 and phase_err_deg = -1.92 with no bit error, in
+With the benches aligned, the whole-circuit benches at tt (``signoff sim``, commit 729745a, seven
+runs side by side) gave these figures. The start-up bench's settling time is now the time to the
+first sampling instant after RST_N rises, because the outputs never leave their windows, and the
+bench takes it as printed.
+
+=====================  =================================================  ==================
+bench                  figures at tt                                      CPU (s)
+=====================  =================================================  ==================
+``small``              amp_err_db +0.057, phase_err_deg -0.24, no bit      2,048
+                       error
+``large``              amp_err_db -0.005, phase_err_deg -3.63, headroom    2,077
+                       0.291 V and 0.372 V
+``model``              agree_db 0.105 (model -0.048 dB, transistors        2,036 (transistor
+                       +0.057 dB), phase difference -3.56 deg              run)
+``startup``            settle_us 0.0017, out_offset_mv 9.84 after the      760
+                       supply ramp and -7.87 after the pulled outputs
+``supply``             0.618 mA (0.580 mA analog, 0.038 mA controller)     310 and 776
+=====================  =================================================  ==================
+
+Before that alignment, the 2 mV whole-circuit bench at tt (``signoff sim signoff/coblin.toml
+small``, commit 458d5c4, extracted attenuator) gave amp_err_db = +0.145 and phase_err_deg = -1.92 with no bit error, in
 2,181 s of CPU at 235.5 accepted points a clock. The sign-off run of commit b166600, with the LNA
 released by RST_N, gave +0.061 and -1.27 at tt.
 
