@@ -1544,10 +1544,11 @@ The two overload runs put the controller in charge of the attenuation code on tr
 no locked row does (design review R2 and R3). ``make overload`` runs both side by side outside CI
 (``sweeps/overload.toml``), and the post script ``python3 -m coblin.overload`` prints their
 figures. Each deck holds ATT_OVR high and ATT at code 0 through reset, so the code loads as 0 and
-the controller's automatic code follows it, then drops ATT_OVR 0.5 us (8 clocks) after RST_N
-rises. ``benches/pins.inc`` drives ATT_OVR from a constant source, so the deck turns that source
+the controller's automatic code follows it, then drops ATT_OVR 0.5 us (8 clocks) after the
+controller has released the LNA. ``benches/pins.inc`` drives ATT_OVR from a constant source, so the deck turns that source
 into a PWL with ``alter`` before the transient, and the pin keeps its 1 kohm source and gets a
-1 ns edge. The port is released falling from zero at RST_N, as in the other whole-circuit runs.
+1 ns edge. The port leaves zero falling where the controller releases the LNA, as in the other
+whole-circuit runs.
 
 ==============  =========  ========================================  =============
 deck            corner     port amplitude                            expected code
@@ -1622,6 +1623,49 @@ int1, int2 headroom    not printed    0.263, 0.344 V
 ``points_per_clock``   224            230
 =====================  =============  ==============
 
-The full runs have not been run. They wait for the repaired controller, which holds the LNA in
-reset until the pin code has loaded, and stay listed in ``signoff/pending`` until their figures
-are recorded here.
+The full runs, with the repaired controller and the LNA released on the port's zero crossing
+(``make overload``, commit 729745a, with the model logs of the sign-off run of commit b166600),
+gave the figures below. Both post figures were read by the post script of commit 0c359fa, which
+times the runs from the LNA's release rather than from RST_N, where the applied code is still
+the reset code 8.
+
+=====================  =============  ===============================
+figure                 overload_5mv   overload_cold
+=====================  =============  ===============================
+corner                 tt             slow_cold
+end of the record      60 us after    38.8 us after the LNA's release
+                       the release    (the run stopped, see below)
+``port_amp_mv``        5.00           4.50
+``release_code``       0              0
+step to code 1 (us)    12.25          12.63
+its port phase (deg)   20.3           28.3
+``final_code``         1              1
+``expected_code``      1              1
+``highest_code``       1              1
+``ovld_end``           1              1
+``out_dc_mv``          +39.9          +63.3
+``out_amp_mv``         356            317
+int1 headroom (V)      not printed    0.255 (0.276 in the last cycle)
+int2 headroom (V)      not printed    0.311 (0.369 in the last cycle)
+``cpu_s``              3,066          1,891 to the stop
+``points_per_clock``   233            236
+=====================  =============  ===============================
+
+In both runs the controller applied one step, to the expected code 1, at the first zero crossing
+after the first runs of 16 equal bits, and held it with no ratchet. The step left the charge
+step of the design review's R2 on OUT, (G_0 - G_1) v_port at the step, about 51 mV at tt and
+62 mV at slow_cold, because the crossing detector applies the step 20 to 28 deg after the port's
+zero crossing. The DC path then removes it with the high-pass corner's time constant, and OUT's
+peak (DC plus amplitude, 0.40 V at tt and 0.38 V at slow_cold at the end) stays below the run
+onset (0.825 and 0.80 of the 0.5 V full scale, 0.41 V and 0.40 V), so no second step follows. OVLD stays high, as it must until 2^20 quiet
+clocks have passed. In the cold run the code rose 9.6 us after the LNA's release, while the LNA
+output was still inside its linear range, and both integrators kept at least 0.25 V from either
+rail (R3).
+
+Failure: cold run stopped on a time step of 1.25e-20 s
+   The slow_cold run stopped at 38.8 us (35.8 us after the LNA's release) with "Timestep too
+   small ... cause unrecorded", which in this circuit has been a NaN of the kit's junction model
+   on a runaway Newton iterate (see "NaN in the comparator when its latch resolves late" in the
+   modulator's notes). The deck still wrote its record up to the stop, and the figures above come from
+   that record, which holds 26 us (1.6 carrier cycles) after the step. Whether a run stops
+   depends on its step sequence, so this says nothing about the circuit.
