@@ -85,8 +85,9 @@ crossed: ctrl layout
 flow:
 	$(PYTHON) -m coblin.flow
 
-flow-png: flow/plot.py
-	$(KLAYOUT) -r flow/plot.py
+flow-png: layout/plot.py
+	$(KLAYOUT) -rd gds=build/flow/results/ihp-sg13g2/coblin_ctrl/base/6_final.gds -rd png=doc/ctrl_layout.png \
+	  -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd size=400 -r layout/plot.py
 
 # overload runs outside CI, R2 at tt and R3 at slow_cold side by side
 # Each takes its expected code from the model log of the sign-off run in RUN_DIR.

@@ -1006,7 +1006,7 @@ router cleared its last violations in its fourth pass.
 .. image:: ctrl_layout.png
    :width: 400
 
-``make flow-png`` draws the picture with ``flow/plot.py`` from the GDS that ``make flow`` leaves in
+``make flow-png`` draws the picture with ``layout/plot.py`` from the GDS that ``make flow`` leaves in
 ``build/flow``. The picture above comes from the ``flow`` bench run at commit 729745a.
 
 Global density rules in the flow's DRC
