@@ -1625,16 +1625,16 @@ int1, int2 headroom    not printed    0.263, 0.344 V
 
 The full runs, with the repaired controller and the LNA released on the port's zero crossing
 (``make overload``, commit 729745a, with the model logs of the sign-off run of commit b166600),
-gave the figures below. Both post figures were read by the post script of commit 0c359fa, which
-times the runs from the LNA's release rather than from RST_N, where the applied code is still
-the reset code 8.
+gave the figures below. The first cold run stopped early (see the failure below), and the
+figures of the cold run are those of its second attempt, in which ATT_OVR fell one clock later
+(``signoff sim sweeps/overload.toml overload_cold --corner slow_cold --at t_auto=3.5625u``, same
+commit). The post script of commit 0c359fa read both records, because it times the runs from the
+LNA's release rather than from RST_N, where the applied code is still the reset code 8.
 
 =====================  =============  ===============================
 figure                 overload_5mv   overload_cold
 =====================  =============  ===============================
 corner                 tt             slow_cold
-end of the record      60 us after    38.8 us after the LNA's release
-                       the release    (the run stopped, see below)
 ``port_amp_mv``        5.00           4.50
 ``release_code``       0              0
 step to code 1 (us)    12.25          12.63
@@ -1643,29 +1643,31 @@ its port phase (deg)   20.3           28.3
 ``expected_code``      1              1
 ``highest_code``       1              1
 ``ovld_end``           1              1
-``out_dc_mv``          +39.9          +63.3
-``out_amp_mv``         356            317
-int1 headroom (V)      not printed    0.255 (0.276 in the last cycle)
-int2 headroom (V)      not printed    0.311 (0.369 in the last cycle)
-``cpu_s``              3,066          1,891 to the stop
-``points_per_clock``   233            236
+``out_dc_mv``          +39.9          +55.3
+``out_amp_mv``         356            319
+int1 headroom (V)      not printed    0.255 (0.275 in the last cycle)
+int2 headroom (V)      not printed    0.311 (0.365 in the last cycle)
+``cpu_s``              3,066          3,875
+``points_per_clock``   233            239
 =====================  =============  ===============================
 
 In both runs the controller applied one step, to the expected code 1, at the first zero crossing
-after the first runs of 16 equal bits, and held it with no ratchet. The step left the charge
-step of the design review's R2 on OUT, (G_0 - G_1) v_port at the step, about 51 mV at tt and
-62 mV at slow_cold, because the crossing detector applies the step 20 to 28 deg after the port's
-zero crossing. The DC path then removes it with the high-pass corner's time constant, and OUT's
-peak (DC plus amplitude, 0.40 V at tt and 0.38 V at slow_cold at the end) stays below the run
-onset (0.825 and 0.80 of the 0.5 V full scale, 0.41 V and 0.40 V), so no second step follows. OVLD stays high, as it must until 2^20 quiet
-clocks have passed. In the cold run the code rose 9.6 us after the LNA's release, while the LNA
-output was still inside its linear range, and both integrators kept at least 0.25 V from either
-rail (R3).
+after the first runs of 16 equal bits, and held it to the end, 60 us after the LNA's release,
+with no ratchet. The step left the charge step of the design review's R2 on OUT,
+(G_0 - G_1) v_port at the step, about 51 mV at tt and 62 mV at slow_cold, because the crossing
+detector applies the step 20 to 28 deg after the port's zero crossing. The DC path then removes
+it with the high-pass corner's time constant, and OUT's peak (DC plus amplitude, 0.40 V at tt and
+0.37 V at slow_cold at the end) stays below the run onset (0.825 and 0.80 of the 0.5 V full
+scale, 0.41 V and 0.40 V), so no second step follows. OVLD stays high, as it must until 2^20
+quiet clocks have passed. In the cold run the code rose 9.6 us after the LNA's release, while the
+LNA output was still inside its linear range, and both integrators kept at least 0.25 V from
+either rail, sampling kicks included (R3, R27).
 
 Failure: cold run stopped on a time step of 1.25e-20 s
-   The slow_cold run stopped at 38.8 us (35.8 us after the LNA's release) with "Timestep too
-   small ... cause unrecorded", which in this circuit has been a NaN of the kit's junction model
-   on a runaway Newton iterate (see "NaN in the comparator when its latch resolves late" in the
-   modulator's notes). The deck still wrote its record up to the stop, and the figures above come from
-   that record, which holds 26 us (1.6 carrier cycles) after the step. Whether a run stops
-   depends on its step sequence, so this says nothing about the circuit.
+   The first slow_cold run stopped at 38.8 us (35.8 us after the LNA's release) with "Timestep
+   too small ... cause unrecorded", which in this circuit has been a NaN of the kit's junction
+   model on a runaway Newton iterate (see "NaN in the comparator when its latch resolves late" in
+   the modulator's notes). Its record up to the stop gave the same step (12.63 us, 28.3 deg), code
+   1 to the stop, 63.3 mV of DC at OUT there and the same least headroom (0.255 V and 0.311 V),
+   in 1,891 s of CPU. Whether a run stops depends on its step sequence, so the second attempt
+   dropped ATT_OVR one clock later, and it ran to the end.
