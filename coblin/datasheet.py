@@ -35,10 +35,9 @@ EXTRACTED = "schematic, extracted attenuator"
 # pending rows that are no table row
 RUN_ROWS = {
     "cpu_time": "simulation time of a whole-circuit run",
-    "review_r2": "overload run at 5 mV (design review R2)",
-    "review_r3": "overload run at 0.9 of full scale, slow_cold (design review R3)",
     "review_r29": "overload recovery at the slow corners (design review R29)",
-    "fault_logic": "planted logic fault",
+    "comparator_clock_gate": "comparator clock gate at the integrator reset (read, not simulated)",
+    "tool_netlist_label": "netlist label of the sign-off table",
 }
 
 

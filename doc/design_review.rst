@@ -37,17 +37,20 @@ bench or test that covers it. Every state gives the figures of the sign-off run 
      - ``ctrl`` applies every code change at the next carrier zero crossing (sign change of a
        16-clock running sum of BS, time-out 140 clocks). The 20 dB capacitor is switched by its far
        plate. A step is requested only when no change is waiting.
-     - Not built yet: the controller's bench against the model and a whole-circuit run with
-       ATT_OVR low at 5 mV. Listed in ``signoff/pending``.
-     - open
+     - The ``logic`` bench with stepped, ramped and bursty model bitstreams, and ``make overload``
+       (5 mV at the port, ATT_OVR low, tt).
+     - met: ``logic`` bench with no failure (sign-off run of commit 0c359fa); the 5 mV run steps once,
+       to the expected code 1, 20 deg after the port's zero crossing, with no ratchet and 39.9 mV of
+       DC at OUT at the end (``make overload``, commit 729745a)
    * - R3
      - The LNA clips before 16-clock runs of BS begin, so a strong signal stays clipped with OVLD
        low.
      - Leaves the circuit clipped and unflagged
      - LNA output linear from 0.20 V to 0.70 V a side at slow_cold, sampling kick included.
-     - Not built yet: a whole-circuit run at 0.9 of full scale with ATT_OVR low at slow_cold, and
-       the model. Listed in ``signoff/pending``.
-     - open
+     - ``make overload`` (0.9 of full scale, ATT_OVR low, slow_cold), and the model.
+     - met: the code rose to the expected code 1 9.6 us after the LNA's release, with the LNA inside
+       its linear range, and held it to the end, 60 us after the release (``make overload``, commit
+       729745a, second attempt; the first stopped at 38.8 us on a time step of 1.25e-20 s)
    * - R4
      - Whole-circuit runs of 10 minutes and a supply bench of 38.5 us on kit cells overrun the CI
        time and signoff's run limit.
@@ -240,9 +243,11 @@ bench or test that covers it. Every state gives the figures of the sign-off run 
      - The model prints the level at which 16-clock runs begin and both integrators' peak swing
        against input level. A whole-circuit run at 0.9 of full scale with ATT_OVR low at slow_cold
        prints both integrators' headroom beside the code.
-     - ``model`` at every corner; the 0.9 of full scale run (listed in ``signoff/pending`` as not
-       built).
-     - partly met: 16-clock runs begin at 0.80 to 0.825 of full scale in the model, and at 0.9 of full scale both integrators keep 0.236 to 0.249 V of headroom (settled model outputs, kicks not included) (sign-off run of commit 154ea0f); the transistor run is not built
+     - ``model`` at every corner; ``make overload`` (0.9 of full scale, slow_cold).
+     - met: 16-clock runs begin at 0.80 to 0.825 of full scale in the model (sign-off run of
+       commit 154ea0f), and in the 0.9 of full scale run on transistors at slow_cold the
+       integrators keep at least 0.255 V and 0.311 V from either rail, kicks included
+       (``make overload``, commit 729745a)
    * - R28
      - ``stability`` drove its differential and common-mode probes in the same AC run, so the
        common-mode leak read as a failing differential loop at slow_cold_high. The reset damping
@@ -260,36 +265,47 @@ bench or test that covers it. Every state gives the figures of the sign-off run 
      - The follower is kept. Its current and the high-pass corner are measured at every corner,
        the design note is corrected, and the model shows the recovery after a code step with the
        corner's high-pass corner.
-     - The ``model`` bench's ``lna_hp_hz`` and recovery figures at every corner; the 5 mV run with
-       ATT_OVR low (listed in ``signoff/pending`` as not built).
-     - open: the high-pass corner is 0.81 kHz (slow_cold) to 7.4 kHz (fast_hot) in the 40 dB range, and the model's stepped runs end a strong step one code high at slow_cold (40 dB range) and slow_hot (20 dB range) (sign-off run of commit 154ea0f), listed in ``signoff/pending``
+     - The ``model`` bench's ``lna_hp_hz`` and recovery figures at every corner; the overload runs
+       (``make overload``).
+     - open: the high-pass corner is 0.81 kHz (slow_cold) to 7.4 kHz (fast_hot) in the 40 dB range,
+       and the model's stepped runs end a strong step one code high at slow_cold (40 dB range) and
+       slow_hot (20 dB range) (sign-off run of commit 154ea0f); on transistors the step to code 1
+       leaves 40 to 55 mV at OUT 48 us later with no second step (``make overload``, commit 729745a); listed in
+       ``signoff/pending``
    * - R30
      - A step up re-triggers itself, because the run detector keeps counting while ``int_rst``
        holds BS.
      - High
      - Hold the run detector while ``int_rst`` is high.
      - A case of the ``logic`` bench. The model already follows the repaired rule.
-     - open: the controller's repair and its bench are not built (listed in ``signoff/pending``)
+     - met: the run-length cases pass, with ``failures`` 0 and ``unknown_outputs`` 0 (sign-off run of
+       commit 0c359fa)
    * - R31
      - The code does not load directly in reset, and outputs stay unknown after short resets.
      - High
      - Reset ``applied``, ``t`` and the synchronisers asynchronously to code 8, and hold the
-       internal reset until the pin code has passed the synchroniser.
+       internal reset until the pin code has passed the synchroniser. Because the pin code can then
+       load only after RST_N rises, the controller releases the LNA (``lna_rst_n``) one clock after
+       the loaded code is on T, and the whole-circuit benches raise RST_N 5.52 clocks ahead of the
+       port's zero crossing.
      - The ``logic`` reset test with short resets, a stopped clock and X on every input.
-     - open: not built (listed in ``signoff/pending``)
+     - met: the reset test's short, stopped-clock and X cases pass, with ``failures`` 0 and
+       ``unknown_outputs`` 0 (sign-off run of commit 0c359fa)
    * - R32
      - ``int_rst`` is combinational, can glitch, and rises one clock before T moves.
      - Medium
      - Drive ``int_rst`` from a register aligned with ``t``.
      - The ``logic`` bench checks ``int_rst`` against T.
-     - open: not built (listed in ``signoff/pending``)
+     - met: ``int_rst`` agrees with T in every case, with ``failures`` 0 and ``unknown_outputs`` 0
+       (sign-off run of commit 0c359fa)
    * - R33
      - The zero-crossing detector has no hysteresis, and ATT is synchronised bit by bit.
      - Low to medium
      - Hysteresis on the 16-clock running sum (at least 10 or at most 6 of 16), ATT taken after two
        equal samples, widths from ``$clog2`` and parameters checked at elaboration.
      - ``logic`` bench cases. The model already follows the repaired rule and carries its lag.
-     - open: not built (listed in ``signoff/pending``)
+     - met: the crossing, skewed-ATT and quiet cases pass, with ``failures`` 0 and
+       ``unknown_outputs`` 0 (sign-off run of commit 0c359fa)
    * - R34
      - The table's states gave figures of older runs than the README's.
      - Minor
