@@ -24,11 +24,16 @@ CURVES = "sweeps/datasheet.toml"
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 STEPS = 8
 
-# Name the model rows. Every other measured row simulates the schematic with the extracted
-# attenuator, because the configuration gives the attenuator its layout and extracts it.
+# Name the model and logic rows. Every other measured row simulates the schematic with the
+# extracted attenuator, because the configuration gives the attenuator its layout and extracts it.
 SOURCES = {
     "model_agree": "model against schematic",
     "sndr_goal": "model",
+    "logic_bench": "RTL in Icarus against the model",
+    "logic_reset": "RTL in Icarus",
+    "flow_setup": "routed controller, slow and fast Liberty",
+    "flow_hold": "routed controller, slow and fast Liberty",
+    "flow_route": "routed controller",
 }
 EXTRACTED = "schematic, extracted attenuator"
 
@@ -79,9 +84,15 @@ def read_pending(path=PENDING):
 
 
 def short_reason(reason):
-    """The reason up to its figures, which follow the first colon or semicolon."""
+    """The reason up to its figures, which follow the first colon or semicolon.
+
+    A reason that blames the sign-off command keeps its 'tool:' prefix and the clause after it.
+    """
+    prefix = ""
+    if reason.startswith("tool: "):
+        prefix, reason = "tool: ", reason[len("tool: "):]
     cut = min((index for index in (reason.find(": "), reason.find("; ")) if index > 0), default=len(reason))
-    return reason[:cut]
+    return prefix + reason[:cut]
 
 
 def sndr_curve(path):

@@ -122,6 +122,7 @@ def test_fill_replaces_every_placeholder_and_refuses_a_missing_one():
 def test_reason_is_cut_before_its_figures():
     assert datasheet.short_reason("out of reach (simulation time): in the run of ...") == "out of reach (simulation time)"
     assert datasheet.short_reason("not built yet") == "not built yet"
+    assert datasheet.short_reason("tool: the label is wrong; figures") == "tool: the label is wrong"
 
 
 def test_characteristics_name_the_source_and_the_open_rows():
