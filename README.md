@@ -26,11 +26,11 @@ kit's sg13_lv MOS devices, cap_cmim capacitors and rppd resistors.
 
 ## Results
 
-The figures below come from the sign-off run of commit 154ea0f (`.ci/run` in a fresh clone with an
-empty HOME, both configurations side by side on 8 cores), which ended SIGNOFF OPEN on the main
-configuration, where only the controller's bench and flow, which are not built yet, stay open, and
-SIGNOFF PASS on the attenuator's own. The attenuator is its extracted layout in every bench, every
-other block is its schematic with estimated wire loads, and the model rows come from the model.
+The figures below come from the sign-off run of commit 0c359fa (`.ci/run` in a fresh clone with an
+empty HOME, both configurations side by side on 8 cores), which ended SIGNOFF PASS on both
+configurations. The attenuator is its extracted layout in every bench, every other block is its
+schematic with estimated wire loads, the model rows come from the model, the controller's rows
+from its RTL in Icarus and its routed layout.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | state |
 |---|---|---|---|---|---|---|
@@ -40,33 +40,39 @@ other block is its schematic with estimated wire loads, and the model rows come 
 | port capacitance spread, pF | at most 1.0 | 0.071 | 0.116 | 0.152 | 0.013 | met |
 | attenuator steps, largest deviation from 3 dB over 20 mismatch samples, dB | 0.3 (steps 2.7 to 3.3) | 0.027 | 0.026 | 0.026 | 0.025 | met |
 | the same on the array's own configuration (`array_steps`), dB | at most 0.3 | 0.027 | 0.026 | 0.026 | 0.025 | met |
-| 2 mV case, amplitude error, dB | -1.5 to 1.5 | +0.061 | +0.072 | +0.036 | -0.001 | met |
-| 2 mV case, phase error, deg | -15 to 15 | -1.27 | -4.50 | -4.04 | +4.63 | met |
-| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | +0.005 | +0.000 | +0.007 | -0.010 | met |
-| 0.15 V case, phase error, deg | -15 to 15 | -3.60 | -3.37 | -3.76 | -4.07 | met |
-| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.293 | 0.319 | 0.304 | 0.273 | met |
-| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.373 | 0.387 | 0.379 | 0.357 | met |
-| supply current, mA | at most 1.0 at tt | 0.613 | | | | met |
+| 2 mV case, amplitude error, dB | -1.5 to 1.5 | +0.057 | +0.067 | +0.043 | -0.013 | met |
+| 2 mV case, phase error, deg | -15 to 15 | -0.24 | -3.82 | -4.76 | +5.43 | met |
+| 0.15 V case, amplitude error, dB | -1.5 to 1.5 | -0.005 | -0.004 | +0.002 | -0.019 | met |
+| 0.15 V case, phase error, deg | -15 to 15 | -3.63 | -3.37 | -3.77 | -3.59 | met |
+| 0.15 V case, first integrator headroom, V | at least 0.15 | 0.292 | 0.317 | 0.314 | 0.276 | met |
+| 0.15 V case, second integrator headroom, V | at least 0.15 | 0.372 | 0.387 | 0.383 | 0.359 | met |
+| supply current, mA | at most 1.0 at tt | 0.618 | | | | met |
 | LNA phase margin, deg | at least 45 | 65.2 | 55.1 | 66.4 | 56.3 | met |
 | first integrator phase margin, deg | at least 45 | 58.2 | 64.1 | 62.0 | 52.2 | met |
 | second integrator phase margin, deg | at least 45 | 62.8 | 67.8 | 65.8 | 57.4 | met |
-| start-up settling, us | at most 20 | 0.044 | 0.044 | 0.044 | 0.044 | met |
-| model against transistors, 2 mV correlation amplitude, dB | at most 0.5 | 0.109 | 0.130 | 0.113 | 0.044 | met |
+| start-up settling, us | at most 20 | 0.0017 | 0.0020 | 0.0020 | 0.0016 | met |
+| model against transistors, 2 mV correlation amplitude, dB | at most 0.5 | 0.105 | 0.125 | 0.120 | 0.032 | met |
 | modulator SNDR in 100 kHz on the model, dB | stretch: at least 80 | 75.33 | 75.20 | 75.16 | 74.87 | stretch out of reach (listed) |
-| controller bench, reset test, flow | | | | | | not built |
+| controller bench failures, unknown outputs after reset | 0 and 0 | 0, 0 | | | | met |
+| routed controller: setup slack, hold slack (ns), violations | at least 0, at least 0, 0 | 29.88, 0.102, 0 | | | | met |
 
-The datasheet (`doc/datasheet.md`, with its plots) gives the figures of the sign-off run of commit
-b166600, which repeated those of the table, and lists every check that is not met or was not run.
+The datasheet (`doc/datasheet.md`, with its plots) is generated from the same run and lists every
+check that is not met or was not run. The four planted faults (the first sampling capacitor, the
+LNA's feedback capacitor, a track of the array's dummy ring and the controller's run length) each
+failed their check on a copy in that run.
 
 The attenuator's own configuration passes DRC (0 errors), LVS and the capacitance-only
-extraction (5.03 pF of wiring, 166,172 um2). The supply current is 0.580 mA of analog circuit
-and 0.033 mA of controller on kit cells. The LNA's open-loop DC gain is 91.0, 90.3, 88.1 and
-90.1 dB and its closed-loop bandwidth at 40 dB and code 0 is 1257, 1132, 932 and 1366 kHz at
-tt, slow_cold, slow_hot and fast_hot, and the integrator OTAs have 50.3 to 53.6 dB of DC gain.
-The summing nodes sit at 0.433 to 0.460 V in `lna_gain` with at most 0.61 nA of input-pair gate
-current, and the PMOS tail keeps 0.193 V of source-drain voltage at slow_cold. The start-up bench
-leaves 11.9 to 13.9 mV of LNA error against 100 times the port 1 us after reset release, and 6.6
-to 14.2 mV in 20 mismatch samples at tt (`make startup-mismatch`, commit e508092).
+extraction (166,172 um2). The supply current is 0.580 mA of analog circuit and 0.038 mA of
+controller on kit cells. The start-up bench leaves 4.0 to 16.4 mV of LNA error against 100 times
+the port 1 us after reset release. The controller's flow routes 474 cells with 29.88 ns of setup
+and 0.102 ns of hold slack at the slow and fast corners with a 5 % derate. In the sign-off run of
+commit 154ea0f, whose analog circuits are those of this run, the LNA's open-loop DC gain was 91.0,
+90.3, 88.1 and 90.1 dB and its closed-loop bandwidth at 40 dB and code 0 1257, 1132, 932 and
+1366 kHz at tt, slow_cold, slow_hot and fast_hot, the integrator OTAs had 50.3 to 53.6 dB of DC
+gain, the summing nodes sat at 0.433 to 0.460 V in `lna_gain` with at most 0.61 nA of input-pair
+gate current, and the PMOS tail kept 0.193 V of source-drain voltage at slow_cold. Under mismatch
+the reset-release error was 6.6 to 14.2 mV in 20 samples at tt (`make startup-mismatch`, commit
+e508092, with the LNA released by RST_N).
 
 The model takes its parameters from block simulations at each corner (`coblin/blocks.py`) and
 runs its own 2 mV case on transistors for the agreement row. A one-bit second-order loop at
@@ -76,17 +82,19 @@ model, runs of 16 equal bits begin at 0.80 to 0.825 of full scale, both integrat
 0.236 V of headroom at 0.9 of full scale, and the worst amplitude and phase errors over both
 ranges and all nine codes are -0.106 dB and -5.89 deg. Its stepped runs show a one-code
 overshoot at slow_cold and slow_hot, which is listed (`doc/design_notes.rst`, Model section).
+On transistors with the controller in charge (`make overload`, commit 729745a), 5 mV at tt and
+4.5 mV at slow_cold each step once to the expected code 1 and hold it with no ratchet.
 
 Every whole-circuit run completes and reports `bit_errors = 0`: no clock in the fit window has a
 bit that disagrees with the sign of the second integrator's output by more than the comparator's
 3-sigma offset of 10 mV. A non-zero count would mean that the simulator stepped across a
 comparator decision, so the fitted figures could not be trusted. The 44.8 us runs of `small` and
-`large` took 1,864 to 2,008 s of CPU at 235 to 243 accepted points a clock, and the model
-bench's own transistor runs 1,415 to 1,538 s, with 8 jobs on 8 cores, against the
-specification's 12 minutes, which stays out of reach (listed, with its attempts in
-`doc/design_notes.rst`). The start-up runs took 699 to 747 s, and the sign-off of both
-configurations 4,432 s (74 minutes). With the model bench placed beside the other whole-circuit
-benches (commit b166600) a second run gave the same figures in 4,021 s (67 minutes).
+`large` took 2,569 to 2,773 s of CPU at 235 to 243 accepted points a clock, the model bench's own
+transistor runs 1,762 to 1,908 s and the start-up runs 784 to 882 s, with the sign-off's 8 jobs
+on 8 cores and one more simulation beside them, against the specification's 12 minutes, which
+stays out of reach (listed, with its attempts in `doc/design_notes.rst`). The run of commit
+154ea0f, with nothing beside it, took 1,864 to 2,008 s for `small` and `large`. The sign-off of
+both configurations took 5,895 s (98 minutes) and the whole of `make check` 5,907 s.
 
 The sign-off prints a note that an operating point of `atten`, `lna_gain` and `stability`
 converged only by ngspice's transient fallback. In these benches the fallback is cut to 10 ps,
@@ -106,7 +114,7 @@ at every corner, and their outputs and summing nodes are checked to lie within 0
 | CLK | input | 16 MHz sampling clock |
 | REFP, REFN | analog input | modulator reference, 0.70 V and 0.20 V |
 | IBIAS | analog input | 5 uA bias current sunk by the IP |
-| RST_N | input | low holds the logic in reset and the LNA and integrators at their operating point |
+| RST_N | input | low sets code 8 at once and holds the LNA and integrators at their operating point; the LNA is released at the sixth clock edge after RST_N rises, once the pin code or code 8 is applied |
 | ANT_SEL | input | 0 selects rod 0, 1 selects rod 1 |
 | GAIN_HI | input | 1 gives 40 dB, 0 gives 20 dB |
 | ATT_OVR | input | 1 takes the attenuation from ATT instead of the controller |
@@ -118,7 +126,7 @@ at every corner, and their outputs and summing nodes are checked to lie within 0
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the
 Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, KLayout with its Python
-module, Magic and Netgen, Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the sign-off
+module, Magic and Netgen, Python 3 with NumPy, SciPy, Matplotlib, cocotb and pytest, the kit's stock OpenROAD flow under `$FLOW_HOME`, and `signoff`, the sign-off
 command that the project is judged by. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the
 design is not finished.
@@ -135,8 +143,8 @@ signoff/coblin.toml small --corner tt`. `make check` runs `pytest`, builds the s
 `signoff run` on both configurations side by side: `signoff/coblin.toml` simulates every bench at
 every corner of the specification and compares each figure with its limit, and
 `signoff/atten.toml` checks the drawn attenuator (DRC, LVS, extraction and its steps under
-mismatch). It prints the time that each sign-off took. `.ci/run` installs the Python packages and
-calls `make check`.
+mismatch). It prints the time that each sign-off took. `.ci/run` installs the Python packages,
+calls `make check` and prints `signoff/pending`.
 
 Other targets:
 
@@ -146,10 +154,11 @@ Other targets:
 | `make layout-png` | renders `doc/atten_layout.png` from that GDS |
 | `make crossed` | runs `lna_gain`, `noise`, `stability` and the reset-release run of the whole circuit at nine crossed corners outside CI (`sweeps/crossed.toml`) |
 | `make startup-mismatch` | reads the LNA's offset 1 us after reset release at tt in 20 mismatch samples (`sweeps/release.toml`, the start-up bench's first case cut short, about 1.5 hours of CPU) |
-| `make overload` | runs the two overload runs of the whole circuit with the controller in charge of the code, 5 mV at tt and 0.9 of full scale at slow_cold, side by side (`sweeps/overload.toml`, about 40 minutes of CPU each), into `build/overload-overload_5mv` and `build/overload-overload_cold`; `RUN_DIR` names the sign-off folder whose model logs give the expected code (default `build/signoff`) |
+| `make overload` | runs the two overload runs of the whole circuit with the controller in charge of the code, 5 mV at tt and 0.9 of full scale at slow_cold, side by side (`sweeps/overload.toml`, about 50 to 65 minutes of CPU each), into `build/overload-overload_5mv` and `build/overload-overload_cold`; `RUN_DIR` names the sign-off folder whose model logs give the expected code (default `build/signoff`) |
 | `make datasheet RUN=COMMIT` | writes `doc/datasheet.md` and its plots from the sign-off run of that commit in `RUN_DIR`, after running the gain and noise curves at tt (`sweeps/datasheet.toml`) |
 | `make logic` | runs the controller's cocotb bench against the model and its reset test in Icarus |
 | `make flow` | takes the controller through the kit's OpenROAD flow and reports its slack and violations |
+| `make flow-png` | renders `doc/ctrl_layout.png` from the flow's GDS |
 
 The model bench runs as `signoff sim signoff/coblin.toml model --corner tt` (about 26 minutes of
 CPU, most of it its transistor run). `python3 -m coblin.blocks loop` reads the modulator's
@@ -162,15 +171,21 @@ poles at the origin need.
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `lna.sp`, `mod.sp` and `coblin.sp` are parents that the benches include |
 | `benches/` | ngspice decks, one per sign-off bench; `front.inc` is the front end of the AC benches, `pins.inc`, `clock.inc` and `transient.inc` the pin drive, bench clock and options of the whole-circuit benches; `model/` holds the block decks and the transistor run of the model bench; `overload_5mv.sp` and `overload_cold.sp` are the overload runs, and `datasheet/` holds the gain and noise curves of the datasheet |
-| `layout/` | the KLayout script that draws the attenuator and the one that renders its picture |
+| `layout/` | the KLayout script that draws the attenuator and the one that renders a layout picture |
 | `rtl/` | the controller in SystemVerilog, its d_cosim wrapper and its synthesis script |
-| `coblin/` | measurement code called by the benches' post steps (bitstream fit, bit check, phase margin, settling, headroom, attenuator steps, the controller's supply run), the behavioural model (`model.py`), its block characterisation (`blocks.py`) and the model bench (`model_bench.py`), the overload runs' figures (`overload.py`), the readers of the sign-off records (`records.py`) and the datasheet generator (`datasheet.py`) |
-| `tests/` | pytest tests of the measurement code and the model; `cases/faults/` holds the planted faults that the sign-off applies to a copy |
+| `logic/` | the controller's cocotb bench against the model and its reset test in Icarus, run by `python3 -m coblin.logic` |
+| `flow/` | the controller's configuration, constraints and hooks for the kit's stock OpenROAD flow, and `run.sh`, run by `python3 -m coblin.flow` |
+| `coblin/` | measurement code called by the benches' post steps (bitstream fit, bit check, phase margin, settling, headroom, attenuator steps, the controller's supply run), the behavioural model (`model.py`), its block characterisation (`blocks.py`) and the model bench (`model_bench.py`), the overload runs' figures (`overload.py`), the readers of the sign-off records (`records.py`), the datasheet generator (`datasheet.py`), and the commands of the `logic` and `flow` benches (`logic.py`, `flow.py`) |
+| `tests/` | pytest tests of the measurement code and the model; `cases/faults/` holds the planted faults that the sign-off applies to a copy, `cases/logic/` the written patterns of the controller's bench, and `cases/signoff/` short sign-off records for the datasheet's tests |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | runs outside CI: the crossed corners (`make crossed`), the reset-release deck (`make startup-mismatch`), the overload runs (`make overload`) and the datasheet curves (`make datasheet`) |
-| `doc/` | design notes, the design review, the datasheet (`datasheet.md`, generated from `datasheet.md.in`) and its plots, and the layout picture |
+| `doc/` | design notes, the design review, the datasheet (`datasheet.md`, generated from `datasheet.md.in`) and its plots, and the layout pictures |
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet, with its best figure and the reason, and
-every part of the specification that is not built yet.
+the findings that are not mended. CI prints it at its end. Every part of the specification is
+built. The open rows are the simulation time of a whole-circuit run and the SNDR stretch, both
+out of reach, the one-code overshoot of the model's stepped runs at the slow corners (R29), the
+comparator clock gate at the integrator reset (read from the netlists, not simulated), and the
+sign-off table's netlist label.
