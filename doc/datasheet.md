@@ -17,17 +17,17 @@ names another source.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
-| ANT0P, ANT0N, ANT1P, ANT1N | analog | two rods, each floating between its P and N pin |
+| ANT0P, ANT0N, ANT1P, ANT1N | analog | rod inputs, each rod connected across its P and N pins |
 | CLK | input | 16 MHz sampling clock |
 | REFP, REFN | analog input | modulator reference, 0.5 V differential around 0.45 V |
 | IBIAS | analog input | 5 uA bias current sunk by the IP |
 | RST_N | input | low resets the controller to code 8 at once and holds the LNA and integrators at their operating point; the LNA is released six clock edges after RST_N rises, with the pin code or code 8 already applied |
-| ANT_SEL | input | 0 selects rod 0, 1 selects rod 1 |
-| GAIN_HI | input | 1 gives 40 dB, 0 gives 20 dB |
-| ATT_OVR | input | 1 takes the attenuation from ATT instead of the controller |
-| ATT[3:0] | input | attenuation code 0 to 8 (0 to 24 dB), 9 to 15 act as 8 |
-| BS | output | bitstream, 1 means the input is above the DAC level; holds its last bit while the integrators are reset |
-| OVLD | output | high while an overload was seen in the last 2^20 clocks |
+| ANT_SEL | input | low selects rod 0, high selects rod 1 |
+| GAIN_HI | input | high: 40 dB LNA gain, low: 20 dB |
+| ATT_OVR | input | high: the attenuation code comes from ATT, not from the controller |
+| ATT[3:0] | input | attenuation code in 3 dB steps, 0 (0 dB) to 8 (24 dB); 9 to 15 are read as 8 |
+| BS | output | one-bit modulator output, high for a positive quantiser decision; holds its last bit while the integrators are reset |
+| OVLD | output | set by an overload, cleared after 2^20 clocks without one |
 
 ## Block diagram
 
