@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Drop ATT_OVR eight clocks after reset release
+* Drop ATT_OVR eight clocks after the controller releases the LNA at t_start
 * The code loads from ATT (0) through reset, so the controller starts from code 0. The source
 * keeps the 1 kohm and 1 ns edge of the other control pins.
 let fall_end = t_auto + 1n
