@@ -5,9 +5,10 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
 the plan and worked concrete cases through it. A second review of the plan added R13 and R14. The
 first cut was then reviewed from its netlists, its sign-off logs and new runs (R15 to R20), and the
 revised plan once more (R21 to R24). The landed design with its corners and drawn attenuator was
-reviewed last (R25 to R34). The table keeps each failing case, how serious it is, the fix, and the
-bench or test that covers it. Every state gives the figures of the sign-off run of commit 154ea0f
-(``.ci/run`` in a fresh clone, both configurations on 8 cores), unless it names another run.
+reviewed last (R25 to R34); R35 corrects three statements of its documents. The table keeps each
+failing case, how serious it is, the fix, and the bench or test that covers it. Every state gives
+the figures of the sign-off run of commit 154ea0f (``.ci/run`` in a fresh clone, both
+configurations on 8 cores), unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +313,10 @@ bench or test that covers it. Every state gives the figures of the sign-off run 
      - Every state comes from one sign-off run and names it.
      - Reading this table against that run's ``spec/table.md``.
      - met: every state above names its run
+   * - R35
+     - The documents gave start-up, whole-circuit and port-capacitance figures without their
+       release instant and gain range, and called the clock gate unsimulated.
+     - Minor
+     - State both conditions; record the gate as seen.
+     - None; documents only
+     - met

@@ -37,7 +37,7 @@ from its RTL in Icarus and its routed layout.
 | input noise, nV/rtHz | at most 22 (stretch 17) | 14.39 | 13.28 | 16.32 | 16.15 | met, stretch met |
 | LNA gain, 40 dB range, dB | 39 to 41 | 39.96 | 39.98 | 39.95 | 39.88 | met |
 | LNA gain, 20 dB range, dB | 19 to 21 | 19.97 | 19.94 | 19.92 | 19.98 | met |
-| port capacitance spread, pF | at most 1.0 | 0.071 | 0.116 | 0.152 | 0.013 | met |
+| port capacitance spread over the nine codes, 40 dB range, pF | at most 1.0 | 0.071 | 0.116 | 0.152 | 0.013 | met |
 | attenuator steps, largest deviation from 3 dB over 20 mismatch samples, dB | 0.3 (steps 2.7 to 3.3) | 0.027 | 0.026 | 0.026 | 0.025 | met |
 | the same on the array's own configuration (`array_steps`), dB | at most 0.3 | 0.027 | 0.026 | 0.026 | 0.025 | met |
 | 2 mV case, amplitude error, dB | -1.5 to 1.5 | +0.057 | +0.067 | +0.043 | -0.013 | met |
@@ -50,11 +50,21 @@ from its RTL in Icarus and its routed layout.
 | LNA phase margin, deg | at least 45 | 65.2 | 55.1 | 66.4 | 56.3 | met |
 | first integrator phase margin, deg | at least 45 | 58.2 | 64.1 | 62.0 | 52.2 | met |
 | second integrator phase margin, deg | at least 45 | 62.8 | 67.8 | 65.8 | 57.4 | met |
-| start-up settling, us | at most 20 | 0.0017 | 0.0020 | 0.0020 | 0.0016 | met |
+| start-up settling, LNA released on a zero crossing of the port, us | at most 20 | 0.0017 | 0.0020 | 0.0020 | 0.0016 | met |
 | model against transistors, 2 mV correlation amplitude, dB | at most 0.5 | 0.105 | 0.125 | 0.120 | 0.032 | met |
 | modulator SNDR in 100 kHz on the model, dB | stretch: at least 80 | 75.33 | 75.20 | 75.16 | 74.87 | stretch out of reach (listed) |
 | controller bench failures, unknown outputs after reset | 0 and 0 | 0, 0 | | | | met |
 | routed controller: setup slack, hold slack (ns), violations | at least 0, at least 0, 0 | 29.88, 0.102, 0 | | | | met |
+
+Start-up and the whole-circuit rows (the 2 mV and 0.15 V cases, the supply current and the model's
+transistor run) were taken with RST_N raised 5.52 clocks ahead of a zero crossing of the port, so
+that the LNA leaves reset on that crossing. Released at another instant, the LNA keeps its gain
+times the port voltage of that instant as an output offset, which decays with the high-pass
+corner: 0.55 kHz to 7.45 kHz over the corners in the 40 dB range, a time constant of at most
+0.29 ms, and ten times lower in the 20 dB range (design notes, LNA section). Released on the
+port's peak with 2 mV at the port in the 40 dB range at tt, the LNA's error stays outside the
+start-up bench's 60 mV window for longer than 20 us (a whole-circuit run whose deck is not kept
+in the repository). The port-capacitance spread of the 20 dB range is not measured.
 
 The datasheet (`doc/datasheet.md`, with its plots) is generated from the same run and lists every
 check that is not met or was not run. The four planted faults (the first sampling capacitor, the
@@ -114,7 +124,7 @@ at every corner, and their outputs and summing nodes are checked to lie within 0
 | CLK | input | 16 MHz sampling clock |
 | REFP, REFN | analog input | modulator reference, 0.70 V and 0.20 V |
 | IBIAS | analog input | 5 uA bias current sunk by the IP |
-| RST_N | input | low sets code 8 at once and holds the LNA and integrators at their operating point; the LNA is released at the sixth clock edge after RST_N rises, once the pin code or code 8 is applied |
+| RST_N | input | low sets code 8 at once and holds the LNA and integrators at their operating point; the LNA is released at the sixth clock edge after RST_N rises, once the pin code or code 8 is applied, and keeps the port voltage of that instant, times its gain, as an output offset |
 | ANT_SEL | input | low selects rod 0, high selects rod 1 |
 | GAIN_HI | input | high: 40 dB LNA gain, low: 20 dB |
 | ATT_OVR | input | high: the attenuation code comes from ATT, not from the controller |
@@ -187,5 +197,5 @@ poles at the origin need.
 the findings that are not mended. CI prints it at its end. Every part of the specification is
 built. The open rows are the simulation time of a whole-circuit run and the SNDR stretch, both
 out of reach, the one-code overshoot of the model's stepped runs at the slow corners (R29), the
-comparator clock gate at the integrator reset (read from the netlists, not simulated), and the
-sign-off table's netlist label.
+comparator clock gate at the integrator reset (seen passing a short pulse in a step up at tt,
+with no row missed), and the sign-off table's netlist label.

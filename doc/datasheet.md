@@ -21,7 +21,7 @@ names another source.
 | CLK | input | 16 MHz sampling clock |
 | REFP, REFN | analog input | modulator reference, 0.5 V differential around 0.45 V |
 | IBIAS | analog input | 5 uA bias current sunk by the IP |
-| RST_N | input | low resets the controller to code 8 at once and holds the LNA and integrators at their operating point; the LNA is released six clock edges after RST_N rises, with the pin code or code 8 already applied |
+| RST_N | input | low resets the controller to code 8 at once and holds the LNA and integrators at their operating point; the LNA is released six clock edges after RST_N rises, with the pin code or code 8 already applied, and keeps the port voltage of that instant, times its gain, as an output offset |
 | ANT_SEL | input | low selects rod 0, high selects rod 1 |
 | GAIN_HI | input | high: 40 dB LNA gain, low: 20 dB |
 | ATT_OVR | input | high: the attenuation code comes from ATT, not from the controller |
@@ -116,6 +116,20 @@ come from the behavioural model.
 The attenuator's steps read 2.978 dB to 3.027 dB over 80 values
 a step (20 mismatch samples at each of the four corners).
 
+`startup` and the whole-circuit rows (the 2 mV and 0.15 V cases, the supply current and the
+transistor run of `model_agree`) were taken with RST_N raised 5.52 clocks ahead of a zero crossing
+of the port, so that the LNA leaves reset on that crossing. Released at another instant, the LNA
+keeps its gain times the port voltage of that instant as an output offset, which only the DC path
+across Cf removes. Its high-pass corner in the 40 dB range lies between 0.55 kHz and 7.45 kHz over
+the corners, a time constant of at most 0.29 ms, and is ten times lower in the 20 dB range (AC
+sweeps on the circuit of commit d88dd42, design notes, LNA section). Released on the port's peak
+with 2 mV at the port in the 40 dB range at tt, the LNA's error against 100 times the port stays
+outside the start-up bench's 60 mV window for longer than the 20 us of the `startup` row (a
+whole-circuit run whose deck is not kept in the repository).
+
+`cin_spread` is the spread over the nine codes in the 40 dB range (GAIN_HI high). The 20 dB range
+is not measured.
+
 ## Model figures
 
 The behavioural model takes its parameters from block simulations at each corner. Over both
@@ -181,5 +195,5 @@ clock, on eight cores shared by the sign-off's jobs.
 | `sndr_goal` | missed on the schematic (stretch) | 74.87 (fast_hot) | stretch, out of reach for a one-bit second-order loop at OSR 80, whose quantisation alone sets the ceiling |
 | simulation time of a whole-circuit run | open | 2,569 to 2,773 s against 720 s | out of reach after the attempts in the design notes (simulation time) |
 | overload recovery at the slow corners (design review R29) | open |  | in the sign-off run of commit 154ea0f the model's stepped runs (quiet count shortened to 2^14 clocks) end a strong step one code above the expected one at slow_cold in the 40 dB range and at slow_hot in the 20 dB range, and return to code 0 after it with no ratchet |
-| comparator clock gate at the integrator reset (read, not simulated) | open |  | the comparator's clock in cells/mod.sp is NAND(pc, not int_rst), and int_rst changes just after the rising clock edge, near where pc rises, so the gate can pass a shortened pulse in the clock in which a step up starts or ends the integrator reset |
+| comparator clock gate at the integrator reset (seen at tt in a step up at 5 mV) | open |  | the comparator's clock in cells/mod.sp is NAND(pc, not int_rst), and int_rst changes just after the rising clock edge, near where pc rises, so the gate can pass a shortened pulse in the clock in which a step up starts or ends the integrator reset |
 | netlist label of the sign-off table | open |  | tool: signoff marks every row of the coblin configuration "on the schematic" in spec/table.md and spec/values.csv, also the rows whose benches hold the extracted attenuator (netlists/atten.spice, from the atten cell's layout with capacitance) and the model's rows, and its help does not say whether the label means the top level's netlist |
