@@ -60,8 +60,9 @@ Start-up and the whole-circuit rows (the 2 mV and 0.15 V cases, the supply curre
 transistor run) were taken with RST_N raised 5.52 clocks ahead of a zero crossing of the port, so
 that the LNA leaves reset on that crossing. Released at another instant, the LNA keeps its gain
 times the port voltage of that instant as an output offset, which decays with the high-pass
-corner: 0.55 kHz to 7.45 kHz over the corners in the 40 dB range, a time constant of at most
-0.29 ms, and ten times lower in the 20 dB range (design notes, LNA section). Released on the
+corner: 0.55 kHz (slow_cold_high, a crossed corner) to 7.45 kHz (fast_hot) in the 40 dB range, a
+time constant of at most 0.29 ms, and ten times lower in the 20 dB range (AC sweeps on the circuit
+of commit d88dd42, design notes, LNA section). Released on the
 port's peak with 2 mV at the port in the 40 dB range at tt, the LNA's error stays outside the
 start-up bench's 60 mV window for longer than 20 us (a whole-circuit run whose deck is not kept
 in the repository). The port-capacitance spread of the 20 dB range is not measured.
