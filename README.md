@@ -59,13 +59,13 @@ from its RTL in Icarus and its routed layout.
 Start-up and the whole-circuit rows (the 2 mV and 0.15 V cases, the supply current and the model's
 transistor run) were taken with RST_N raised 5.52 clocks ahead of a zero crossing of the port, so
 that the LNA leaves reset on that crossing. Released at another instant, the LNA keeps its gain
-times the port voltage of that instant as an output offset, which decays with the high-pass
-corner: 0.55 kHz (slow_cold_high, a crossed corner) to 7.45 kHz (fast_hot) in the 40 dB range, a
-time constant of at most 0.29 ms, and ten times lower in the 20 dB range (AC sweeps on the circuit
-of commit d88dd42, design notes, LNA section). Released on the
-port's peak with 2 mV at the port in the 40 dB range at tt, the LNA's error stays outside the
-start-up bench's 60 mV window for longer than 20 us (a whole-circuit run whose deck is not kept
-in the repository). The port-capacitance spread of the 20 dB range is not measured.
+times the port voltage of that instant as an output offset, which decays with the high-pass corner:
+0.55 kHz (slow_cold_high, a crossed corner) to 7.45 kHz (fast_hot) in the 40 dB range, a time
+constant of at most 0.29 ms, with a corner ten times lower in the 20 dB range (AC sweeps on the
+circuit of commit d88dd42, design notes, LNA section). Released on the port's peak with 2 mV at the
+port in the 40 dB range at tt, the LNA's error stays outside the start-up bench's 60 mV window for
+longer than 20 us (a whole-circuit run whose deck is not kept in the repository). The
+port-capacitance spread of the 20 dB range is not measured.
 
 The datasheet (`doc/datasheet.md`, with its plots) is generated from the same run and lists every
 check that is not met or was not run. The four planted faults (the first sampling capacitor, the

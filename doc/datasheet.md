@@ -120,12 +120,12 @@ a step (20 mismatch samples at each of the four corners).
 transistor run of `model_agree`) were taken with RST_N raised 5.52 clocks ahead of a zero crossing
 of the port, so that the LNA leaves reset on that crossing. Released at another instant, the LNA
 keeps its gain times the port voltage of that instant as an output offset, which only the DC path
-across Cf removes. Its high-pass corner in the 40 dB range lies between 0.55 kHz (slow_cold_high,
-a crossed corner) and 7.45 kHz (fast_hot), a time constant of at most 0.29 ms, and is ten times
-lower in the 20 dB range (AC sweeps on the circuit of commit d88dd42, design notes, LNA section). Released on the port's peak
-with 2 mV at the port in the 40 dB range at tt, the LNA's error against 100 times the port stays
-outside the start-up bench's 60 mV window for longer than the 20 us of the `startup` row (a
-whole-circuit run whose deck is not kept in the repository).
+across Cf removes. Its high-pass corner in the 40 dB range lies between 0.55 kHz (slow_cold_high, a
+crossed corner) and 7.45 kHz (fast_hot), a time constant of at most 0.29 ms, and is ten times lower
+in the 20 dB range (AC sweeps on the circuit of commit d88dd42, design notes, LNA section). Released
+on the port's peak with 2 mV at the port in the 40 dB range at tt, the LNA's error against 100 times
+the port stays outside the start-up bench's 60 mV window for longer than the 20 us of the `startup`
+row (a whole-circuit run whose deck is not kept in the repository).
 
 `cin_spread` is the spread over the nine codes in the 40 dB range (GAIN_HI high). The 20 dB range
 is not measured.
