@@ -41,7 +41,7 @@ EXTRACTED = "schematic, extracted attenuator"
 RUN_ROWS = {
     "cpu_time": "simulation time of a whole-circuit run",
     "review_r29": "overload recovery at the slow corners (design review R29)",
-    "comparator_clock_gate": "comparator clock gate at the integrator reset (seen at tt in a step up at 5 mV)",
+    "comparator_clock_gate": "comparator clock gate at the integrator reset",
     "tool_netlist_label": "netlist label of the sign-off table",
 }
 

@@ -50,22 +50,19 @@ from its RTL in Icarus and its routed layout.
 | LNA phase margin, deg | at least 45 | 65.2 | 55.1 | 66.4 | 56.3 | met |
 | first integrator phase margin, deg | at least 45 | 58.2 | 64.1 | 62.0 | 52.2 | met |
 | second integrator phase margin, deg | at least 45 | 62.8 | 67.8 | 65.8 | 57.4 | met |
-| start-up settling, LNA released on a zero crossing of the port, us | at most 20 | 0.0017 | 0.0020 | 0.0020 | 0.0016 | met |
+| start-up settling, us | at most 20 | 0.0017 | 0.0020 | 0.0020 | 0.0016 | met |
 | model against transistors, 2 mV correlation amplitude, dB | at most 0.5 | 0.105 | 0.125 | 0.120 | 0.032 | met |
 | modulator SNDR in 100 kHz on the model, dB | stretch: at least 80 | 75.33 | 75.20 | 75.16 | 74.87 | stretch out of reach (listed) |
 | controller bench failures, unknown outputs after reset | 0 and 0 | 0, 0 | | | | met |
 | routed controller: setup slack, hold slack (ns), violations | at least 0, at least 0, 0 | 29.88, 0.102, 0 | | | | met |
 
 Start-up and the whole-circuit rows (the 2 mV and 0.15 V cases, the supply current and the model's
-transistor run) were taken with RST_N raised 5.52 clocks ahead of a zero crossing of the port, so
-that the LNA leaves reset on that crossing. Released at another instant, the LNA keeps its gain
-times the port voltage of that instant as an output offset, which decays with the high-pass corner:
-0.55 kHz (slow_cold_high, a crossed corner) to 7.45 kHz (fast_hot) in the 40 dB range, a time
-constant of at most 0.29 ms, with a corner ten times lower in the 20 dB range (AC sweeps on the
-circuit of commit d88dd42, design notes, LNA section). Released on the port's peak with 2 mV at the
-port in the 40 dB range at tt, the LNA's error stays outside the start-up bench's 60 mV window for
-longer than 20 us (a whole-circuit run whose deck is not kept in the repository). The
-port-capacitance spread of the 20 dB range is not measured.
+transistor run) were taken with the LNA leaving reset on a zero crossing of the port, RST_N raised
+5.52 clocks ahead of it. Released at another instant, the LNA keeps its gain times the port voltage
+of that instant as an output offset, which decays with the high-pass corner (time constant up to
+0.29 ms in the 40 dB range and ten times longer in the 20 dB range), so released on the port's peak
+at tt its error stays outside the start-up window for longer than 20 us (datasheet, Electrical
+characteristics). The port-capacitance spread of the 20 dB range is not measured.
 
 The datasheet (`doc/datasheet.md`, with its plots) is generated from the same run and lists every
 check that is not met or was not run. The four planted faults (the first sampling capacitor, the

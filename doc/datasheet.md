@@ -195,5 +195,5 @@ clock, on eight cores shared by the sign-off's jobs.
 | `sndr_goal` | missed on the schematic (stretch) | 74.87 (fast_hot) | stretch, out of reach for a one-bit second-order loop at OSR 80, whose quantisation alone sets the ceiling |
 | simulation time of a whole-circuit run | open | 2,569 to 2,773 s against 720 s | out of reach after the attempts in the design notes (simulation time) |
 | overload recovery at the slow corners (design review R29) | open |  | in the sign-off run of commit 154ea0f the model's stepped runs (quiet count shortened to 2^14 clocks) end a strong step one code above the expected one at slow_cold in the 40 dB range and at slow_hot in the 20 dB range, and return to code 0 after it with no ratchet |
-| comparator clock gate at the integrator reset (seen at tt in a step up at 5 mV) | open |  | the comparator's clock in cells/mod.sp is NAND(pc, not int_rst), and int_rst changes just after the rising clock edge, near where pc rises, so the gate can pass a shortened pulse in the clock in which a step up starts or ends the integrator reset |
+| comparator clock gate at the integrator reset | open |  | the comparator's clock in cells/mod.sp is NAND(pc, not int_rst), and int_rst changes just after the rising clock edge, near where pc rises, so the gate can pass a shortened pulse in the clock in which a step up starts or ends the integrator reset, and did so on transistors at tt in a step up at 5 mV with no row missed |
 | netlist label of the sign-off table | open |  | tool: signoff marks every row of the coblin configuration "on the schematic" in spec/table.md and spec/values.csv, also the rows whose benches hold the extracted attenuator (netlists/atten.spice, from the atten cell's layout with capacitance) and the model's rows, and its help does not say whether the label means the top level's netlist |
